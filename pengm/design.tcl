@@ -1,0 +1,116 @@
+namespace eval pengm::design {
+    variable devices {
+        preamp {tail1 in1 load1 cross1 tail2 in2 load2 cross2}
+    }
+}
+
+# read a design file: a Tcl dict with comment lines, never evaluated
+proc pengm::design::read {path} {
+    if {![file readable $path]} {
+        error "$path: cannot read the design file"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    # blank comment lines but keep the line count for messages
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match #* [string trimleft $line]]} {
+            set line ""
+        }
+        lappend lines $line
+    }
+    set body [join $lines \n]
+
+    if {[catch {dict size $body}]} {
+        error "$path: not a dict of keys and values (unbalanced braces or an odd number of words)"
+    }
+    return [dict create path $path text $body design $body]
+}
+
+# line of the first occurrence of a key path, for messages
+proc pengm::design::line {source keys} {
+    set text [dict get $source text]
+    set start 0
+    foreach key $keys {
+        if {![regexp -indices -start $start "(^|\[\\s\{\])[list $key](\[\\s\}\]|$)" $text match]} {
+            break
+        }
+        set start [lindex $match 1]
+    }
+    set before [string range $text 0 $start]
+    return [expr {[regexp -all \n $before] + 1}]
+}
+
+proc pengm::design::fail {source keys message} {
+    set path [dict get $source path]
+    error "$path:[line $source $keys]: [join $keys .]: $message"
+}
+
+proc pengm::design::value {source keys} {
+    set design [dict get $source design]
+    set parent {}
+    foreach key $keys {
+        if {[catch {dict exists $design {*}$parent $key} found]} {
+            fail $source $parent "not a dict of keys and values"
+        }
+        if {!$found} {
+            fail $source [concat $parent $key] "missing"
+        }
+        lappend parent $key
+    }
+    return [dict get $design {*}$keys]
+}
+
+proc pengm::design::number {source keys} {
+    set value [value $source $keys]
+    if {![string is double -strict $value]
+        || [string trimleft [string tolower $value] +-] in {inf nan}} {
+        fail $source $keys "'$value' is not a number"
+    }
+    return $value
+}
+
+# one device: w and l snapped to the grid and held to the kit minimum, m a count
+proc pengm::design::device {source keys kit} {
+    set result {}
+    foreach key {w l} minimum [list [pengm::kit::get $kit min_w] [pengm::kit::get $kit min_l]] {
+        set raw [number $source [concat $keys $key]]
+        set snapped [pengm::kit::snap $kit $raw]
+        if {$snapped < $minimum} {
+            fail $source [concat $keys $key] "$raw um is below the kit minimum of $minimum um"
+        }
+        dict set result $key $snapped
+    }
+    set count [value $source [concat $keys m]]
+    if {![string is integer -strict $count] || $count < 1} {
+        fail $source [concat $keys m] "'$count' is not a whole number of devices"
+    }
+    dict set result m [expr {$count}]
+    return $result
+}
+
+# sizes of one block, checked
+proc pengm::design::sizes {path block} {
+    variable devices
+    set source [read $path]
+    set kit [value $source kit]
+    if {[catch {pengm::kit::get $kit nfet} message]} {
+        fail $source kit $message
+    }
+    if {![dict exists $devices $block]} {
+        error "unknown block '$block'"
+    }
+    set sizes [dict create kit $kit]
+    foreach name [dict get $devices $block] {
+        dict set sizes $block $name [device $source [list $block $name] $kit]
+    }
+    dict set sizes bench ref [device $source {bench ref} $kit]
+    set iref [number $source {bench iref}]
+    if {$iref <= 0} {
+        fail $source {bench iref} "'$iref' must be a positive current in A"
+    }
+    dict set sizes bench iref $iref
+    return $sizes
+}

@@ -1,0 +1,6 @@
+package ifneeded pengm 0.1 [list apply {{dir} {
+    foreach file {kit.tcl design.tcl netlist.tcl} {
+        source [file join $dir $file]
+    }
+    package provide pengm 0.1
+}} $dir]
