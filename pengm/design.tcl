@@ -43,9 +43,13 @@ proc pengm::design::line {source keys} {
     return [expr {[regexp -all \n $before] + 1}]
 }
 
-proc pengm::design::fail {source keys message} {
+# a missing key is reported at the line of its parent
+proc pengm::design::fail {source keys message {where ""}} {
+    if {$where eq ""} {
+        set where $keys
+    }
     set path [dict get $source path]
-    error "$path:[line $source $keys]: [join $keys .]: $message"
+    error "$path:[line $source $where]: [join $keys .]: $message"
 }
 
 proc pengm::design::value {source keys} {
@@ -56,7 +60,7 @@ proc pengm::design::value {source keys} {
             fail $source $parent "not a dict of keys and values"
         }
         if {!$found} {
-            fail $source [concat $parent $key] "missing"
+            fail $source [concat $parent $key] "missing" $parent
         }
         lappend parent $key
     }
@@ -79,7 +83,11 @@ proc pengm::design::device {source keys kit} {
         set raw [number $source [concat $keys $key]]
         set snapped [pengm::kit::snap $kit $raw]
         if {$snapped < $minimum} {
-            fail $source [concat $keys $key] "$raw um is below the kit minimum of $minimum um"
+            set shown "$raw um"
+            if {$snapped != $raw} {
+                append shown " (on the grid $snapped um)"
+            }
+            fail $source [concat $keys $key] "$shown is below the kit minimum of $minimum um"
         }
         dict set result $key $snapped
     }

@@ -1,8 +1,7 @@
 namespace eval pengm::netlist {}
 
 proc pengm::netlist::format_number {value} {
-    set text [format %.6g $value]
-    return $text
+    return [format %.6g $value]
 }
 
 # one transistor line; unit devices in parallel through m, with mult for mismatch
@@ -39,4 +38,17 @@ proc pengm::netlist::preamp {sizes {generator ""}} {
     }
     lappend lines ".ends preamp"
     return [join $lines \n]\n
+}
+
+# bias reference of the benches
+proc pengm::netlist::bench_parameters {sizes {generator ""}} {
+    set reference [dict get $sizes bench ref]
+    set text ""
+    if {$generator ne ""} {
+        append text "* $generator\n"
+    }
+    append text [format ".param iref=%s ref_w=%s ref_l=%s ref_m=%d\n" \
+        [format_number [dict get $sizes bench iref]] \
+        [dict get $reference w] [dict get $reference l] [dict get $reference m]]
+    return $text
 }

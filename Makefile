@@ -1,0 +1,29 @@
+PDK_ROOT ?= $(error PDK_ROOT must name the folder that holds sky130A)
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PENGM = bin/pengm $(wildcard pengm/*.tcl)
+DESIGN = design/comparator.tcl
+COMPARATOR = build/comparator
+
+.PHONY: all netlist layout signoff test clean
+
+all: signoff
+
+netlist: $(COMPARATOR)/preamp.spice
+
+$(COMPARATOR)/preamp.spice $(COMPARATOR)/bench.param: $(DESIGN) $(PENGM)
+	tclsh bin/pengm netlist preamp -design $(DESIGN) -out $(COMPARATOR)
+
+layout: $(COMPARATOR)/preamp.gds
+
+$(COMPARATOR)/preamp.gds: layout/preamp.tcl $(DESIGN) $(PENGM)
+	@echo "layout: preamp"
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl </dev/null
+
+signoff: netlist layout
+	signoff run signoff/comparator.toml
+
+test: netlist
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

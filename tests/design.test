@@ -1,0 +1,54 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+test design-grid-1 {widths and lengths snap to the 0.01 um grid} -body {
+    set sizes [pengm::design::sizes [case preamp_good] preamp]
+    list [dict get $sizes preamp in1] [dict get $sizes preamp load2 w]
+} -result {{w 4.00 l 1.01 m 4} 0.42}
+
+test design-min-1 {kit minimum width and length are accepted} -body {
+    dict get [pengm::design::sizes [case preamp_good] preamp] preamp cross2
+} -result {w 0.42 l 0.50 m 1}
+
+test design-min-2 {width one step below the kit minimum} -body {
+    preamp_error preamp_w_below_min
+} -match glob -result {*preamp_w_below_min.tcl:11: preamp.cross2.w: 0.41 um is below the kit minimum of 0.42 um}
+
+test design-min-3 {width that rounds below the kit minimum} -body {
+    preamp_error preamp_w_rounds_below_min
+} -match glob -result {*preamp_w_rounds_below_min.tcl:10: preamp.load2.w: 0.4149 um (on the grid 0.41 um) is below the kit minimum of 0.42 um}
+
+test design-min-4 {length one step below the kit minimum} -body {
+    preamp_error preamp_l_below_min
+} -match glob -result {*preamp_l_below_min.tcl:11: preamp.cross2.l: 0.49 um is below the kit minimum of 0.5 um}
+
+test design-missing-1 {a missing key is named} -body {
+    preamp_error preamp_missing_key
+} -match glob -result {*preamp_missing_key.tcl:5: preamp.in1.l: missing}
+
+test design-garbled-1 {a value that is not a number is named with its line} -body {
+    preamp_error preamp_garbled_value
+} -match glob -result {*preamp_garbled_value.tcl:6: preamp.load1.w: '1,5' is not a number}
+
+test design-garbled-2 {a fractional unit count is refused} -body {
+    preamp_error preamp_garbled_count
+} -match glob -result {*:8: preamp.tail2.m: '2.5' is not a whole number of devices}
+
+test design-garbled-3 {an unbalanced file is refused as a whole} -body {
+    preamp_error preamp_unbalanced
+} -match glob -result {*preamp_unbalanced.tcl: not a dict*}
+
+test design-kit-1 {a kit that is not on this machine is refused} -body {
+    preamp_error preamp_nokit
+} -match glob -result {*preamp_nokit.tcl:2: kit: unknown kit 'nokit'*}
+
+test design-file-1 {a missing design file is refused} -body {
+    preamp_error no_such_case
+} -match glob -result {*no_such_case.tcl: cannot read the design file}
+
+test design-file-2 {the project's own design file reads} -body {
+    dict get [pengm::design::sizes [file join $root design comparator.tcl] preamp] kit
+} -result sky130A
+
+cleanupTests

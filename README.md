@@ -1,0 +1,33 @@
+# pengm
+
+pengm sizes the column read-out of a 3.3 V image sensor on SKY130. It turns gm/ID tables and design equations into SPICE netlists and Magic layouts of two blocks, the column comparator of a two-step single-slope/SAR converter and the ring oscillator that clocks the column sequencer. Only nfet_g5v0d10v5 and pfet_g5v0d10v5 of sky130A are used as transistors, and every block must hold its figures from 3.0 to 3.6 V and from -40 to 125 C after extraction.
+
+The first cell built is the comparator's preamplifier. Its sizes are held in design/comparator.tcl, its netlist is written by `bin/pengm netlist preamp`, and its layout is drawn by layout/preamp.tcl in Magic. The manual is in doc/ (reStructuredText).
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make` | writes the netlists and layouts of every block from source under build/, and signs each off with `signoff run` |
+| `make test` | runs the unit tests (tests/all.tcl), which end with the line `N passed, N failed` |
+
+`bin/pengm netlist preamp ?-design FILE? ?-out DIR?` writes the preamplifier's subcircuit (preamp.spice) and the bias parameters of its testbenches (bench.param). A design file that cannot be read is refused with its file, line and key.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| tclsh 8.6 with tcllib and tcltest | pengm itself and its tests |
+| ngspice 45 | testbenches |
+| Magic 8.3 | layout, extraction |
+| Netgen | LVS |
+| signoff | the project's sign-off (DRC, LVS, extraction, testbenches over corners and mismatch) |
+| sky130A under `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`), Magic technology and device generators |
+
+`signoff` is the machine's sign-off command and is not part of this repository. `signoff run signoff/comparator.toml` prints a verdict on its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is an open item of signoff/pending. `.ci/run` installs the Debian packages that are missing (tcl, tcllib, ngspice, magic, netgen-lvs) and fails when signoff is absent.
+
+## Open items
+
+signoff/pending lists every row, check, fault, view and block that is not met or not built yet, each with its reason. Rows under `comparator:` and `ring_oscillator:` are judged by signoff, which fails a row under which nothing fails. Rows under `pengm:` are the project's own, and a test listed there as `pengm:test:NAME` is reported as a miss without failing the run. No release is cut while the list holds a row. CI prints the list at the end of every run.
+
+The specification's corners and limits are in signoff/comparator.limits.toml and signoff/ring_oscillator.limits.toml, which are locked copies and are never edited here.
