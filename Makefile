@@ -10,7 +10,7 @@ all: signoff
 
 netlist: $(COMPARATOR)/preamp.spice
 
-$(COMPARATOR)/preamp.spice $(COMPARATOR)/bench.param: $(DESIGN) $(PENGM)
+$(COMPARATOR)/preamp.spice $(COMPARATOR)/preamp_probe.spice $(COMPARATOR)/bench.param: $(DESIGN) $(PENGM)
 	tclsh bin/pengm netlist preamp -design $(DESIGN) -out $(COMPARATOR)
 
 layout: $(COMPARATOR)/preamp.gds

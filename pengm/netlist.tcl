@@ -13,8 +13,9 @@ proc pengm::netlist::device {name drain gate source bulk model size} {
         $name $drain $gate $source $bulk $model $w $l $m $m]
 }
 
-# both gain stages of the preamplifier
-proc pengm::netlist::preamp {sizes {generator ""}} {
+# both gain stages of the preamplifier; the probe variant also brings out
+# mid_p and mid_n, for study decks that act on the first stage's outputs
+proc pengm::netlist::preamp {sizes {generator ""} {variant ""}} {
     set kit [dict get $sizes kit]
     set nfet [pengm::kit::get $kit nfet]
     set pfet [pengm::kit::get $kit pfet]
@@ -24,7 +25,19 @@ proc pengm::netlist::preamp {sizes {generator ""}} {
     if {$generator ne ""} {
         lappend lines "* $generator"
     }
-    lappend lines ".subckt preamp vdd vss inp inn vbp pre_p pre_n"
+    switch -- $variant {
+        "" {
+            set name preamp
+            lappend lines ".subckt preamp vdd vss inp inn vbp pre_p pre_n"
+        }
+        probe {
+            set name preamp_probe
+            lappend lines ".subckt preamp_probe vdd vss inp inn vbp pre_p pre_n mid_p mid_n"
+        }
+        default {
+            error "unknown netlist variant '$variant'"
+        }
+    }
     foreach stage {1 2} inp {inp mid_p} inn {inn mid_n} outp {mid_p pre_p} outn {mid_n pre_n} {
         set common cs$stage
         lappend lines "* stage $stage"
@@ -36,7 +49,7 @@ proc pengm::netlist::preamp {sizes {generator ""}} {
         lappend lines [device cross${stage}p $outp $outn vss vss $nfet [dict get $devices cross$stage]]
         lappend lines [device cross${stage}n $outn $outp vss vss $nfet [dict get $devices cross$stage]]
     }
-    lappend lines ".ends preamp"
+    lappend lines ".ends $name"
     return [join $lines \n]\n
 }
 

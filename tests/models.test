@@ -47,6 +47,6 @@ test models-spice-1 {bin/pengm spice refuses a missing deck} -body {
 test models-spice-2 {bin/pengm spice fails on an ngspice error} -body {
     catch {exec tclsh [file join $root bin pengm] spice [file join $here cases deck_unknown_model.spice] 2>@1} output
     set output
-} -match glob -result {*pengm: *deck_unknown_model.spice: ngspice failed at tt, 27 C*}
+} -match glob -result {*pengm: *deck_unknown_model.spice: ngspice failed at tt, 27 C, 3.3 V*}
 
 cleanupTests

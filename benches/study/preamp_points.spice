@@ -15,7 +15,7 @@ iload2 vdd gload2 0.25u
 xtail gtail gtail vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
 itail gtail 0 0.5u
 
-vdd vdd 0 3.3
+vdd vdd 0 {vdd}
 
 .control
 set num_threads=1

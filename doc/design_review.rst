@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second round followed the move to a two-stage preamplifier and a double-tail latch. A later set of cases was found by reading the plan and the specification, and each was then run as the shortest simulation that shows it. Every finding is kept below with its failing case, its severity, the fix, and the test or run that covers it. A cover marked planned does not exist yet.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Integrating the input-referred .noise density up to 10 GHz reads about 3 mV for any design, because the density stays flat above the preamplifier's pole. The stored auto-zero sample and the division of plate kT/C by alpha were also missing.
+     - high
+     - The noise bench integrates the output noise between pre_p and pre_n, divides by the gain from an .ac point, doubles it for the stored sample and adds 2kT/C_plate/(A alpha)^2 with C_plate and alpha probed in the same deck.
+     - noise row; noise prediction at tt (planned)
+   * - DR-2
+     - The MIM top plate was on the preamplifier side in the circuit and on the latch side in the layout, so LVS fails on every build.
+     - high
+     - Top plate (c0, metal 4) on lat_p and lat_n, bottom plate on pre_p and pre_n.
+     - netlist pin-order test of the capacitors and signoff's LVS (planned with the capacitors)
+   * - DR-3
+     - After a 75 mV step the clipped preamplifier slews before it settles, so a strobe at 7.6 pole time constants repeats the old decision, and a bench that strobes at the solver's own time cannot see it.
+     - high
+     - A slew term in the recovery time, a strobe at 1.3 times the recovery at the slowest corner, v(pre_p, pre_n) printed at the strobe, and the earliest right strobe found by bisection in the prediction check.
+     - stretch row preamp_recovery (266 ns on the first sizes at tt, schematic); decision row and recovery prediction (planned)
+   * - DR-4
+     - The oscillator was predicted about twice too fast, because the beta multiplier's second device was taken at zero source-bulk voltage and the stage travel was taken as vdd/2.
+     - high
+     - A source-bulk axis in the characterisation, the bias current solved at the device's own source-bulk voltage, and a period built from the travels to the table thresholds.
+     - frequency prediction at every corner (planned)
+   * - DR-5
+     - A tail fault planted in the design file lets the solver restore the current or move the strobe past the clock edge, so the fault is hidden or voids the run.
+     - medium
+     - The patch acts on the netlist and layout stages after sizing, and the decision bench prints 500 ns for a wrong or missing decision.
+     - fault tail_quarter_width (planned)
+   * - DR-6
+     - With a model load of 8 s per run the offset rows alone take 80 core-minutes.
+     - medium
+     - Models are loaded by expanding the corner's section of the combined library (bin/pengm spice and the characterisation do this), the offset faults aim at offset_tt, and the budget is kept as runs times measured cost.
+     - unit tests of the section expansion; CI run timed on 2 cores with the offset bench (planned)
+   * - DR-7
+     - The latch offset was allotted to its input pair only, while its regenerative pairs add about 5.6 mV at the latch input at minimum size.
+     - high
+     - The budget gives 1.3 mV to each of the input pair and the regenerative pairs, each sized from A_VT.
+     - offset rows; unit test of the budget (planned)
+   * - DR-8
+     - A plain beta multiplier with an xhigh_po resistor spans about 25 to 73 MHz over the corners.
+     - high for the stretch row
+     - The bias resistor mixes two resistor types of opposite temperature coefficient and the stage swing is held below vdd.
+     - stability row (stretch) and frequency row (planned)
+   * - DR-9
+     - Auto-zero plus 24 steps made a conversion of 12.5 us instead of 12 us.
+     - medium
+     - Auto-zero precedes the conversion during the column amplifier's settling, and the conversion is exactly 24 steps.
+     - supply and offset benches (planned)
+   * - DR-10
+     - Cutting the wire to the auto-zero switches leaves the plates floating, so every run of the fault is an ngspice error and no catch.
+     - high
+     - The patch ties the switch gates to vss, so the switch junctions keep a DC path.
+     - fault az_switch_open (planned)
+   * - DR-11
+     - An nfet pair at 1.2 V input leaves the tail in triode at ss_cold and 3.0 V.
+     - medium
+     - A pfet pair in its own n-well tied to its common source, an input range of 0.3 to 1.5 V, and a headroom check at ss_cold at both ends.
+     - headroom table of the preamplifier section (0.32 V across tail1 at 1.5 V); decision and kickback rows at 0.3, 0.9 and 1.5 V, headroom unit test (planned)
+   * - DR-12
+     - Without resistor values per corner, oscillator predictions miss by 1.35 to 1.8 times at ss_cold and 0.44 to 0.66 times at ff_hot.
+     - medium
+     - A passive table of xhigh_po sheet resistance and MIM capacitance per setting and temperature.
+     - frequency prediction; passive table against the model's temperature law (planned)
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - One stage gave a gain of 7.2, so the latch pair needed 20 um2 per device, while a StrongARM latch of 2 um2 already kicked 3.9 mV back into a 20 kohm source.
+     - high
+     - Two gain stages and a double-tail latch.
+     - preamp_gain stretch row (23.8 on the schematic at tt); kickback and offset rows (planned)
+   * - DR-14
+     - ngspice 45 aborts .noise when the output names a net inside an instance.
+     - medium
+     - The noise bench copies pre_p - pre_n to a top-level net through a unity controlled source.
+     - noise row at every corner (planned)
+   * - DR-15
+     - The gain equation counted (1 + r) twice, which overstated two stages 2.25 times and undersized the latch pairs five times.
+     - high
+     - A_i = gm_in / (gm_d (1 - r) + g_ds) with the diode's own gm in every row.
+     - hand calculation of the preamplifier section (23.7 against 23.8 simulated); unit test of a stage gain of 3 (planned)
+   * - DR-16
+     - Noise sized at 27 C rises at 125 C, and more current or a slower preamplifier then breaks the supply or decision row.
+     - high
+     - Noise is evaluated at the hot corners and solved together with the strobe delay and the supply current.
+     - noise row at ss_hot and ff_hot (planned)
+   * - DR-17
+     - Output offset storage leaves A_1 V_os1 + V_os2 at the second stage's input, and about one sample in 7 to 26 would sit beyond the collapse point of the cross-coupled load.
+     - high
+     - 3.5 sigma of that offset is held below ln(1/r_2) / (gm/ID) at -40 C, and the offset bench prints the stage outputs at the end of auto-zero.
+     - offset rows; unit test of the stage-2 range (planned)
+   * - DR-18
+     - A continuous strobe delay of 78 ns passes a bench at 95 ns while the sequencer, which counts whole 25 ns clocks, strobes at 100 ns.
+     - medium
+     - t_strobe = n T_clk, checked over the oscillator's spread, and the decision bench strobes at the nominal and the fastest clock.
+     - decision row; unit test of the rounding (planned)
+   * - DR-19
+     - A flipping ramp step swings a first-stage output by about V_GS, which couples through C_gd into the 20 kohm source, while the bench read only the strobe edges.
+     - medium
+     - The kickback bench adds the flipping-step case and reports the worse of the two.
+     - kickback row (planned)
+
+Cases read from the plan and the specification
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC-1
+     - A NAND set-reset latch after the double-tail latch sees both inputs low while the latch resets with clk low, so both NAND outputs go high and out falls at 250 ns. A sequencer that reads out at the end of the step always reads 0, and a decision bench that times only a rising edge from a low start passes.
+     - high
+     - The latch is not built yet. Its output stage must hold through the reset (a NOR set-reset latch, or inverters ahead of the NAND latch), and the decision bench must time both output directions and check that out holds until the next strobe.
+     - pending row pengm:block:comparator:output_latch; decision row in both directions (planned)
+   * - RC-2
+     - The plan lets switches equalise the stage outputs at the step start and then counts no slew, but no port drives them, and a pulse of one 25 ns clock would still eat a third of a 75 ns strobe delay. On the first preamplifier sizes, the recovery after a 75 mV clipping step to 0.5 mV overdrive is 266 ns without equalisation. With a one-clock pulse on nfet switches across both stages it is 86 ns at tt and 103 ns at ss_hot on the schematic (``bin/pengm spice benches/study/preamp_equalisation.spice -corner ss -temp 125 -vdd 3.0``), so the pulse alone does not fit the decision row either.
+     - high
+     - Open. The comparator needs an eq port timed in whole sequencer clocks, a recovery equation that adds the pulse length over the clock spread, and a faster preamplifier within the 8 uA supply row. The solver must never set the slew term to zero unless eq is driven in every bench.
+     - stretch row preamp_recovery at every corner; pending row pengm:block:comparator:equalisation
