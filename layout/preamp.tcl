@@ -1,0 +1,858 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/preamp.tcl
+
+namespace eval preamp {
+    variable unit 0.005
+    variable magdir ""
+    variable shapes {}
+    variable instances {}
+    variable columnx {}
+    variable points {}
+    variable spans {}
+}
+
+# geometry, all in um
+
+proc preamp::internal {value} {
+    variable unit
+    return [expr {int(round($value / $unit))}]
+}
+
+proc preamp::ongrid {value} {
+    variable unit
+    return [expr {$unit * round($value / $unit)}]
+}
+
+proc preamp::rect {layer x1 y1 x2 y2} {
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc preamp::around {layer x y hx hy} {
+    set x [ongrid $x]
+    set y [ongrid $y]
+    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
+# via1 on a metal1 square, or on a flat landing where it sits on a gate contact
+proc preamp::via {x y {landing square}} {
+    around metal1 $x $y 0.16 [expr {$landing eq "flat" ? 0.13 : 0.16}]
+    around metal2 $x $y 0.16 0.16
+    around via1 $x $y 0.13 0.13
+}
+
+proc preamp::pin {net layer x y} {
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
+    magic::label $net c $layer
+}
+
+proc preamp::hull {boxes} {
+    lassign [lindex $boxes 0] x1 y1 x2 y2
+    foreach one [lrange $boxes 1 end] {
+        lassign $one a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc preamp::shift {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# horizontal tap strip, contacted through li to metal1
+proc preamp::tap {kind x1 x2 y {metal {}}} {
+    if {$metal eq {}} {
+        set metal [list [expr {$x1 + 0.06}] [expr {$x2 - 0.06}]]
+    }
+    rect [dict get {n mvnsd p mvpsd} $kind] $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    rect locali [expr {$x1 + 0.06}] [expr {$y - 0.085}] [expr {$x2 - 0.06}] [expr {$y + 0.085}]
+    rect metal1 [lindex $metal 0] [expr {$y - 0.16}] [lindex $metal 1] [expr {$y + 0.16}]
+    rect [dict get {n mvnsc p mvpsc} $kind] [expr {$x1 + 0.14}] [expr {$y - 0.085}] \
+        [expr {$x2 - 0.14}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+}
+
+# n-well with the HV enclosure of the diffusions, over the generator's own wells too
+proc preamp::well {diffs nwells {top {}}} {
+    lassign [hull $diffs] x1 y1 x2 y2
+    set boxes [list [list [expr {$x1 - 0.33}] [expr {$y1 - 0.33}] [expr {$x2 + 0.33}] [expr {$y2 + 0.33}]]]
+    set box [hull [concat $boxes [lsearch -all -inline -not -exact $nwells {}]]]
+    if {$top ne {}} {
+        lset box 3 $top
+    }
+    rect nwell {*}$box
+    return $box
+}
+
+# device rows
+
+proc preamp::rectangles {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set scale 0.01
+    if {[regexp -line {^magscale (\d+) (\d+)} $text -> numerator denominator]} {
+        set scale [expr {0.01 * $numerator / $denominator}]
+    }
+    set layer ""
+    set rects {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    return $rects
+}
+
+proc preamp::centres {boxes axis} {
+    set values {}
+    foreach one $boxes {
+        lassign $one x1 y1 x2 y2
+        lappend values [format %.3f [expr {$axis eq "x" ? ($x1 + $x2) / 2.0 : ($y1 + $y2) / 2.0}]]
+    }
+    return [lsort -real -unique $values]
+}
+
+# terminals of a generated row, read back from its saved rectangles
+proc preamp::shape {path} {
+    set rects [rectangles $path]
+    set diffusion {}
+    set gates {}
+    set contacts {}
+    set poly {}
+    dict for {layer boxes} $rects {
+        if {[regexp {^mv[pn]mos$} $layer]} {
+            lappend gates {*}$boxes
+        }
+        if {[regexp {^mv[pn](diff|mos)$} $layer]} {
+            lappend diffusion {*}$boxes
+        }
+        if {[regexp {^mv[pn]diffc$} $layer]} {
+            lappend contacts {*}$boxes
+        }
+        if {[regexp {^(poly|mv[pn]mos)$} $layer]} {
+            lappend poly {*}$boxes
+        }
+    }
+    set shape [dict create diff [hull $diffusion] poly [hull $poly] \
+        strips [centres $contacts x] gates [centres $gates x] nwell {}]
+    if {[dict exists $rects nwell]} {
+        dict set shape nwell [hull [dict get $rects nwell]]
+    }
+
+    # metal1 over the first gate contact gives the pad width
+    set pad [lindex [centres [dict get $rects polycont] y] 0]
+    set gate [lindex [dict get $shape gates] 0]
+    set landing {}
+    foreach one [concat [dict get $rects metal1] [dict get $rects viali]] {
+        lassign $one x1 y1 x2 y2
+        if {$y1 <= $pad && $pad <= $y2 && $x1 <= $gate && $gate <= $x2} {
+            lappend landing $one
+        }
+    }
+    lassign [hull $landing] x1 y1 x2 y2
+    dict set shape pad $pad
+    dict set shape padhw [expr {($x2 - $x1) / 2.0}]
+    return $shape
+}
+
+# a row of fingers from the kit's generator, gate contacts on one side only
+proc preamp::make {name kind size nf side} {
+    variable shapes
+    variable magdir
+    set top [expr {$side eq "top"}]
+    set key [list $kind [dict get $size w] [dict get $size l] $nf $top]
+    if {![dict exists $shapes $key]} {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_g5v0d10v5 \
+            w [dict get $size w] l [dict get $size l] nf $nf m 1 guard 0 \
+            topc $top botc [expr {!$top}] viasrc 100 viadrn 100 viagate 100]
+        set here [pwd]
+        cd $magdir
+        writeall force $cell
+        cd $here
+        set shape [shape [file join $magdir $cell.mag]]
+        dict set shape cell $cell
+        dict set shapes $key $shape
+    }
+    set shape [dict get $shapes $key]
+    dict set shape name $name
+    dict set shape side [expr {$top ? 1 : -1}]
+    return $shape
+}
+
+# terminals of a row with its diffusion centred on (x, y)
+proc preamp::at {shape x y} {
+    lassign [dict get $shape diff] x1 y1 x2 y2
+    set dx [expr {[ongrid $x] - ($x1 + $x2) / 2.0}]
+    set dy [expr {[ongrid $y] - ($y1 + $y2) / 2.0}]
+    set placed $shape
+    dict set placed dx $dx
+    dict set placed dy $dy
+    foreach key {diff poly} {
+        dict set placed $key [shift [dict get $shape $key] $dx $dy]
+    }
+    if {[dict get $shape nwell] ne {}} {
+        dict set placed nwell [shift [dict get $shape nwell] $dx $dy]
+    }
+    foreach key {strips gates} {
+        set values {}
+        foreach value [dict get $shape $key] {
+            lappend values [expr {$value + $dx}]
+        }
+        dict set placed $key $values
+    }
+    dict set placed pad [expr {[dict get $shape pad] + $dy}]
+    return $placed
+}
+
+proc preamp::place {shape x y} {
+    variable instances
+    set placed [at $shape $x $y]
+    set instance [getcell [dict get $shape cell] child 0 0 parent \
+        [format %.3fum [dict get $placed dx]] [format %.3fum [dict get $placed dy]]]
+    magic::select cell $instance
+    identify [dict get $shape name]
+    magic::select clear
+    lappend instances [dict get $shape name]
+    return $placed
+}
+
+# extent below and above the diffusion centre, with the gate tracks on the pad
+# side and lanes that may run past the far edge of a narrow row
+proc preamp::reach {shape far lanes} {
+    set placed [at $shape 0 0]
+    set side [dict get $shape side]
+    lassign [dict get $placed diff] x1 y1 x2 y2
+    lassign [dict get $placed poly] p1 q1 p2 q2
+    set pad [expr {abs([dict get $placed pad])}]
+    set outer [expr {max($pad + 0.165, $pad + 0.16 + ($far ? 0.5 : 0))}]
+    set inner [expr {max($side > 0 ? -$q1 : $q2, 0.36 + 0.5 * ($lanes - 1) - $y2)}]
+    if {$side > 0} {
+        return [list [expr {-$inner}] $outer]
+    }
+    return [list [expr {-$outer}] $inner]
+}
+
+# lane heights over the diffusion, counted from the pad side
+proc preamp::lanes {placed count} {
+    set side [dict get $placed side]
+    lassign [dict get $placed diff] x1 y1 x2 y2
+    set edge [expr {$side > 0 ? $y2 : $y1}]
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend result [expr {$edge - $side * (0.2 + 0.5 * $k)}]
+    }
+    return $result
+}
+
+# routing: metal2 lanes across the rows, metal1 columns down both sides
+
+proc preamp::attach {column net y {via 1}} {
+    variable points
+    lappend points [list $column $net $y $via]
+}
+
+# a lane with vias on the given strips, out to named columns or plain x positions
+proc preamp::lane {y xs ends net placed} {
+    variable columnx
+    lassign [dict get $placed diff] x1 y1 x2 y2
+    set reached $xs
+    foreach end $ends {
+        if {[dict exists $columnx $end]} {
+            lappend reached [dict get $columnx $end]
+            attach $end $net $y
+        } else {
+            lappend reached $end
+        }
+    }
+    foreach x $xs {
+        if {$y - 0.16 < $y1} {
+            rect metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] $y1
+        }
+        if {$y + 0.16 > $y2} {
+            rect metal1 [expr {$x - 0.115}] $y2 [expr {$x + 0.115}] [expr {$y + 0.16}]
+        }
+        via $x $y
+    }
+    rect metal2 [expr {[tcl::mathfunc::min {*}$reached] - 0.16}] [expr {$y - 0.16}] \
+        [expr {[tcl::mathfunc::max {*}$reached] + 0.16}] [expr {$y + 0.16}]
+}
+
+proc preamp::columns {} {
+    variable points
+    variable columnx
+    variable spans
+    set joined {}
+    foreach one $points {
+        lassign $one column net y via
+        dict lappend joined [list $column $net] [list $y $via]
+    }
+    dict for {key list} $joined {
+        lassign $key column net
+        set ys [lsort -real [lmap point $list {lindex $point 0}]]
+        set low [lindex $ys 0]
+        set high [lindex $ys end]
+        dict for {other span} $spans {
+            lassign $span a b
+            if {[lindex $other 0] eq $column && $low < $b + 0.46 && $a < $high + 0.46} {
+                error "column $column: $net runs into [lindex $other 1]"
+            }
+        }
+        dict set spans $key [list $low $high]
+        set x [dict get $columnx $column]
+        rect metal1 [expr {$x - 0.16}] [expr {$low - 0.16}] [expr {$x + 0.16}] [expr {$high + 0.16}]
+        foreach point $list {
+            lassign $point y via
+            if {$via} {
+                via $x $y
+            }
+        }
+
+        # a label goes in the longest stretch between vias
+        set gap 0
+        set middle [expr {($low + $high) / 2.0}]
+        foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {
+            if {$b - $a > $gap} {
+                set gap [expr {$b - $a}]
+                set middle [expr {($a + $b) / 2.0}]
+            }
+        }
+        dict set spans $key [list $low $high $middle]
+    }
+}
+
+# gate contacts: neighbouring fingers of one net share a metal1 bar, the near
+# net takes a lane on the contacts and the far net a lane one pitch further out
+proc preamp::gates {placed letters near far} {
+    variable columnx
+    set side [dict get $placed side]
+    set pad [dict get $placed pad]
+    set hw [dict get $placed padhw]
+    set xs [dict get $placed gates]
+    set groups {}
+    set start 0
+    for {set k 1} {$k <= [llength $letters]} {incr k} {
+        if {$k == [llength $letters] || [lindex $letters $k] ne [lindex $letters $start]} {
+            lappend groups [list [lindex $letters $start] [lindex $xs $start] [lindex $xs $k-1]]
+            set start $k
+        }
+    }
+    set outer [expr {$pad + $side * 0.5}]
+    set centres {}
+    foreach group $groups {
+        lassign $group letter first last
+        rect metal1 [expr {$first - $hw}] [expr {$pad - 0.13}] [expr {$last + $hw}] [expr {$pad + 0.13}]
+        set x [expr {($first + $last) / 2.0}]
+        dict lappend centres $letter $x
+        if {$letter eq [lindex $far 0]} {
+            rect metal1 [expr {$x - 0.16}] $pad [expr {$x + 0.16}] $outer
+        }
+    }
+    foreach lane [list $near $far] y [list $pad $outer] landing {flat square} {
+        lassign $lane letter net column
+        set xs [dict get $centres $letter]
+        foreach x $xs {
+            via $x $y $landing
+        }
+        lappend xs [dict get $columnx $column]
+        attach $column $net $y
+        rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - 0.16}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + 0.16}]
+    }
+}
+
+# a dummy finger shorted on metal1 over both strips and its gate contact;
+# returns the x span of that metal
+proc preamp::short {placed} {
+    set side [dict get $placed side]
+    set pad [dict get $placed pad]
+    lassign [dict get $placed strips] s0 s1
+    lassign [dict get $placed diff] x1 y1 x2 y2
+    set edge [expr {$side > 0 ? $y2 : $y1}]
+    rect metal1 [expr {$s0 - 0.115}] [expr {$edge - $side * 0.3}] \
+        [expr {$s1 + 0.115}] [expr {$pad + $side * 0.13}]
+    return [list [expr {$s0 - 0.115}] [expr {$s1 + 0.115}]]
+}
+
+# input pair rows: a dummy at each end, in a diffusion of its own because its
+# neighbours are drains
+proc preamp::pairrow {name size letters side} {
+    return [list [make $name pfet $size [llength $letters] $side] \
+        [make ${name}_dummy_left pfet $size 1 $side] \
+        [make ${name}_dummy_right pfet $size 1 $side]]
+}
+
+proc preamp::pairwidth {row gap} {
+    lassign $row main dummy
+    lassign [dict get $main diff] a b c d
+    lassign [dict get $dummy diff] e f g h
+    return [expr {($c - $a) + 2 * ($gap + $g - $e)}]
+}
+
+proc preamp::placepair {row gap y} {
+    lassign $row main left right
+    lassign [dict get $main diff] a b c d
+    lassign [dict get $left diff] e f g h
+    set offset [expr {($c - $a) / 2.0 + $gap + ($g - $e) / 2.0}]
+    return [list [place $main 0 $y] [place $left [expr {-$offset}] $y] [place $right $offset $y]]
+}
+
+proc preamp::pattern {first second repeats} {
+    set letters {}
+    for {set k 0} {$k < $repeats} {incr k} {
+        lappend letters $first $second $second $first
+    }
+    return $letters
+}
+
+# strips under a pattern: drain of its first letter, source, drain of the
+# second letter, source, and so on
+proc preamp::pairstrips {count first second common} {
+    set nets {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend nets [lindex [list $first $common $second $common] [expr {$k % 4}]]
+    }
+    return $nets
+}
+
+proc preamp::alternate {count first second} {
+    set nets {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend nets [expr {$k % 2 ? $second : $first}]
+    }
+    return $nets
+}
+
+proc preamp::pick {xs nets net} {
+    set result {}
+    foreach x $xs each $nets {
+        if {$each eq $net} {
+            lappend result $x
+        }
+    }
+    return $result
+}
+
+# finger counts of the rows for m units, at most a given number to a row
+proc preamp::counts {m most} {
+    set rows [expr {($m + $most - 1) / $most}]
+    set result {}
+    for {set k 0} {$k < $rows} {incr k} {
+        lappend result [expr {($m * ($k + 1)) / $rows - ($m * $k) / $rows}]
+    }
+    return $result
+}
+
+proc preamp::most {width size} {
+    return [expr {max(1, int(($width - 0.29 + 1e-6) / ([dict get $size l] + 0.29)))}]
+}
+
+proc preamp::halfwidth {shape} {
+    lassign [dict get $shape diff] x1 y1 x2 y2
+    return [expr {($x2 - $x1) / 2.0}]
+}
+
+# blocks, drawn from the top down
+
+# tail mirrors in the vdd well, tap along the top; returns the well's bottom
+proc preamp::tails {rows top tailhalf} {
+    set tapy [expr {$top - 0.5}]
+    set vddx [expr {-$tailhalf - 0.36}]
+    set vbpx [expr {$tailhalf + 0.36}]
+    tap n [expr {-$tailhalf}] $tailhalf $tapy [list [expr {$vddx - 0.16}] [expr {$tailhalf - 0.06}]]
+    set diffs [list [list [expr {-$tailhalf}] [expr {$tapy - 0.17}] $tailhalf [expr {$tapy + 0.17}]]]
+    set nwells {}
+    set cursor [expr {$tapy - 0.47}]
+    set bars {}
+    foreach entry $rows {
+        lassign $entry name shape
+        lassign [reach $shape 0 2] low high
+        set row [place $shape 0 [expr {$cursor - $high}]]
+        set cursor [expr {$cursor - $high + $low - 0.3}]
+        lappend diffs [dict get $row diff]
+        lappend nwells [dict get $row nwell]
+
+        set strips [dict get $row strips]
+        set nets [alternate [expr {[llength $strips] - 1}] vdd cs]
+        lassign [lanes $row 2] supply common
+        set lowest $supply
+        lane $supply [pick $strips $nets vdd] [list $vddx] vdd $row
+        via $vddx $supply
+        if {$name eq "tail1"} {
+            lane $common [pick $strips $nets cs] Ra cs1 $row
+        } else {
+            lane $common [pick $strips $nets cs] La cs2 $row
+        }
+        set pad [dict get $row pad]
+        rect metal1 [expr {[lindex [dict get $row gates] 0] - [dict get $row padhw]}] \
+            [expr {$pad - 0.13}] [expr {$vbpx + 0.16}] [expr {$pad + 0.13}]
+        lappend bars $pad
+    }
+    rect metal1 [expr {$vddx - 0.16}] [expr {$lowest - 0.16}] [expr {$vddx + 0.16}] $tapy
+    rect metal1 [expr {$vbpx - 0.16}] [expr {[lindex $bars end] - 0.13}] \
+        [expr {$vbpx + 0.16}] [expr {[lindex $bars 0] + 0.13}]
+    pin vbp metal1 $vbpx [expr {([lindex $bars end] + [lindex $bars 0]) / 2.0}]
+    return [lindex [well $diffs $nwells $top] 1]
+}
+
+# first pair in the cs1 well: ABBA over BAAB with the gate contacts on the
+# outer sides and the tap on top; returns the well's bottom and the lowest metal
+proc preamp::first {upper lower gap top} {
+    variable columnx
+    set tapy [expr {$top - 0.5}]
+    lassign [reach [lindex $upper 0] 1 3] low high
+    set y [expr {$tapy - 0.47 - $high}]
+    set rows [list [placepair $upper $gap $y]]
+    lassign [reach [lindex $lower 0] 1 3] bottom above
+    set y [expr {$y + $low - 0.3 - $above}]
+    lappend rows [placepair $lower $gap $y]
+
+    # dummies: up to the tap and across the gap between the rows
+    set diffs {}
+    set nwells {}
+    foreach row [concat {*}$rows] {
+        lappend diffs [dict get $row diff]
+        lappend nwells [dict get $row nwell]
+    }
+    set spans {}
+    foreach index {1 2} {
+        set one [lindex $rows 0 $index]
+        set two [lindex $rows 1 $index]
+        lassign [short $one] a b
+        short $two
+        lassign [dict get $one diff] x1 y1 x2 y2
+        rect metal1 $a [expr {$y2 - 0.3}] $b $tapy
+        lassign [dict get $two diff] x1 q1 x2 q2
+        rect metal1 $a [expr {$q2 - 0.3}] $b [expr {$y1 + 0.3}]
+        lappend spans $a $b
+    }
+    set x1 [lindex [dict get [lindex $rows 0 1] diff] 0]
+    set x2 [lindex [dict get [lindex $rows 0 2] diff] 2]
+    tap n $x1 $x2 $tapy [list [lindex $spans 0] [expr {[dict get $columnx Ra] + 0.16}]]
+    attach Ra cs1 $tapy 0
+    lappend diffs [list $x1 [expr {$tapy - 0.17}] $x2 [expr {$tapy + 0.17}]]
+
+    set drains {A mid_n B mid_p}
+    set columns {mid_n Rb mid_p Lb}
+    set inputs {A {inp Lc} B {inn Rc}}
+    foreach row $rows order {{A B} {B A}} {
+        lassign $row main left right
+        set strips [dict get $main strips]
+        set count [expr {[llength $strips] - 1}]
+        lassign $order near far
+        set one [dict get $drains $near]
+        set two [dict get $drains $far]
+        set nets [pairstrips $count $one $two cs1]
+        lassign [lanes $main 3] y1 y2 y3
+        lane $y1 [pick $strips $nets $one] [dict get $columns $one] $one $main
+        lane $y2 [concat [lindex [dict get $left strips] 1] [pick $strips $nets cs1] \
+            [lindex [dict get $right strips] 0]] {} cs1 $main
+        lane $y3 [pick $strips $nets $two] [dict get $columns $two] $two $main
+        gates $main [pattern $near $far [expr {$count / 4}]] \
+            [list $near {*}[dict get $inputs $near]] [list $far {*}[dict get $inputs $far]]
+    }
+    set pad [dict get [lindex $rows 0 0] pad]
+    pin inp metal2 [expr {[dict get $columnx Lc] + 0.25}] $pad
+    pin inn metal2 [expr {[dict get $columnx Rc] - 0.25}] [expr {$pad + 0.5}]
+    return [list [lindex [well $diffs $nwells $top] 1] [expr {$y + $bottom}]]
+}
+
+# second pair in the cs2 well: ABBA, gate contacts on top, tap below; the
+# well stays 2 um from the first; returns the well's bottom and the lowest metal
+proc preamp::second {pair gap limit wellbottom} {
+    variable columnx
+    set shape [lindex $pair 0]
+    lassign [reach $shape 1 3] low high
+    set placed [at $shape 0 0]
+    set top [expr {max([lindex [dict get $placed diff] 3] + 0.33, [lindex [dict get $placed nwell] 3])}]
+    set y [expr {min($limit - 0.3 - $high, $wellbottom - 2.0 - $top)}]
+    set row [placepair $pair $gap $y]
+    lassign $row main left right
+    set tapy [expr {$y + $low - 0.47}]
+
+    set diffs {}
+    set nwells {}
+    set spans {}
+    foreach one $row {
+        lappend diffs [dict get $one diff]
+        lappend nwells [dict get $one nwell]
+    }
+    foreach dummy [list $left $right] {
+        lassign [short $dummy] a b
+        rect metal1 $a $tapy $b [expr {[lindex [dict get $dummy diff] 1] + 0.3}]
+        lappend spans $a $b
+    }
+    set x1 [lindex [dict get $left diff] 0]
+    set x2 [lindex [dict get $right diff] 2]
+    tap n $x1 $x2 $tapy [list [lindex $spans 0] [lindex $spans end]]
+    lappend diffs [list $x1 [expr {$tapy - 0.17}] $x2 [expr {$tapy + 0.17}]]
+
+    set strips [dict get $main strips]
+    set count [expr {[llength $strips] - 1}]
+    set nets [pairstrips $count pre_n pre_p cs2]
+    lassign [lanes $main 3] y1 y2 y3
+    lane $y1 [pick $strips $nets pre_n] Rc pre_n $main
+    lane $y2 [concat [lindex [dict get $left strips] 1] [pick $strips $nets cs2] \
+        [lindex [dict get $right strips] 0]] La cs2 $main
+    lane $y3 [pick $strips $nets pre_p] Lc pre_p $main
+    gates $main [pattern A B [expr {$count / 4}]] {A mid_p Lb} {B mid_n Rb}
+    return [list [lindex [well $diffs $nwells] 1] [expr {$tapy - 0.17}]]
+}
+
+# diode loads and cross-coupled pairs of both stages on the substrate, p side
+# row, cross row, n side row; returns the lowest metal
+proc preamp::loads {rows limit wellbottom} {
+    variable columnx
+    set cursor [expr {min($limit - 0.3, $wellbottom - 0.6)}]
+    set opening 1
+    foreach stage {1 2} outp {mid_p pre_p} outn {mid_n pre_n} left {Lb Lc} right {Rb Rc} {
+        foreach kind [list load${stage}p cross$stage load${stage}n] {
+            foreach shape [dict get $rows $kind] {
+                set cross [string match cross* $kind]
+                lassign [reach $shape $cross 2] low high
+                set y [expr {$cursor - $high}]
+                if {$opening} {
+                    # n diffusion must stay 0.43 um from an HV well
+                    set y [expr {min($y, $wellbottom - 0.6 - [lindex [dict get [at $shape 0 0] diff] 3])}]
+                    set opening 0
+                }
+                set row [place $shape 0 $y]
+                set cursor [expr {$y + $low - 0.3}]
+                set strips [dict get $row strips]
+                set count [expr {[llength $strips] - 1}]
+                lassign [lanes $row 2] y1 y2
+                if {$cross} {
+                    set m [expr {$count / 2}]
+                    set nets {}
+                    for {set k 0} {$k <= $count} {incr k} {
+                        if {$k <= $m} {
+                            lappend nets [expr {($m - $k) % 2 ? $outp : "vss"}]
+                        } else {
+                            lappend nets [expr {($k - $m) % 2 ? $outn : "vss"}]
+                        }
+                    }
+                    gates $row [concat [lrepeat $m P] [lrepeat $m N]] \
+                        [list P $outn $right] [list N $outp $left]
+                    lane $y1 [pick $strips $nets $outp] $left $outp $row
+                    lane $y1 [pick $strips $nets $outn] $right $outn $row
+                    lane $y2 [pick $strips $nets vss] {La Ra} vss $row
+                    continue
+                }
+
+                # diode: drains run up into the bar over the gate contacts
+                if {[string index $kind end] eq "p"} {
+                    set out $outp
+                    set column $left
+                } else {
+                    set out $outn
+                    set column $right
+                }
+                set nets [alternate $count $out vss]
+                set drains [pick $strips $nets $out]
+                set gates [dict get $row gates]
+                set pad [dict get $row pad]
+                set hw [dict get $row padhw]
+                set x1 [expr {min([tcl::mathfunc::min {*}$drains] - 0.115, [lindex $gates 0] - $hw)}]
+                set x2 [expr {max([tcl::mathfunc::max {*}$drains] + 0.115, [lindex $gates end] + $hw)}]
+                rect metal1 $x1 [expr {$pad - 0.13}] $x2 [expr {$pad + 0.13}]
+                set top [lindex [dict get $row diff] 3]
+                foreach x $drains {
+                    rect metal1 [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] $pad
+                }
+                set x [expr {[dict get $columnx $column] < 0 ? $x1 + 0.16 : $x2 - 0.16}]
+                via $x $pad flat
+                rect metal2 $x [expr {$pad - 0.16}] [dict get $columnx $column] [expr {$pad + 0.16}]
+                attach $column $out $pad
+                lane $y1 [pick $strips $nets vss] {La Ra} vss $row
+            }
+        }
+    }
+    return $cursor
+}
+
+# p+ substrate ring on the given centre line, contacted up to metal1, with
+# vias into the vss rail along the bottom side
+proc preamp::guard {x1 y1 x2 y2} {
+    set metal [list [expr {$x1 - 0.16}] [expr {$x2 + 0.16}]]
+    tap p [expr {$x1 - 0.17}] [expr {$x2 + 0.17}] $y1 $metal
+    tap p [expr {$x1 - 0.17}] [expr {$x2 + 0.17}] $y2 $metal
+    foreach x [list $x1 $x2] {
+        rect mvpsd [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2
+        rect locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+        rect metal1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+        rect mvpsc [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
+        rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
+    }
+    set count [expr {max(1, int($x2 - $x1 - 0.5))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        via [expr {$x1 + 0.25 + ($x2 - $x1 - 0.5) * $k / $count}] $y1
+    }
+}
+
+proc preamp::main {root design build} {
+    variable unit
+    variable magdir
+    variable instances
+    variable columnx
+    variable spans
+
+    lappend ::auto_path [file join $root pengm]
+    package require pengm
+    set devices [dict get [pengm::design::sizes $design preamp] preamp]
+    if {[dict get $devices in1 m] % 4} {
+        error "$design: preamp.in1.m: [dict get $devices in1 m] is not a multiple of 4,\
+            which the two common-centroid rows need"
+    }
+    if {[dict get $devices in2 m] % 2} {
+        error "$design: preamp.in2.m: [dict get $devices in2 m] is not even,\
+            which the interdigitated row needs"
+    }
+
+    set magdir [file join $build mag]
+    file mkdir $magdir
+    file delete {*}[glob -nocomplain -directory $magdir *.mag]
+    puts "preamp: drawing from $design"
+
+    drc off
+    cellname create preamp
+    load preamp
+    units internal
+    snap internal
+    box values 0 0 0 0
+
+    # rows
+    set gap 0.32
+    set in1 [dict get $devices in1]
+    set in2 [dict get $devices in2]
+    set upper [pairrow in1_upper $in1 [pattern A B [expr {[dict get $in1 m] / 4}]] top]
+    set lower [pairrow in1_lower $in1 [pattern B A [expr {[dict get $in1 m] / 4}]] bottom]
+    set pair [pairrow in2 $in2 [pattern A B [expr {[dict get $in2 m] / 2}]] top]
+    set widest [expr {max([pairwidth $upper $gap], [pairwidth $pair $gap])}]
+
+    set tailrows {}
+    set tailhalf 0
+    foreach name {tail1 tail2} {
+        set size [dict get $devices $name]
+        set k 0
+        foreach count [counts [dict get $size m] [most $widest $size]] {
+            set shape [make ${name}_[incr k] pfet $size $count top]
+            lappend tailrows [list $name $shape]
+            set tailhalf [expr {max($tailhalf, [halfwidth $shape])}]
+        }
+    }
+
+    set half [expr {$widest / 2.0}]
+    set loadrows {}
+    foreach stage {1 2} {
+        set size [dict get $devices load$stage]
+        foreach side {p n} {
+            set k 0
+            foreach count [counts [dict get $size m] [most $widest $size]] {
+                set shape [make load${stage}${side}_[incr k] nfet $size $count top]
+                dict lappend loadrows load$stage$side $shape
+                set half [expr {max($half, [halfwidth $shape])}]
+            }
+        }
+        set size [dict get $devices cross$stage]
+        set k 0
+        foreach count [counts [dict get $size m] [expr {max(1, [most $widest $size] / 2)}]] {
+            set shape [make cross${stage}_[incr k] nfet $size [expr {2 * $count}] top]
+            dict lappend loadrows cross$stage $shape
+            set half [expr {max($half, [halfwidth $shape])}]
+        }
+    }
+
+    # three columns a side, a innermost; the tail block keeps its vdd and vbp
+    # wires inside them
+    set inner [expr {max($half + 0.2, $tailhalf + 0.7)}]
+    foreach name {a b c} k {0 1 2} {
+        set x [expr {$inner + 0.16 + 0.46 * $k}]
+        dict set columnx L$name [expr {-$x}]
+        dict set columnx R$name $x
+    }
+    set outer [expr {$inner + 1.24}]
+
+    # blocks
+    set top 0.0
+    set wellbottom [tails $tailrows $top $tailhalf]
+    lassign [first $upper $lower $gap [expr {$wellbottom - 2.0}]] wellbottom reached
+    lassign [second $pair $gap $reached $wellbottom] wellbottom reached
+    set reached [loads $loadrows $reached $wellbottom]
+
+    # vss column ends in the bottom rail
+    set railtop [expr {$reached - 0.1}]
+    set viay [expr {$railtop - 0.16}]
+    attach La vss $viay
+    attach Ra vss $viay
+    columns
+    foreach {net column} {mid_p Lb mid_n Rb pre_p Lc pre_n Rc} {
+        set x [dict get $columnx $column]
+        pin $net metal1 $x [lindex [dict get $spans [list $column $net]] 2]
+    }
+
+    # guard ring, with the rails over its top and bottom sides
+    set ringx [expr {$outer + 0.32}]
+    set ringtop [expr {$top + 0.67}]
+    set ringbottom [expr {$viay - 0.53}]
+    guard [expr {-$ringx}] $ringbottom $ringx $ringtop
+
+    set edge [expr {$ringx + 0.17}]
+    set tapy [expr {$top - 0.5}]
+    rect metal2 [expr {-$edge}] [expr {$tapy - 0.16}] $edge [expr {$ringtop + 0.17}]
+    for {set x [expr {0.5 - $tailhalf}]} {$x < $tailhalf - 0.3} {set x [expr {$x + 1.0}]} {
+        via $x $tapy
+    }
+    rect metal2 [expr {-$edge}] [expr {$ringbottom - 0.17}] $edge $railtop
+    pin vdd metal2 0 $ringtop
+    pin vss metal2 0 $viay
+
+    # origin at the lower left corner: paint and labels in one move, then the
+    # instances, which select area leaves out
+    set dx [internal $edge]
+    set dy [internal [expr {0.17 - $ringbottom}]]
+    box values [internal [expr {-$edge - 1}]] [internal [expr {$ringbottom - 1}]] \
+        [internal [expr {$edge + 1}]] [internal [expr {$ringtop + 1}]]
+    magic::select area *,labels
+    box values 0 0 0 0
+    move to $dx $dy
+    foreach name $instances {
+        magic::select cell $name
+        box values 0 0 0 0
+        move to $dx $dy
+    }
+    magic::select clear
+
+    cd $magdir
+    save preamp
+    gds write [file join $build preamp.gds]
+    set width [expr {2 * $unit * [internal $edge]}]
+    set height [expr {$unit * ([internal [expr {$ringtop + 0.17}]] - [internal [expr {$ringbottom - 0.17}]])}]
+    puts [format "preamp: %.2f x %.2f um (%.0f um2), wrote %s" $width $height \
+        [expr {$width * $height}] [file join $build preamp.gds]]
+}
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+if {[info exists pengm_design]} {
+    set design $pengm_design
+} elseif {[info exists ::env(PENGM_DESIGN)] && $::env(PENGM_DESIGN) ne ""} {
+    set design $::env(PENGM_DESIGN)
+} else {
+    set design [file join $root design comparator.tcl]
+}
+set build [file join $root build comparator]
+if {[info exists ::env(PENGM_LAYOUT_OUT)] && $::env(PENGM_LAYOUT_OUT) ne ""} {
+    set build [file normalize $::env(PENGM_LAYOUT_OUT)]
+}
+if {[catch {preamp::main $root $design $build} message]} {
+    puts stderr $message
+    exit 1
+}
+quit -noprompt

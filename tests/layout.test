@@ -1,0 +1,56 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# the layout script in batch Magic, on a design file of the cases, into a scratch folder
+proc draw {name} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set out [file join $::root build tests layout $name]
+    file delete -force $out
+    file mkdir $out
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set status [catch {
+        exec env PENGM_DESIGN=[case $name] PENGM_LAYOUT_OUT=$out \
+            magic -dnull -noconsole -rcfile $rc [file join $::root layout preamp.tcl] << "" 2>@1
+    } output]
+    return [list $status $output [file exists [file join $out preamp.gds]]]
+}
+
+test layout-read-1 {a garbled value stops the layout with its key} -body {
+    lassign [draw preamp_garbled_value] status output written
+    list $status [regexp {preamp_garbled_value.tcl:6: preamp.load1.w: '1,5' is not a number} $output] $written
+} -result {1 1 0}
+
+test layout-read-2 {a missing key stops the layout with its key} -body {
+    lassign [draw preamp_missing_key] status output written
+    list $status [regexp {preamp.in1.l: missing} $output] $written
+} -result {1 1 0}
+
+test layout-read-3 {a kit that is not on this machine stops the layout} -body {
+    lassign [draw preamp_nokit] status output written
+    list $status [regexp {kit: unknown kit 'nokit'} $output] $written
+} -result {1 1 0}
+
+test layout-read-4 {a width below the kit minimum stops the layout} -body {
+    lassign [draw preamp_w_below_min] status output written
+    list $status [regexp {preamp.cross2.w: 0.41 um is below the kit minimum} $output] $written
+} -result {1 1 0}
+
+test layout-read-5 {a first pair that does not split into ABBA rows is refused} -body {
+    lassign [draw preamp_in1_odd_count] status output written
+    list $status [regexp {preamp.in1.m} $output] $written
+} -result {1 1 0}
+
+test layout-read-6 {a second pair that does not interdigitate is refused} -body {
+    lassign [draw preamp_in2_odd_count] status output written
+    list $status [regexp {preamp.in2.m} $output] $written
+} -result {1 1 0}
+
+test layout-read-7 {grid-snapped and minimum sizes are drawn} -body {
+    lassign [draw preamp_good] status output written
+    list $status $written
+} -result {0 1}
+
+cleanupTests
