@@ -53,4 +53,24 @@ test layout-read-7 {grid-snapped and minimum sizes are drawn} -body {
     list $status $written
 } -result {0 1}
 
+# unit sizes of every device that Magic extracts from a drawn case
+proc extracted_sizes {name} {
+    set folder [file join $::root build tests layout $name mag]
+    set script [file join $folder extract.tcl]
+    set channel [open $script w]
+    puts $channel "load preamp\nextract all\next2spice lvs\next2spice\nquit -noprompt"
+    close $channel
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    exec sh -c "cd '$folder' && magic -dnull -noconsole -rcfile '$rc' extract.tcl </dev/null >extract.out 2>&1"
+    set channel [open [file join $folder preamp.spice] r]
+    set text [read $channel]
+    close $channel
+    return [lsort -unique [regexp -all -inline {w=\S+ l=\S+} $text]]
+}
+
+test layout-sizes-1 {the drawn units carry the grid-snapped sizes} -body {
+    lassign [draw preamp_good] status output written
+    extracted_sizes preamp_good
+} -result {{w=0.42 l=0.5} {w=0.42 l=4} {w=1 l=3} {w=2 l=2} {w=4 l=1} {w=4 l=1.01}}
+
 cleanupTests
