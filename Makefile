@@ -21,6 +21,7 @@ $(COMPARATOR)/preamp.gds: layout/preamp.tcl $(DESIGN) $(PENGM)
 
 signoff: netlist layout
 	signoff run signoff/comparator.toml
+	@cat build/signoff/comparator/spec/table.md
 
 test: netlist
 	tclsh tests/all.tcl

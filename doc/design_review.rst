@@ -29,7 +29,7 @@ First round
      - After a 75 mV step the clipped preamplifier slews before it settles, so a strobe at 7.6 pole time constants repeats the old decision, and a bench that strobes at the solver's own time cannot see it.
      - high
      - A slew term in the recovery time, a strobe at 1.3 times the recovery at the slowest corner, v(pre_p, pre_n) printed at the strobe, and the earliest right strobe found by bisection in the prediction check.
-     - stretch row preamp_recovery (266 ns on the first sizes at tt, schematic); decision row and recovery prediction (planned)
+     - stretch row preamp_recovery (355 ns on the extracted first sizes at tt); decision row and recovery prediction (planned)
    * - DR-4
      - The oscillator was predicted about twice too fast, because the beta multiplier's second device was taken at zero source-bulk voltage and the stage travel was taken as vdd/2.
      - high
@@ -92,7 +92,7 @@ Second round
      - One stage gave a gain of 7.2, so the latch pair needed 20 um2 per device, while a StrongARM latch of 2 um2 already kicked 3.9 mV back into a 20 kohm source.
      - high
      - Two gain stages and a double-tail latch.
-     - preamp_gain stretch row (23.8 on the schematic at tt); kickback and offset rows (planned)
+     - preamp_gain stretch row (23.8 extracted at tt); kickback and offset rows (planned)
    * - DR-14
      - ngspice 45 aborts .noise when the output names a net inside an instance.
      - medium
@@ -142,7 +142,7 @@ Cases read from the plan and the specification
      - The latch is not built yet. Its output stage must hold through the reset (a NOR set-reset latch, or inverters ahead of the NAND latch), and the decision bench must time both output directions and check that out holds until the next strobe.
      - pending row pengm:block:comparator:output_latch; decision row in both directions (planned)
    * - RC-2
-     - The plan lets switches equalise the stage outputs at the step start and then counts no slew, but no port drives them, and a pulse of one 25 ns clock would still eat a third of a 75 ns strobe delay. On the first preamplifier sizes, the recovery after a 75 mV clipping step to 0.5 mV overdrive is 266 ns without equalisation. With a one-clock pulse on nfet switches across both stages it is 86 ns at tt and 103 ns at ss_hot on the schematic (``bin/pengm spice benches/study/preamp_equalisation.spice -corner ss -temp 125 -vdd 3.0``), so the pulse alone does not fit the decision row either.
+     - The plan lets switches equalise the stage outputs at the step start and then counts no slew, but no port drives them, and a pulse of one 25 ns clock would still eat a third of a 75 ns strobe delay. On the first preamplifier sizes, the recovery after a 75 mV clipping step to 0.5 mV overdrive is 266 ns on the schematic and 355 ns on the extracted layout at tt without equalisation. With a one-clock pulse on nfet switches across both stages it is 86 ns at tt and 103 ns at ss_hot on the schematic (``bin/pengm spice benches/study/preamp_equalisation.spice -corner ss -temp 125 -vdd 3.0``), so the pulse alone does not fit the decision row either.
      - high
      - Open. The comparator needs an eq port timed in whole sequencer clocks, a recovery equation that adds the pulse length over the clock spread, and a faster preamplifier within the 8 uA supply row. The solver must never set the slew term to zero unless eq is driven in every bench.
      - stretch row preamp_recovery at every corner; pending row pengm:block:comparator:equalisation

@@ -66,7 +66,7 @@ g_ds on one output     0.21 uS           0.10 uS
 A_i                    5.20              4.55
 =====================  ================  ================
 
-The calculation gives A = 5.20 x 4.55 = 23.7 at tt and 27 C. The preamp testbench gives 23.8 on the schematic at tt (``signoff sim signoff/comparator.toml preamp --corner tt --schematic``), and the stretch row preamp_gain prints the figure of the extracted layout at every corner.
+The calculation gives A = 5.20 x 4.55 = 23.7 at tt and 27 C. The preamp testbench gives 23.8 at tt, on the schematic and on the extracted layout alike, because the extraction adds only capacitance and the gain is read at 100 Hz.
 
 Headroom
 --------
@@ -86,7 +86,24 @@ V_SD of in2 (drain at 1.03 V)   1.21 V            1.21 V
 
 At the top of the input range tail1 keeps 0.32 V, which is 0.19 V above its V_DSAT. At the bottom the pair's drain sits 0.76 V above its gate, less than its threshold, so the pair stays saturated with 0.42 V across it. The second stage's input is the first stage's output common mode, which is set by the diodes and does not follow the input, so the second stage has the same headroom over the whole range.
 
+Extracted figures
+-----------------
+
+The stretch rows preamp_gain, preamp_current and preamp_recovery print these figures of the extracted layout at every corner of the comparator. They were made by ``make`` at commit da09d07, which runs ``signoff run signoff/comparator.toml``.
+
+=======  ==========  ============  =============
+Corner   Gain (V/V)  Current (uA)  Recovery (ns)
+=======  ==========  ============  =============
+tt       23.8        4.56          355
+ss_hot   24.1        4.54          391
+ss_cold  23.8        4.39          357
+ff_hot   22.8        4.80          353
+ff_cold  22.8        4.62          323
+=======  ==========  ============  =============
+
+The layout is 13.11 um wide and 44.84 um tall, and signoff reports 616 um2 for the preamp cell, with the implant and thick-oxide margins.
+
 Recovery
 --------
 
-A single-slope step of 75 mV drives both stages far outside their linear range, and the cross-coupled loads clip the outputs near V_GS of the diodes. After a step from 75 mV below the trip point to 0.5 mV above it, the output of these first sizes needs 266 ns on the schematic at tt to come within 10 percent of its final value (``signoff sim signoff/comparator.toml preamp_recovery --corner tt --schematic``). That is far beyond the three sequencer clocks (75 ns) that a decision of 100 ns allows. The stretch row preamp_recovery prints the figure at every corner of the extracted layout. The cure is part of the comparator's equation set and is described in the design review.
+A single-slope step of 75 mV drives both stages far outside their linear range, and the cross-coupled loads clip the outputs near V_GS of the diodes. After a step from 75 mV below the trip point to 0.5 mV above it, the output of these first sizes needs 266 ns on the schematic at tt to come within 10 percent of its final value (``signoff sim signoff/comparator.toml preamp_recovery --corner tt --schematic``), and 323 to 391 ns on the extracted layout. That is far beyond the three sequencer clocks (75 ns) that a decision of 100 ns allows. The cure is part of the comparator's equation set and is described in the design review.
