@@ -21,7 +21,7 @@ $(COMPARATOR)/preamp.gds: layout/preamp.tcl $(DESIGN) $(PENGM)
 
 signoff: netlist layout
 	signoff run signoff/comparator.toml
-	@cat build/signoff/comparator/spec/table.md
+	@cat build/signoff/comparator/spec/table.md build/signoff/comparator/spec/values.csv
 
 test: netlist
 	tclsh tests/all.tcl
