@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second round followed the move to a two-stage preamplifier and a double-tail latch. A later set of cases was found by reading the plan and the specification, and each was then run as the shortest simulation that shows it. Every finding is kept below with its failing case, its severity, the fix, and the test or run that covers it. A cover marked planned does not exist yet.
+The plan was reviewed against the requirements before design work, and a second round followed the move to a two-stage preamplifier and a double-tail latch. A later set of cases came from a reading of the plan and the specification. Where the part exists, such a case was run as the shortest simulation that shows it, and where it does not, its rule is recorded for the part and the case is an open item. Every finding is kept below with its failing case, its severity, the fix, and the test or run that covers it. A cover marked planned does not exist yet.
 
 First round
 -----------

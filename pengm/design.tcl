@@ -99,6 +99,10 @@ proc pengm::design::device {source keys kit} {
     return $result
 }
 
+proc pengm::design::strength {size} {
+    return [expr {[dict get $size w] / [dict get $size l] * [dict get $size m]}]
+}
+
 # sizes of one block, checked
 proc pengm::design::sizes {path block} {
     variable devices
@@ -114,6 +118,20 @@ proc pengm::design::sizes {path block} {
     foreach name [dict get $devices $block] {
         dict set sizes $block $name [device $source [list $block $name] $kit]
     }
+
+    # a ratio above 0.5 lets mismatch push a load into hysteresis
+    if {$block eq "preamp"} {
+        foreach stage {1 2} {
+            set load [dict get $sizes preamp load$stage]
+            set cross [dict get $sizes preamp cross$stage]
+            set ratio [expr {[strength $cross] / [strength $load]}]
+            if {$ratio > 0.5 + 1e-9} {
+                fail $source [list preamp cross$stage] [format \
+                    "cross-coupled ratio r = %.3g to load$stage is above 0.5" $ratio]
+            }
+        }
+    }
+
     dict set sizes bench ref [device $source {bench ref} $kit]
     set iref [number $source {bench iref}]
     if {$iref <= 0} {

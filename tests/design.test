@@ -8,8 +8,9 @@ test design-grid-1 {widths and lengths snap to the 0.01 um grid} -body {
 } -result {{w 4.00 l 1.01 m 4} 0.42}
 
 test design-min-1 {kit minimum width and length are accepted} -body {
-    dict get [pengm::design::sizes [case preamp_good] preamp] preamp cross2
-} -result {w 0.42 l 0.50 m 1}
+    set sizes [pengm::design::sizes [case preamp_good] preamp]
+    list [dict get $sizes preamp cross2 w] [dict get $sizes preamp in2 l]
+} -result {0.42 0.50}
 
 test design-min-2 {width one step below the kit minimum} -body {
     preamp_error preamp_w_below_min
@@ -21,7 +22,7 @@ test design-min-3 {width that rounds below the kit minimum} -body {
 
 test design-min-4 {length one step below the kit minimum} -body {
     preamp_error preamp_l_below_min
-} -match glob -result {*preamp_l_below_min.tcl:11: preamp.cross2.l: 0.49 um is below the kit minimum of 0.5 um}
+} -match glob -result {*preamp_l_below_min.tcl:9: preamp.in2.l: 0.49 um is below the kit minimum of 0.5 um}
 
 test design-missing-1 {a missing key is named} -body {
     preamp_error preamp_missing_key
@@ -42,6 +43,19 @@ test design-garbled-3 {an unbalanced file is refused as a whole} -body {
 test design-kit-1 {a kit that is not on this machine is refused} -body {
     preamp_error preamp_nokit
 } -match glob -result {*preamp_nokit.tcl:2: kit: unknown kit 'nokit'*}
+
+test design-ratio-1 {a cross-coupled ratio just past 0.5 is refused} -body {
+    preamp_error preamp_ratio_above_half
+} -match glob -result {*preamp_ratio_above_half.tcl:7: preamp.cross1: cross-coupled ratio r = 0.51 to load1 is above 0.5}
+
+test design-ratio-2 {the ratio counts the length too} -body {
+    preamp_error preamp_ratio2_above_half
+} -match glob -result {*preamp_ratio2_above_half.tcl:11: preamp.cross2: cross-coupled ratio r = 0.505 to load2 is above 0.5}
+
+test design-ratio-3 {a ratio of exactly 0.5 is accepted} -body {
+    set sizes [pengm::design::sizes [file join $root design comparator.tcl] preamp]
+    list [dict get $sizes preamp cross1 m] [dict get $sizes preamp load1 m]
+} -result {1 2}
 
 test design-file-1 {a missing design file is refused} -body {
     preamp_error no_such_case

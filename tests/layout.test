@@ -71,6 +71,6 @@ proc extracted_sizes {name} {
 test layout-sizes-1 {the drawn units carry the grid-snapped sizes} -body {
     lassign [draw preamp_good] status output written
     extracted_sizes preamp_good
-} -result {{w=0.42 l=0.5} {w=0.42 l=4} {w=1 l=3} {w=2 l=2} {w=4 l=1} {w=4 l=1.01}}
+} -result {{w=0.42 l=4} {w=0.42 l=8} {w=1 l=3} {w=2 l=2} {w=4 l=0.5} {w=4 l=1.01}}
 
 cleanupTests
