@@ -26,7 +26,7 @@ proc pengm::design::read {path} {
     if {[catch {dict size $body}]} {
         error "$path: not a dict of keys and values (unbalanced braces or an odd number of words)"
     }
-    return [dict create path $path text $body design $body]
+    return [dict create path $path text $body]
 }
 
 # line of the first occurrence of a key path, for messages
@@ -53,7 +53,7 @@ proc pengm::design::fail {source keys message {where ""}} {
 }
 
 proc pengm::design::value {source keys} {
-    set design [dict get $source design]
+    set design [dict get $source text]
     set parent {}
     foreach key $keys {
         if {[catch {dict exists $design {*}$parent $key} found]} {
