@@ -3,10 +3,17 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PENGM = bin/pengm $(wildcard pengm/*.tcl)
 DESIGN = design/comparator.tcl
 COMPARATOR = build/comparator
+CHAR = build/char
 
-.PHONY: all netlist layout signoff test clean
+.PHONY: all char netlist layout signoff test clean
 
-all: signoff
+all: char signoff
+
+char: $(CHAR)/complete
+
+$(CHAR)/complete: char/sweep.spice char/plot.gnuplot $(PENGM)
+	tclsh bin/pengm char -out $(CHAR)
+	touch $@
 
 netlist: $(COMPARATOR)/preamp.spice
 
@@ -23,7 +30,7 @@ signoff: netlist layout
 	signoff run signoff/comparator.toml
 	@cat build/signoff/comparator/spec/table.md build/signoff/comparator/spec/values.csv
 
-test: netlist
+test: netlist char
 	tclsh tests/all.tcl
 
 clean:

@@ -57,3 +57,26 @@ proc pengm::models::section {library corner} {
     }
     error "$library: no section '$corner'"
 }
+
+# the kit pairs its passive corners with typical devices only, so a process
+# section takes the wanted resistor and capacitor files by name
+proc pengm::models::passive {text res cap} {
+    set names {typical {nom typical} low {low low} high {high high}}
+    foreach {kind setting} [list res $res cap $cap] {
+        if {![dict exists $names $setting]} {
+            error "$kind setting '$setting' is not one of: [join [dict keys $names] {, }]"
+        }
+    }
+    lassign [dict get $names $res] res_parameters res_files
+    lassign [dict get $names $cap] cap_parameters cap_files
+    set swaps [list \
+        parameters_res_nom.spice parameters_res_$res_parameters.spice \
+        parameters_cap_nom.spice parameters_cap_$cap_parameters.spice \
+        res_typical__cap_typical res_${res_files}__cap_$cap_files]
+    foreach {from to} $swaps {
+        if {[string first $from $text] < 0} {
+            error "the model section names no $from to replace"
+        }
+    }
+    return [string map $swaps $text]
+}
