@@ -124,8 +124,8 @@ Second round
      - The kickback bench adds the flipping-step case and reports the worse of the two.
      - kickback row (planned)
 
-Cases read from the plan and the specification
-----------------------------------------------
+Cases read from the plan and the specification, or measured
+-----------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -146,3 +146,9 @@ Cases read from the plan and the specification
      - high
      - Open. The comparator needs an eq port timed in whole sequencer clocks, a recovery equation that adds the pulse length over the clock spread, and a faster preamplifier within the 8 uA supply row. The solver must never set the slew term to zero unless eq is driven in every bench.
      - stretch row preamp_recovery at every corner; pending row pengm:block:comparator:equalisation
+   * - RC-3
+     - The plan (DR-8, DR-12) expects the xhigh_po sheet resistance to fall by a factor of 1.5 from -40 to 125 C and mixes in a poly resistor of positive coefficient to cancel it. The kit's xhigh_po body is a resistor whose value is an expression, and ngspice 45 applies no tc1 or tc2 to such a resistor, so in every simulation the sheet resistance stays at 2000 ohm/sq from -40 to 125 C, where the kit's temperature law gives 2344 to 1560 ohm/sq (passive table of ``bin/pengm char`` at commit f2e6439). In the same simulator res_high_po rises from 2514 to 2726 ohm, res_generic_nd from 1071 to 1352 ohm and res_generic_po from 482 to 559 ohm over the range (w of 1 to 1.41 um, l of 10 um, tt). A bias compensated for the real xhigh_po slope would therefore be signed off with a slope that silicon does not have, and a compensation shown in simulation would not hold on silicon.
+     - high for the oscillator
+     - Open, for the oscillator's equation set. Its resistor values come from the passive table, which records what the simulator does. The bias resistor should be of a type whose model carries its coefficient in ngspice (res_high_po or a diffusion resistor), so that the signed-off temperature behaviour is the one silicon has, and the passive table gains that type before the oscillator is sized. Every datasheet figure that rests on xhigh_po must say that its temperature coefficient is absent.
+     - test char-passive-3 (listed as a miss in signoff/pending); frequency and stability rows of the oscillator (planned)
+

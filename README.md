@@ -2,14 +2,16 @@
 
 pengm sizes the column read-out of a 3.3 V image sensor on SKY130. It turns gm/ID tables and design equations into SPICE netlists and Magic layouts of two blocks, the column comparator of a two-step single-slope/SAR converter and the ring oscillator that clocks the column sequencer. Only nfet_g5v0d10v5 and pfet_g5v0d10v5 of sky130A are used as transistors, and every block must hold its figures from 3.0 to 3.6 V and from -40 to 125 C after extraction.
 
-The first cell built is the comparator's preamplifier. Its sizes are held in design/comparator.tcl, its netlist is written by `bin/pengm netlist preamp`, and its layout is drawn by layout/preamp.tcl in Magic. The manual is in doc/ (reStructuredText).
+The device tables that the sizing reads are written by `bin/pengm char` from ngspice sweeps of both devices at every process corner, temperature and supply (doc/characterisation.rst). The first cell built is the comparator's preamplifier. Its sizes are held in design/comparator.tcl, its netlist is written by `bin/pengm netlist preamp`, and its layout is drawn by layout/preamp.tcl in Magic. The manual is in doc/ (reStructuredText).
 
 ## Commands
 
 | Command | Does |
 |---|---|
-| `make` | writes the netlists and layouts of every block from source under build/, and signs each off with `signoff run` |
+| `make` | characterises both devices, writes the netlists and layouts of every block from source under build/, and signs each off with `signoff run` |
 | `make test` | runs the unit tests (tests/all.tcl), which end with the line `N passed, N failed` |
+
+`bin/pengm char ?-out DIR? ?-corners LIST? ?-jobs N? ?-reference 0|1? ?-plot 0|1?` runs char/sweep.spice once for each process corner, side by side (as many at a time as the machine has cores, unless `-jobs` says otherwise), and writes the device, noise, mismatch and passive tables under build/char/CORNER, with a plot of the tt curves (build/char/tt_gmid.png, made with gnuplot). `bin/pengm char-corner CORNER` runs one corner alone. With `-reference 1` the tt corner is also run alone through its expanded model section and through ngspice's `.lib`, and both times are printed.
 
 `bin/pengm netlist preamp ?-design FILE? ?-out DIR?` writes the preamplifier's subcircuit (preamp.spice) and the bias parameters of its testbenches (bench.param). A design file that cannot be read is refused with its file, line and key.
 
@@ -18,13 +20,25 @@ The first cell built is the comparator's preamplifier. Its sizes are held in des
 | Tool | Used for |
 |---|---|
 | tclsh 8.6 with tcllib and tcltest | pengm itself and its tests |
-| ngspice 45 | testbenches |
+| ngspice 45 | characterisation and testbenches |
+| gnuplot | the characterisation plot (Debian's gnuplot-nox) |
 | Magic 8.3 | layout, extraction |
 | Netgen | LVS |
 | signoff | the project's sign-off (DRC, LVS, extraction, testbenches over corners and mismatch) |
 | sky130A under `$PDK_ROOT` | models (`libs.tech/combined/sky130.lib.spice`), Magic technology and device generators |
 
-`signoff` is the machine's sign-off command and is not part of this repository. `signoff run signoff/comparator.toml` prints a verdict on its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is an open item of signoff/pending. `.ci/run` installs the Debian packages that are missing (tcl, tcllib, ngspice, magic, netgen-lvs) and fails when signoff is absent.
+`signoff` is the machine's sign-off command and is not part of this repository. `signoff run signoff/comparator.toml` prints a verdict on its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is an open item of signoff/pending. `.ci/run` installs the Debian packages that are missing (tcl, tcllib, ngspice, magic, netgen-lvs, gnuplot-nox) and fails when signoff is absent.
+
+## Run times
+
+Measured on this machine (8 cores) at commit f2e6439:
+
+| Run | Time |
+|---|---|
+| `bin/pengm char -reference 1`, five corners side by side | 27 s |
+| the same pinned to 2 cores (`taskset -c 0,1 bin/pengm char -jobs 2`) | 60 s |
+| tt alone in the same run, expanded section against `.lib` | 18.4 s against 22.3 s (1.21 times) |
+| a deck that only loads the tt models, expanded section against `.lib` | 0.21 s against 5.1 s |
 
 ## Open items
 
