@@ -1,7 +1,8 @@
 namespace eval pengm::design {
-    variable devices {
-        preamp {tail1 in1 load1 cross1 tail2 in2 load2 cross2}
-    }
+    # every stage of the preamplifier has a tail, a pair and diode loads; a
+    # cross-coupled load, an equalising switch and dummies on it are optional
+    variable stage_devices {tail in load}
+    variable stage_options {cross eq dummy}
 }
 
 # read a design file: a Tcl dict with comment lines, never evaluated
@@ -103,25 +104,51 @@ proc pengm::design::strength {size} {
     return [expr {[dict get $size w] / [dict get $size l] * [dict get $size m]}]
 }
 
+proc pengm::design::has {source keys} {
+    set design [dict get $source text]
+    if {[catch {dict exists $design {*}$keys} found]} {
+        return 0
+    }
+    return $found
+}
+
 # sizes of one block, checked
 proc pengm::design::sizes {path block} {
-    variable devices
+    variable stage_devices
+    variable stage_options
     set source [read $path]
     set kit [value $source kit]
     if {[catch {pengm::kit::get $kit nfet} message]} {
         fail $source kit $message
     }
-    if {![dict exists $devices $block]} {
+    if {$block ne "preamp"} {
         error "unknown block '$block'"
     }
     set sizes [dict create kit $kit]
-    foreach name [dict get $devices $block] {
-        dict set sizes $block $name [device $source [list $block $name] $kit]
-    }
 
-    # a ratio above 0.5 lets mismatch push a load into hysteresis
-    if {$block eq "preamp"} {
-        foreach stage {1 2} {
+    set stages 2
+    if {[has $source {preamp stages}]} {
+        set stages [value $source {preamp stages}]
+        if {![string is integer -strict $stages] || $stages < 1 || $stages > 4} {
+            fail $source {preamp stages} "'$stages' is not a stage count of 1 to 4"
+        }
+    }
+    dict set sizes preamp stages [expr {$stages}]
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        foreach name $stage_devices {
+            dict set sizes preamp $name$stage [device $source [list preamp $name$stage] $kit]
+        }
+        foreach name $stage_options {
+            if {[has $source [list preamp $name$stage]]} {
+                dict set sizes preamp $name$stage [device $source [list preamp $name$stage] $kit]
+            }
+        }
+        if {[dict exists $sizes preamp dummy$stage] && ![dict exists $sizes preamp eq$stage]} {
+            fail $source [list preamp dummy$stage] "dummy switches need eq$stage, the switch they sit beside"
+        }
+
+        # a ratio above 0.5 lets mismatch push a load into hysteresis
+        if {[dict exists $sizes preamp cross$stage]} {
             set load [dict get $sizes preamp load$stage]
             set cross [dict get $sizes preamp cross$stage]
             set ratio [expr {[strength $cross] / [strength $load]}]
@@ -129,6 +156,14 @@ proc pengm::design::sizes {path block} {
                 fail $source [list preamp cross$stage] [format \
                     "cross-coupled ratio r = %.3g to load$stage is above 0.5" $ratio]
             }
+        }
+    }
+    foreach key [dict keys [value $source preamp]] {
+        if {$key ne "stages" && ![regexp {^(tail|in|load|cross|eq|dummy)([1-9])$} $key -> name stage]} {
+            fail $source [list preamp $key] "not a device of the preamplifier"
+        }
+        if {$key ne "stages" && $stage > $stages} {
+            fail $source [list preamp $key] "stage $stage is beyond the $stages stages"
         }
     }
 
@@ -139,4 +174,26 @@ proc pengm::design::sizes {path block} {
     }
     dict set sizes bench iref $iref
     return $sizes
+}
+
+# ports of the preamplifier: eq and eqb only where switches exist
+proc pengm::design::preamp_ports {sizes} {
+    set ports {vdd vss inp inn vbp}
+    set switched 0
+    set dummies 0
+    dict for {name size} [dict get $sizes preamp] {
+        if {[string match eq* $name]} {
+            set switched 1
+        }
+        if {[string match dummy* $name]} {
+            set dummies 1
+        }
+    }
+    if {$switched} {
+        lappend ports eq
+    }
+    if {$dummies} {
+        lappend ports eqb
+    }
+    return [concat $ports pre_p pre_n]
 }

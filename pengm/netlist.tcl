@@ -13,13 +13,26 @@ proc pengm::netlist::device {name drain gate source bulk model size} {
         $name $drain $gate $source $bulk $model $w $l $m $m]
 }
 
-# both gain stages of the preamplifier; the probe variant also brings out
-# mid_p and mid_n, for study decks that act on the first stage's outputs
+# outputs of one stage: mid_p, mid_n after the first, pre_p, pre_n after the last
+proc pengm::netlist::outputs {stage stages} {
+    if {$stage == $stages} {
+        return {pre_p pre_n}
+    }
+    if {$stage == 1} {
+        return {mid_p mid_n}
+    }
+    return [list mid${stage}_p mid${stage}_n]
+}
+
+# the gain stages of the preamplifier; the probe variant also brings out the
+# outputs of every stage but the last, for study decks that act on them
 proc pengm::netlist::preamp {sizes {generator ""} {variant ""}} {
     set kit [dict get $sizes kit]
     set nfet [pengm::kit::get $kit nfet]
     set pfet [pengm::kit::get $kit pfet]
     set devices [dict get $sizes preamp]
+    set stages [dict get $devices stages]
+    set ports [pengm::design::preamp_ports $sizes]
 
     set lines {}
     if {$generator ne ""} {
@@ -28,17 +41,22 @@ proc pengm::netlist::preamp {sizes {generator ""} {variant ""}} {
     switch -- $variant {
         "" {
             set name preamp
-            lappend lines ".subckt preamp vdd vss inp inn vbp pre_p pre_n"
         }
         probe {
             set name preamp_probe
-            lappend lines ".subckt preamp_probe vdd vss inp inn vbp pre_p pre_n mid_p mid_n"
+            for {set stage 1} {$stage < $stages} {incr stage} {
+                lappend ports {*}[outputs $stage $stages]
+            }
         }
         default {
             error "unknown netlist variant '$variant'"
         }
     }
-    foreach stage {1 2} inp {inp mid_p} inn {inn mid_n} outp {mid_p pre_p} outn {mid_n pre_n} {
+    lappend lines ".subckt $name [join $ports]"
+    set inp inp
+    set inn inn
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        lassign [outputs $stage $stages] outp outn
         set common cs$stage
         lappend lines "* stage $stage"
         lappend lines [device tail$stage $common vbp vdd vdd $pfet [dict get $devices tail$stage]]
@@ -46,8 +64,19 @@ proc pengm::netlist::preamp {sizes {generator ""} {variant ""}} {
         lappend lines [device in${stage}n $outp $inn $common $common $pfet [dict get $devices in$stage]]
         lappend lines [device load${stage}p $outp $outp vss vss $nfet [dict get $devices load$stage]]
         lappend lines [device load${stage}n $outn $outn vss vss $nfet [dict get $devices load$stage]]
-        lappend lines [device cross${stage}p $outp $outn vss vss $nfet [dict get $devices cross$stage]]
-        lappend lines [device cross${stage}n $outn $outp vss vss $nfet [dict get $devices cross$stage]]
+        if {[dict exists $devices cross$stage]} {
+            lappend lines [device cross${stage}p $outp $outn vss vss $nfet [dict get $devices cross$stage]]
+            lappend lines [device cross${stage}n $outn $outp vss vss $nfet [dict get $devices cross$stage]]
+        }
+        if {[dict exists $devices eq$stage]} {
+            lappend lines [device eq$stage $outp eq $outn vss $nfet [dict get $devices eq$stage]]
+        }
+        if {[dict exists $devices dummy$stage]} {
+            lappend lines [device dummy${stage}p $outp eqb $outp vss $nfet [dict get $devices dummy$stage]]
+            lappend lines [device dummy${stage}n $outn eqb $outn vss $nfet [dict get $devices dummy$stage]]
+        }
+        set inp $outp
+        set inn $outn
     }
     lappend lines ".ends $name"
     return [join $lines \n]\n

@@ -65,4 +65,24 @@ test design-file-2 {the project's own design file reads} -body {
     dict get [pengm::design::sizes [file join $root design comparator.tcl] preamp] kit
 } -result sky130A
 
+test design-stages-1 {dummy switches without their switch are refused} -body {
+    preamp_error preamp_dummy_without_eq
+} -match glob -result {*preamp_dummy_without_eq.tcl:16: preamp.dummy3: dummy switches need eq3, the switch they sit beside}
+
+test design-stages-2 {a device of a stage beyond the count is refused} -body {
+    preamp_error preamp_stage_beyond
+} -match glob -result {*preamp_stage_beyond.tcl:12: preamp.tail3: stage 3 is beyond the 2 stages}
+
+test design-stages-3 {a stage count that is a word is refused} -body {
+    preamp_error preamp_stages_word
+} -match glob -result {*preamp_stages_word.tcl:4: preamp.stages: 'three' is not a stage count of 1 to 4}
+
+test design-stages-4 {a device name that the preamplifier does not have is refused} -body {
+    preamp_error preamp_unknown_device
+} -match glob -result {*preamp_unknown_device.tcl:17: preamp.switch3: not a device of the preamplifier}
+
+test design-stages-5 {a design without a stage count has two stages} -body {
+    dict get [pengm::design::sizes [case preamp_good] preamp] preamp stages
+} -result 2
+
 cleanupTests

@@ -49,4 +49,27 @@ test models-spice-2 {bin/pengm spice fails on an ngspice error} -body {
     set output
 } -match glob -result {*pengm: *deck_unknown_model.spice: ngspice failed at tt, 27 C, 3.3 V*}
 
+test models-spice-3 {two runs of decks of the same name side by side keep their own figures} -body {
+    set channel [open [file join $here cases deck_figure.spice] r]
+    set text [read $channel]
+    close $channel
+    set pipes {}
+    foreach figure {1.25 2.5} {
+        set folder [file join $root build tests spice_$figure]
+        file mkdir $folder
+        set channel [open [file join $folder same.spice] w]
+        puts -nonewline $channel [string map [list figure=1 figure=$figure] $text]
+        close $channel
+        lappend pipes [open |[list tclsh [file join $root bin pengm] spice [file join $folder same.spice] 2>@1] r]
+    }
+    set figures {}
+    foreach pipe $pipes {
+        set output [read $pipe]
+        close $pipe
+        regexp -line {^figure = (\S+)$} $output -> value
+        lappend figures $value
+    }
+    set figures
+} -result {1.25 2.5}
+
 cleanupTests
