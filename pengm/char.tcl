@@ -59,13 +59,6 @@ proc pengm::char::prepare {root corner folder {mode expanded}} {
     close $channel
 }
 
-proc pengm::char::cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
-        return 2
-    }
-    return $count
-}
-
 # one corner in its own folder: ngspice with one thread, then its tables
 proc pengm::char::corner {root out kit corner {mode expanded}} {
     set folder [file join $out run [expr {$mode eq "expanded" ? $corner : "${corner}_lib"}]]
@@ -90,47 +83,6 @@ proc pengm::char::corner {root out kit corner {mode expanded}} {
         set convert [expr {([clock milliseconds] - $started) / 1000.0}]
     }
     return [list $seconds $convert]
-}
-
-# workers side by side, each a command whose last line is its result; calls
-# done with the name, the last line and an error text or ""
-proc pengm::char::run_all {jobs commands done} {
-    variable state
-    set state [dict create running 0 finished 0 total [dict size $commands]]
-    set pending [dict keys $commands]
-    while {[dict get $state finished] < [dict get $state total]} {
-        while {[dict get $state running] < $jobs && [llength $pending]} {
-            set pending [lassign $pending name]
-            set pipe [open |[concat [dict get $commands $name] [list 2>@1]] r]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list pengm::char::drain $name $pipe "" $done]
-            dict incr state running
-        }
-        vwait [namespace current]::state
-    }
-}
-
-proc pengm::char::drain {name pipe output done} {
-    variable state
-    append output [::read $pipe]
-    if {![eof $pipe]} {
-        fileevent $pipe readable [list pengm::char::drain $name $pipe $output $done]
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set failure ""
-    if {[catch {close $pipe}]} {
-        set failure [string trim $output]
-        if {$failure eq ""} {
-            set failure "the worker exited with an error"
-        }
-    }
-    set last [lindex [split [string trim $output] \n] end]
-    if {[catch {{*}$done $name $last $failure} message]} {
-        puts stderr "pengm: $name: $message"
-    }
-    dict incr state running -1
-    dict incr state finished
 }
 
 # an ngspice error line or a missing end line fails the corner
@@ -424,11 +376,12 @@ proc pengm::char::characterise {root out kit corners jobs reference} {
     set program [file join $root bin pengm]
     set commands [dict create]
     foreach corner $corners {
-        dict set commands $corner [list [info nameofexecutable] $program char-corner $corner -out $out]
+        dict set commands $corner [dict create dir [pwd] \
+            command [list [info nameofexecutable] $program char-corner $corner -out $out]]
     }
     set timing [dict create]
     puts "char: [llength $corners] corners ([join $corners {, }]), $jobs at a time"
-    run_all $jobs $commands pengm::char::finish
+    pengm::run::pool $jobs $commands pengm::char::finish
 
     set failed [dict filter $timing script {corner record} {
         expr {[lindex $record 1] ne ""}
@@ -452,19 +405,19 @@ proc pengm::char::characterise {root out kit corners jobs reference} {
     return $total
 }
 
-proc pengm::char::finish {corner last failure} {
+proc pengm::char::finish {corner output failure} {
     variable timing
-    variable state
+    set last [lindex [split [string trim $output] \n] end]
     if {$failure eq "" && ![regexp {^char-corner: \S+ ngspice (\S+) s, tables (\S+) s$} $last -> seconds convert]} {
         set failure "unexpected last line '$last'"
     }
     dict set timing $corner [list $last $failure]
-    set count [expr {[dict get $state finished] + 1}]
+    lassign [pengm::run::progress] count total
     if {$failure eq ""} {
         puts [::format "char: %-3s done, ngspice %.1f s, tables %.1f s (%d of %d)" \
-            $corner $seconds $convert $count [dict get $state total]]
+            $corner $seconds $convert $count $total]
     } else {
-        puts "char: $corner FAILED ($count of [dict get $state total])\n$failure"
+        puts "char: $corner FAILED ($count of $total)\n$failure"
     }
 }
 

@@ -1,8 +1,9 @@
 namespace eval pengm::design {
     # every stage of the preamplifier has a tail, a pair and diode loads; a
-    # cross-coupled load, an equalising switch and dummies on it are optional
+    # cross-coupled load, an equalising switch, dummies on it and an nfet
+    # capacitor on the pair's common source are optional
     variable stage_devices {tail in load}
-    variable stage_options {cross eq dummy}
+    variable stage_options {cross eq dummy tailcap}
 }
 
 # read a design file: a Tcl dict with comment lines, never evaluated
@@ -159,7 +160,7 @@ proc pengm::design::sizes {path block} {
         }
     }
     foreach key [dict keys [value $source preamp]] {
-        if {$key ne "stages" && ![regexp {^(tail|in|load|cross|eq|dummy)([1-9])$} $key -> name stage]} {
+        if {$key ne "stages" && ![regexp {^(tail|in|load|cross|eq|dummy|tailcap)([1-9])$} $key -> name stage]} {
             fail $source [list preamp $key] "not a device of the preamplifier"
         }
         if {$key ne "stages" && $stage > $stages} {

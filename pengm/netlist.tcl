@@ -60,6 +60,9 @@ proc pengm::netlist::preamp {sizes {generator ""} {variant ""}} {
         set common cs$stage
         lappend lines "* stage $stage"
         lappend lines [device tail$stage $common vbp vdd vdd $pfet [dict get $devices tail$stage]]
+        if {[dict exists $devices tailcap$stage]} {
+            lappend lines [device tailcap$stage vss $common vss vss $nfet [dict get $devices tailcap$stage]]
+        }
         lappend lines [device in${stage}p $outn $inp $common $common $pfet [dict get $devices in$stage]]
         lappend lines [device in${stage}n $outp $inn $common $common $pfet [dict get $devices in$stage]]
         lappend lines [device load${stage}p $outp $outp vss vss $nfet [dict get $devices load$stage]]

@@ -3,6 +3,7 @@ kit sky130A
 preamp {
     stages 3
     tail1  {w 2 l 2 m 4}
+    tailcap1 {w 4 l 4 m 1}
     in1    {w 2 l 1 m 2}
     load1  {w 1 l 4 m 1}
     tail2  {w 2 l 2 m 2}
