@@ -66,17 +66,17 @@ Noise, mismatch and passive tables
 
 The noise table (DEVICE_noise.tsv) gives the drain-current noise density at 10 kHz and 10 MHz, in A^2/Hz, at 3.3 V and zero source-bulk voltage, for each temperature and length at gm/ID of 5, 10, 15 and 20. The gate is set where gm/ID last falls through the target on the sweep, and the drain current is read through a 1 V/A current-controlled source. A target that a device does not reach above the 10 pA floor has no row, so the nfet has no row at gm/ID = 20 except in the model's subthreshold rise of the long devices.
 
-==========  ====  ==================================
-Column      Unit  Value
-==========  ====  ==================================
-temp        C     temperature
-l           um    drawn length
-gm_id       1/V   target
-vgs         V     gate-source voltage at the target
-id_w        A/um  drain current per width
-sid_10k     A2/Hz drain-current noise at 10 kHz
-sid_10m     A2/Hz drain-current noise at 10 MHz
-==========  ====  ==================================
+==========  ======  ==================================
+Column      Unit    Value
+==========  ======  ==================================
+temp        C       temperature
+l           um      drawn length
+gm_id       1/V     target
+vgs         V       gate-source voltage at the target
+id_w        A/um    drain current per width
+sid_10k     A2/Hz   drain-current noise at 10 kHz
+sid_10m     A2/Hz   drain-current noise at 10 MHz
+==========  ======  ==================================
 
 The mismatch table (DEVICE_mismatch.tsv) comes from forty 10/1 um pairs of each device, drawn with ngspice's seed 1, at 27 C, 3.3 V and a gate-source voltage of 1.2 V. It gives the mean and standard deviation of the threshold difference (mV) and A_VT = sigma(dVth) sqrt(W L) in mV um.
 

@@ -124,6 +124,84 @@ Second round
      - The kickback bench adds the flipping-step case and reports the worse of the two.
      - kickback row (planned)
 
+Third round
+-----------
+
+The first preamplifier was built, laid out and extracted, and the plan's recovery model was run with the coupling capacitors and auto-zero around it. The output latch case of this round (DR-20 of the plan's review) is RC-1 below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-21
+     - The cross-coupled loads let the off-side output fall almost to vss on a 75 mV step, so the first sizes take 323 to 391 ns extracted to come within 10 percent of the final output. 75 ns after a step from 75 mV below the trip point to the trip point the plates still held -643 mV.
+     - high
+     - The stage outputs are equalised (port eq) for the first half clock of every decision step, or the topology is chosen so that no stage collapses.
+     - stretch row preamp_recovery; settled fraction of the topology study (settle bench, every corner); decision row (planned)
+   * - DR-22
+     - Equalising from the previous clk fall and releasing on the clock edge on which the input changes left a wrong-sign excursion of 24 mV and settled later (98 ns against 86 ns).
+     - medium
+     - eq starts on the input's edge and lasts half a clock.
+     - the study harness drives eq from each step's start for half a clock; decision row (planned)
+   * - DR-23
+     - Equalising sets the stage outputs to zero difference while the plates hold A V_os, so a strobe at a settled fraction f sees V_os,pre (1 - f) / f. 5 mV of preamplifier offset at f = 0.84 gave 1.22 mV.
+     - high
+     - f of at least 0.95 at the slowest corner and fastest clock, and 3 sigma(V_os,pre) (1 - f) / f carried in the offset budget (0.5 mV).
+     - residual bench of the topology study with a planted 3 sigma offset at every corner; tests study-residual-1 to 4 on an ideal preamplifier against the hand value; offset rows (planned)
+   * - DR-24
+     - The CI budget let the offset_ss samples be reduced, while the sample counts belong to the locked rows.
+     - medium
+     - Only the search is shortened.
+     - the lock check of every signoff run
+   * - DR-25
+     - With eq a first-stage tail at a quarter width only lowers f (about 0.96 to 0.88), the latch still decides right at nominal, and the fault survives as residual offset.
+     - medium
+     - The clocked tail of the latch's input stage is planted as well (DR-30).
+     - faults tail_quarter_width and latch_tail_quarter_width (planned)
+
+Fourth round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-26
+     - A cross-coupled stage slows as its stored input offset nears collapse, so at ss_cold 6 mV of preamplifier offset moved the trip point by 2.0 mV at a 75 ns strobe against 0.40 mV from the balanced formula. Forty samples seldom hold one past 2.5 sigma, so the offset rows can pass while a 3 sigma part fails.
+     - high
+     - f is taken at the operating point of the 3 sigma stored offset, that offset is held to at most half the collapse point, and a 3 sigma series offset is planted to compare the trip shift with the solver's figure.
+     - residual bench of the topology study (planted 3 sigma at every corner); prediction check's planted-offset case (planned)
+   * - DR-27
+     - eq takes half a clock, so the preamplifier settles in (n - 1/2) T_min while n T_max + t_regen + t_buffer must stay within 100 ns. Over the uncompensated oscillator's 25 to 73 MHz, n = 2 leaves 20.5 ns.
+     - high
+     - The solver emits the clock band that the comparator accepts, and the oscillator holds it at every corner (row clock_band).
+     - the study benches run at 44 MHz, the band's fast edge; clock_band row of the oscillator and the decision row at both edges (planned, pending row ring_oscillator:spec:clock_band)
+   * - DR-28
+     - The decision bench strobed only at the nominal and fastest clocks and the offset bench at the nominal one, while the decision is latest at the slowest clock and the equalisation residual largest at the fastest (0.96 mV at 75 ns, 1.3 mV at 68 ns, ss_hot).
+     - medium
+     - The decision bench strobes at both band edges and the offset bench runs at the fast edge.
+     - settle and residual benches of the study at 44 MHz; decision and offset rows (planned)
+   * - DR-29
+     - Closing eq on a clipped first stage put -29 and +57 mV on inputs driven through 20 kohm, and the bench's flipping case read the RC lag of its own stepping source (23 mV after a 1 ns step) instead of kickback. A 1 ns ramp step alone put 9.3 mV on the still input.
+     - high
+     - Each input is measured only while its own source is still, over whole steps with every eq and strobe edge, analog sources step in 10 ns, the linear part is printed beside the whole, and the topology is chosen by a study.
+     - kickback bench of the topology study; tests study-kickback-1 (no comparator, stepping inputs' lag left out) and study-kickback-2 (2 fF against the hand value); kickback row (planned)
+   * - DR-30
+     - The specification names a tail without saying which, and DR-25 aimed the fault at the one that is caught.
+     - medium
+     - Both tails are planted as separate faults on spec:decision, and a survivor stays pending with its analysis.
+     - faults tail_quarter_width and latch_tail_quarter_width (planned, pending rows under pengm:fault)
+
 Cases read from the plan and the specification, or measured
 -----------------------------------------------------------
 
