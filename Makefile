@@ -11,7 +11,9 @@ all: char signoff
 
 char: $(CHAR)/complete
 
-$(CHAR)/complete: char/sweep.spice char/plot.gnuplot $(PENGM)
+CHARACTERISER = bin/pengm pengm/char.tcl pengm/table.tcl pengm/models.tcl pengm/run.tcl
+
+$(CHAR)/complete: char/sweep.spice char/plot.gnuplot $(CHARACTERISER)
 	tclsh bin/pengm char -out $(CHAR)
 	touch $@
 

@@ -1,18 +1,19 @@
-# first sizes of the preamplifier, taken from the hand calculation of the
-# preamplifier section of the manual; the solver replaces them with sizes
-# computed from targets in a later release
+# first sizes of the preamplifier, the candidate eq_second_vdd of the topology
+# study (eq on the second stage only, the first pair in the vdd well); the
+# solver replaces them with sizes computed from targets in a later release
 kit sky130A
 
 # widths and lengths in um, m is the number of unit devices
 preamp {
-    tail1  {w 2 l 2 m 6}
-    in1    {w 4 l 1 m 4}
-    load1  {w 1 l 3 m 2}
-    cross1 {w 1 l 3 m 1}
-    tail2  {w 2 l 2 m 3}
-    in2    {w 4 l 1 m 2}
-    load2  {w 1 l 4 m 2}
-    cross2 {w 1 l 4 m 1}
+    tail1    {w 2 l 2 m 8}
+    in1      {w 4.5 l 0.5 m 2}
+    well1    vdd
+    load1    {w 1 l 2 m 1}
+    tail2    {w 2 l 2 m 3}
+    in2      {w 0.6 l 0.7 m 2}
+    load2    {w 0.42 l 6 m 1}
+    eq2      {w 0.42 l 1 m 1}
+    dummy2   {w 0.42 l 0.5 m 1}
 }
 
 # column bias generator of the benches: a diode-connected tail unit

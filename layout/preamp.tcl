@@ -405,10 +405,13 @@ proc preamp::placepair {row gap y} {
     return [list [place $main 0 $y] [place $left [expr {-$offset}] $y] [place $right $offset $y]]
 }
 
-proc preamp::pattern {first second repeats} {
+
+# fingers of a row: ABBA repeated, cut to the count, so that every drain strip
+# of the row lies between two source strips
+proc preamp::sequence {count first second} {
     set letters {}
-    for {set k 0} {$k < $repeats} {incr k} {
-        lappend letters $first $second $second $first
+    for {set k 0} {$k < $count} {incr k} {
+        lappend letters [expr {$k % 4 == 0 || $k % 4 == 3 ? $first : $second}]
     }
     return $letters
 }
@@ -464,6 +467,7 @@ proc preamp::halfwidth {shape} {
 
 # tail mirrors in the vdd well, tap along the top; returns the well's bottom
 proc preamp::tails {rows top tailhalf} {
+    variable columnx
     set tapy [expr {$top - 0.5}]
     set vddx [expr {-$tailhalf - 0.36}]
     set vbpx [expr {$tailhalf + 0.36}]
@@ -487,9 +491,9 @@ proc preamp::tails {rows top tailhalf} {
         lane $supply [pick $strips $nets vdd] [list $vddx] vdd $row
         via $vddx $supply
         if {$name eq "tail1"} {
-            lane $common [pick $strips $nets cs] Ra cs1 $row
+            lane $common [pick $strips $nets cs] {Lb Rb} cs1 $row
         } else {
-            lane $common [pick $strips $nets cs] La cs2 $row
+            lane $common [pick $strips $nets cs] {La Ra} cs2 $row
         }
         set pad [dict get $row pad]
         rect metal1 [expr {[lindex [dict get $row gates] 0] - [dict get $row padhw]}] \
@@ -503,10 +507,12 @@ proc preamp::tails {rows top tailhalf} {
     return [lindex [well $diffs $nwells $top] 1]
 }
 
-# first pair in the cs1 well: ABBA over BAAB with the gate contacts on the
-# outer sides and the tap on top; returns the well's bottom and the lowest metal
-proc preamp::first {upper lower gap top} {
+# an input pair: ABBA over BAAB, cut to length, with the gate contacts on the
+# outer sides, in a well of its own tied to the common source by a tap on top,
+# or in the tails' vdd well; returns the well's bottom and the lowest metal
+proc preamp::pair {upper lower gap top well vddx nets} {
     variable columnx
+    dict with nets {}
     set tapy [expr {$top - 0.5}]
     lassign [reach [lindex $upper 0] 1 3] low high
     set y [expr {$tapy - 0.47 - $high}]
@@ -515,7 +521,8 @@ proc preamp::first {upper lower gap top} {
     set y [expr {$y + $low - 0.3 - $above}]
     lappend rows [placepair $lower $gap $y]
 
-    # dummies: up to the tap and across the gap between the rows
+    # dummies: up to the tap, if the well has its own, and across the gap
+    # between the rows
     set diffs {}
     set nwells {}
     foreach row [concat {*}$rows] {
@@ -525,24 +532,29 @@ proc preamp::first {upper lower gap top} {
     set spans {}
     foreach index {1 2} {
         set one [lindex $rows 0 $index]
-        set two [lindex $rows 1 $index]
         lassign [short $one] a b
-        short $two
         lassign [dict get $one diff] x1 y1 x2 y2
-        rect metal1 $a [expr {$y2 - 0.3}] $b $tapy
+        if {$well ne "vdd"} {
+            rect metal1 $a [expr {$y2 - 0.3}] $b $tapy
+        }
+        set two [lindex $rows 1 $index]
+        short $two
         lassign [dict get $two diff] x1 q1 x2 q2
         rect metal1 $a [expr {$q2 - 0.3}] $b [expr {$y1 + 0.3}]
         lappend spans $a $b
     }
     set x1 [lindex [dict get [lindex $rows 0 1] diff] 0]
     set x2 [lindex [dict get [lindex $rows 0 2] diff] 2]
-    tap n $x1 $x2 $tapy [list [lindex $spans 0] [expr {[dict get $columnx Ra] + 0.16}]]
-    attach Ra cs1 $tapy 0
+    if {$well eq "vdd"} {
+        # the tap keeps the pair within the latch-up distance of a well tie
+        tap n $x1 $x2 $tapy [list [expr {$vddx - 0.16}] [expr {$x2 - 0.06}]]
+        rect metal1 [expr {$vddx - 0.16}] $tapy [expr {$vddx + 0.16}] [expr {$top + 2.0}]
+    } else {
+        tap n $x1 $x2 $tapy [list [lindex $spans 0] [lindex $spans end]]
+    }
     lappend diffs [list $x1 [expr {$tapy - 0.17}] $x2 [expr {$tapy + 0.17}]]
 
-    set drains {A mid_n B mid_p}
-    set columns {mid_n Rb mid_p Lb}
-    set inputs {A {inp Lc} B {inn Rc}}
+    set ends $commoncolumns
     foreach row $rows order {{A B} {B A}} {
         lassign $row main left right
         set strips [dict get $main strips]
@@ -550,71 +562,35 @@ proc preamp::first {upper lower gap top} {
         lassign $order near far
         set one [dict get $drains $near]
         set two [dict get $drains $far]
-        set nets [pairstrips $count $one $two cs1]
+        set strip_nets [pairstrips $count $one $two $common]
         lassign [lanes $main 3] y1 y2 y3
-        lane $y1 [pick $strips $nets $one] [dict get $columns $one] $one $main
-        lane $y2 [concat [lindex [dict get $left strips] 1] [pick $strips $nets cs1] \
-            [lindex [dict get $right strips] 0]] {} cs1 $main
-        lane $y3 [pick $strips $nets $two] [dict get $columns $two] $two $main
-        gates $main [pattern $near $far [expr {$count / 4}]] \
+        lane $y1 [pick $strips $strip_nets $one] [dict get $columns $one] $one $main
+        lane $y2 [concat [lindex [dict get $left strips] 1] [pick $strips $strip_nets $common] \
+            [lindex [dict get $right strips] 0]] $ends $common $main
+        set ends {}
+        lane $y3 [pick $strips $strip_nets $two] [dict get $columns $two] $two $main
+        gates $main [sequence $count $near $far] \
             [list $near {*}[dict get $inputs $near]] [list $far {*}[dict get $inputs $far]]
     }
     set pad [dict get [lindex $rows 0 0] pad]
-    pin inp metal2 [expr {[dict get $columnx Lc] + 0.25}] $pad
-    pin inn metal2 [expr {[dict get $columnx Rc] - 0.25}] [expr {$pad + 0.5}]
+    foreach {net column offset dy} $pins {
+        pin $net metal2 [expr {[dict get $columnx $column] + $offset}] [expr {$pad + $dy}]
+    }
     return [list [lindex [well $diffs $nwells $top] 1] [expr {$y + $bottom}]]
 }
 
-# second pair in the cs2 well: ABBA, gate contacts on top, tap below; the
-# well stays 2 um from the first; returns the well's bottom and the lowest metal
-proc preamp::second {pair gap limit wellbottom} {
-    variable columnx
-    set shape [lindex $pair 0]
-    lassign [reach $shape 1 3] low high
-    set placed [at $shape 0 0]
-    set top [expr {max([lindex [dict get $placed diff] 3] + 0.33, [lindex [dict get $placed nwell] 3])}]
-    set y [expr {min($limit - 0.3 - $high, $wellbottom - 2.0 - $top)}]
-    set row [placepair $pair $gap $y]
-    lassign $row main left right
-    set tapy [expr {$y + $low - 0.47}]
-
-    set diffs {}
-    set nwells {}
-    set spans {}
-    foreach one $row {
-        lappend diffs [dict get $one diff]
-        lappend nwells [dict get $one nwell]
-    }
-    foreach dummy [list $left $right] {
-        lassign [short $dummy] a b
-        rect metal1 $a $tapy $b [expr {[lindex [dict get $dummy diff] 1] + 0.3}]
-        lappend spans $a $b
-    }
-    set x1 [lindex [dict get $left diff] 0]
-    set x2 [lindex [dict get $right diff] 2]
-    tap n $x1 $x2 $tapy [list [lindex $spans 0] [lindex $spans end]]
-    lappend diffs [list $x1 [expr {$tapy - 0.17}] $x2 [expr {$tapy + 0.17}]]
-
-    set strips [dict get $main strips]
-    set count [expr {[llength $strips] - 1}]
-    set nets [pairstrips $count pre_n pre_p cs2]
-    lassign [lanes $main 3] y1 y2 y3
-    lane $y1 [pick $strips $nets pre_n] Rc pre_n $main
-    lane $y2 [concat [lindex [dict get $left strips] 1] [pick $strips $nets cs2] \
-        [lindex [dict get $right strips] 0]] La cs2 $main
-    lane $y3 [pick $strips $nets pre_p] Lc pre_p $main
-    gates $main [pattern A B [expr {$count / 4}]] {A mid_p Lb} {B mid_n Rb}
-    return [list [lindex [well $diffs $nwells] 1] [expr {$tapy - 0.17}]]
-}
-
-# diode loads and cross-coupled pairs of both stages on the substrate, p side
-# row, cross row, n side row; returns the lowest metal
-proc preamp::loads {rows limit wellbottom} {
+# diode loads and cross-coupled pairs of the given stages on the substrate, p
+# side row, cross row, n side row; returns the lowest metal
+proc preamp::loads {rows stages limit wellbottom} {
     variable columnx
     set cursor [expr {min($limit - 0.3, $wellbottom - 0.6)}]
     set opening 1
-    foreach stage {1 2} outp {mid_p pre_p} outn {mid_n pre_n} left {Lb Lc} right {Rb Rc} {
+    foreach stage $stages {
+        lassign [dict get {1 {mid_p mid_n Lc Rc} 2 {pre_p pre_n Ld Rd}} $stage] outp outn left right
         foreach kind [list load${stage}p cross$stage load${stage}n] {
+            if {![dict exists $rows $kind]} {
+                continue
+            }
             foreach shape [dict get $rows $kind] {
                 set cross [string match cross* $kind]
                 lassign [reach $shape $cross 2] low high
@@ -678,6 +654,71 @@ proc preamp::loads {rows limit wellbottom} {
     return $cursor
 }
 
+# equalising switch across pre_p and pre_n, then its two dummies side by side
+# on eqb, each shorted to its own output; returns the lowest metal
+proc preamp::switches {switch dummies limit} {
+    set cursor [expr {$limit - 0.3}]
+    lassign [reach $switch 0 1] low high
+    set row [place $switch 0 [expr {$cursor - $high}]]
+    set cursor [expr {$cursor - $high + $low - 0.3}]
+    lassign [dict get $row strips] drain source
+    lassign [lanes $row 1] y
+    lane $y $drain Ld pre_p $row
+    lane $y $source Rd pre_n $row
+    set pad [dict get $row pad]
+    set gate [lindex [dict get $row gates] 0]
+    set hw [dict get $row padhw]
+    rect metal1 [expr {$gate - $hw}] [expr {$pad - 0.13}] [expr {$gate + $hw}] [expr {$pad + 0.13}]
+    pin eq metal1 $gate $pad
+
+    if {$dummies eq {}} {
+        return $cursor
+    }
+    lassign $dummies left right
+    lassign [reach $left 0 1] low high
+    set offset [expr {[halfwidth $left] + 0.16}]
+    set y [expr {$cursor - $high}]
+    set gates {}
+    foreach shape [list $left $right] sign {-1 1} net {pre_p pre_n} column {Ld Rd} {
+        set row [place $shape [expr {$sign * $offset}] $y]
+        lassign [lanes $row 1] lane
+        lane $lane [dict get $row strips] $column $net $row
+        lappend gates [lindex [dict get $row gates] 0]
+        set pad [dict get $row pad]
+        set hw [dict get $row padhw]
+    }
+    rect metal1 [expr {[lindex $gates 0] - $hw}] [expr {$pad - 0.13}] \
+        [expr {[lindex $gates 1] + $hw}] [expr {$pad + 0.13}]
+    pin eqb metal1 0 $pad
+    return [expr {$y + $low - 0.3}]
+}
+
+# nfet capacitor rows from cs1 to vss: gate contacts joined on a bar that goes
+# out to columns Lb and Rb, both strips of every finger on the vss lane
+proc preamp::capacitor {rows limit} {
+    variable columnx
+    set cursor [expr {$limit - 0.3}]
+    foreach shape $rows {
+        lassign [reach $shape 0 1] low high
+        set row [place $shape 0 [expr {$cursor - $high}]]
+        set cursor [expr {$cursor - $high + $low - 0.3}]
+        lassign [lanes $row 1] y
+        lane $y [dict get $row strips] {La Ra} vss $row
+        set pad [dict get $row pad]
+        set hw [dict get $row padhw]
+        set gates [dict get $row gates]
+        set x1 [expr {[lindex $gates 0] - $hw}]
+        set x2 [expr {[lindex $gates end] + $hw}]
+        rect metal1 $x1 [expr {$pad - 0.13}] $x2 [expr {$pad + 0.13}]
+        via [expr {$x1 + 0.16}] $pad flat
+        via [expr {$x2 - 0.16}] $pad flat
+        rect metal2 [dict get $columnx Lb] [expr {$pad - 0.16}] [dict get $columnx Rb] [expr {$pad + 0.16}]
+        attach Lb cs1 $pad
+        attach Rb cs1 $pad
+    }
+    return $cursor
+}
+
 # p+ substrate ring on the given centre line, contacted up to metal1, with
 # vias into the vss rail along the bottom side
 proc preamp::guard {x1 y1 x2 y2} {
@@ -707,13 +748,23 @@ proc preamp::main {root design build} {
     lappend ::auto_path [file join $root pengm]
     package require pengm
     set devices [dict get [pengm::design::sizes $design preamp] preamp]
-    if {[dict get $devices in1 m] % 4} {
-        error "$design: preamp.in1.m: [dict get $devices in1 m] is not a multiple of 4,\
-            which the two common-centroid rows need"
+    if {[dict get $devices stages] != 2} {
+        error "$design: preamp.stages: the layout draws two stages, not [dict get $devices stages]"
     }
-    if {[dict get $devices in2 m] % 2} {
-        error "$design: preamp.in2.m: [dict get $devices in2 m] is not even,\
-            which the interdigitated row needs"
+    if {[dict get $devices well2] ne "source"} {
+        error "$design: preamp.well2: the layout ties the second pair's well to its common source"
+    }
+    foreach name {eq1 dummy1 tailcap2} {
+        if {[dict exists $devices $name]} {
+            error "$design: preamp.$name: the layout draws switches on the second stage\
+                and a common-source capacitor on the first only"
+        }
+    }
+    foreach name {in1 in2} {
+        if {[dict get $devices $name m] % 2} {
+            error "$design: preamp.$name.m: [dict get $devices $name m] is not even,\
+                which the two common-centroid rows need"
+        }
     }
 
     set magdir [file join $build mag]
@@ -732,10 +783,16 @@ proc preamp::main {root design build} {
     set gap 0.32
     set in1 [dict get $devices in1]
     set in2 [dict get $devices in2]
-    set upper [pairrow in1_upper $in1 [pattern A B [expr {[dict get $in1 m] / 4}]] top]
-    set lower [pairrow in1_lower $in1 [pattern B A [expr {[dict get $in1 m] / 4}]] bottom]
-    set pair [pairrow in2 $in2 [pattern A B [expr {[dict get $in2 m] / 2}]] top]
-    set widest [expr {max([pairwidth $upper $gap], [pairwidth $pair $gap])}]
+    # two rows of half the units each, ABBA over BAAB cut to length (AB over
+    # BA for one unit a row), so that both drains see the same strips and
+    # junctions
+    set count [dict get $in1 m]
+    set upper [pairrow in1_upper $in1 [sequence $count A B] top]
+    set lower [pairrow in1_lower $in1 [sequence $count B A] bottom]
+    set count [dict get $in2 m]
+    set upper2 [pairrow in2_upper $in2 [sequence $count A B] top]
+    set lower2 [pairrow in2_lower $in2 [sequence $count B A] bottom]
+    set widest [expr {max([pairwidth $upper $gap], [pairwidth $upper2 $gap])}]
 
     set tailrows {}
     set tailhalf 0
@@ -761,6 +818,9 @@ proc preamp::main {root design build} {
                 set half [expr {max($half, [halfwidth $shape])}]
             }
         }
+        if {![dict exists $devices cross$stage]} {
+            continue
+        }
         set size [dict get $devices cross$stage]
         set k 0
         foreach count [counts [dict get $size m] [expr {max(1, [most $widest $size] / 2)}]] {
@@ -770,22 +830,68 @@ proc preamp::main {root design build} {
         }
     }
 
-    # three columns a side, a innermost; the tail block keeps its vdd and vbp
-    # wires inside them
+    set switch {}
+    set dummies {}
+    if {[dict exists $devices eq2]} {
+        set switch [make eq2 nfet [dict get $devices eq2] 1 top]
+        set half [expr {max($half, [halfwidth $switch])}]
+        if {[dict exists $devices dummy2]} {
+            set dummies [list [make dummy2p nfet [dict get $devices dummy2] 1 top] \
+                [make dummy2n nfet [dict get $devices dummy2] 1 top]]
+            set half [expr {max($half, 2 * [halfwidth [lindex $dummies 0]] + 0.16)}]
+        }
+    }
+    set caprows {}
+    if {[dict exists $devices tailcap1]} {
+        set size [dict get $devices tailcap1]
+        set k 0
+        foreach count [counts [dict get $size m] [most $widest $size]] {
+            set shape [make tailcap1_[incr k] nfet $size $count top]
+            lappend caprows $shape
+            set half [expr {max($half, [halfwidth $shape])}]
+        }
+    }
+
+    # four columns a side, a innermost: cs2 and vss on a, cs1 on b, mid on c,
+    # the inputs and pre on d, so that both sides couple alike; the tail block
+    # keeps its vdd and vbp wires inside them
     set inner [expr {max($half + 0.2, $tailhalf + 0.7)}]
-    foreach name {a b c} k {0 1 2} {
-        set x [expr {$inner + 0.16 + 0.46 * $k}]
+    set names {a b c d}
+    foreach name $names {
+        set x [expr {$inner + 0.16 + 0.46 * [lsearch $names $name]}]
         dict set columnx L$name [expr {-$x}]
         dict set columnx R$name $x
     }
-    set outer [expr {$inner + 1.24}]
+    set outer [expr {$inner + 0.32 + 0.46 * ([llength $names] - 1)}]
 
     # blocks
     set top 0.0
     set wellbottom [tails $tailrows $top $tailhalf]
-    lassign [first $upper $lower $gap [expr {$wellbottom - 2.0}]] wellbottom reached
-    lassign [second $pair $gap $reached $wellbottom] wellbottom reached
-    set reached [loads $loadrows $reached $wellbottom]
+    set vddx [expr {-$tailhalf - 0.36}]
+    set nets {
+        drains {A mid_n B mid_p} columns {mid_n Rc mid_p Lc}
+        inputs {A {inp Ld} B {inn Rd}} common cs1 commoncolumns {Lb Rb}
+        pins {inp Ld 0.25 0 inn Rd -0.25 0.5}
+    }
+    if {[dict get $devices well1] eq "vdd"} {
+        lassign [pair $upper $lower $gap $wellbottom vdd $vddx $nets] wellbottom reached
+    } else {
+        lassign [pair $upper $lower $gap [expr {$wellbottom - 2.0}] source $vddx $nets] wellbottom reached
+    }
+    set nets {
+        drains {A pre_n B pre_p} columns {pre_n Rd pre_p Ld}
+        inputs {A {mid_p Lc} B {mid_n Rc}} common cs2 commoncolumns {La Ra}
+        pins {}
+    }
+    lassign [pair $upper2 $lower2 $gap [expr {min($wellbottom - 2.0, $reached - 0.3)}] source $vddx $nets] \
+        wellbottom reached
+    set reached [loads $loadrows {1 2} $reached $wellbottom]
+    if {$switch ne {}} {
+        set reached [switches $switch $dummies $reached]
+    }
+    if {[llength $caprows]} {
+        set reached [capacitor $caprows $reached]
+    }
 
     # vss column ends in the bottom rail
     set railtop [expr {$reached - 0.1}]
@@ -793,7 +899,7 @@ proc preamp::main {root design build} {
     attach La vss $viay
     attach Ra vss $viay
     columns
-    foreach {net column} {mid_p Lb mid_n Rb pre_p Lc pre_n Rc} {
+    foreach {net column} {mid_p Lc mid_n Rc pre_p Ld pre_n Rd} {
         set x [dict get $columnx $column]
         pin $net metal1 $x [lindex [dict get $spans [list $column $net]] 2]
     }

@@ -1,7 +1,8 @@
 namespace eval pengm::design {
     # every stage of the preamplifier has a tail, a pair and diode loads; a
     # cross-coupled load, an equalising switch, dummies on it and an nfet
-    # capacitor on the pair's common source are optional
+    # capacitor on the pair's common source are optional, and the pair's
+    # n-well is tied to its common source unless wellK says vdd
     variable stage_devices {tail in load}
     variable stage_options {cross eq dummy tailcap}
 }
@@ -144,6 +145,14 @@ proc pengm::design::sizes {path block} {
                 dict set sizes preamp $name$stage [device $source [list preamp $name$stage] $kit]
             }
         }
+        dict set sizes preamp well$stage source
+        if {[has $source [list preamp well$stage]]} {
+            set well [value $source [list preamp well$stage]]
+            if {$well ni {source vdd}} {
+                fail $source [list preamp well$stage] "'$well' is not source or vdd"
+            }
+            dict set sizes preamp well$stage $well
+        }
         if {[dict exists $sizes preamp dummy$stage] && ![dict exists $sizes preamp eq$stage]} {
             fail $source [list preamp dummy$stage] "dummy switches need eq$stage, the switch they sit beside"
         }
@@ -160,7 +169,7 @@ proc pengm::design::sizes {path block} {
         }
     }
     foreach key [dict keys [value $source preamp]] {
-        if {$key ne "stages" && ![regexp {^(tail|in|load|cross|eq|dummy|tailcap)([1-9])$} $key -> name stage]} {
+        if {$key ne "stages" && ![regexp {^(tail|in|load|cross|eq|dummy|tailcap|well)([1-9])$} $key -> name stage]} {
             fail $source [list preamp $key] "not a device of the preamplifier"
         }
         if {$key ne "stages" && $stage > $stages} {

@@ -63,8 +63,9 @@ proc pengm::netlist::preamp {sizes {generator ""} {variant ""}} {
         if {[dict exists $devices tailcap$stage]} {
             lappend lines [device tailcap$stage vss $common vss vss $nfet [dict get $devices tailcap$stage]]
         }
-        lappend lines [device in${stage}p $outn $inp $common $common $pfet [dict get $devices in$stage]]
-        lappend lines [device in${stage}n $outp $inn $common $common $pfet [dict get $devices in$stage]]
+        set well [expr {[dict get $devices well$stage] eq "vdd" ? "vdd" : $common}]
+        lappend lines [device in${stage}p $outn $inp $common $well $pfet [dict get $devices in$stage]]
+        lappend lines [device in${stage}n $outp $inn $common $well $pfet [dict get $devices in$stage]]
         lappend lines [device load${stage}p $outp $outp vss vss $nfet [dict get $devices load$stage]]
         lappend lines [device load${stage}n $outn $outn vss vss $nfet [dict get $devices load$stage]]
         if {[dict exists $devices cross$stage]} {

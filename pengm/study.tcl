@@ -1,5 +1,12 @@
 namespace eval pengm::study {
-    variable benches {settle kickback residual noise}
+    # benches and the input levels (V) that each runs at; the ends of the input
+    # range show headroom
+    variable benches {
+        settle   {0.3 0.9 1.5}
+        kickback {0.3 0.9 1.5}
+        residual {0.9}
+        noise    {0.9}
+    }
 
     # figures of the topology table: the sense that makes a corner worst, and
     # the limit that the study holds each against ("" where it holds none)
@@ -32,15 +39,16 @@ namespace eval pengm::corners {
     }
 }
 
-# models, temperature, supply and the absolute temperature for the benches
-proc pengm::study::header {corner} {
+# models, temperature, supply, input level and the absolute temperature for
+# the benches
+proc pengm::study::header {corner {vcm 0.9}} {
     set values [dict get $pengm::corners::comparator $corner]
     set library [pengm::models::library]
     set passive [dict get $values passive]
     set models [pengm::models::passive \
         [pengm::models::section $library [dict get $values process]] $passive $passive]
     set temp [dict get $values temp]
-    append models ".temp $temp\n.param vdd=[dict get $values vdd]\n"
+    append models ".temp $temp\n.param vdd=[dict get $values vdd] vcm=$vcm\n"
     append models ".csparam kelvin=[expr {$temp + 273.15}]\n"
     return $models
 }
@@ -72,6 +80,8 @@ proc pengm::study::area {size} {
 # the candidate in the testbench: bias reference, supply sense, the sequencer's
 # eq (half a clock from each step's start) and the three sigma input offset,
 # computed from A_VT of the mismatch table at the operating point
+# with no A_VT the harness instantiates the cell preamp without the offset
+# block, as the sign-off decks do, whose extracted devices have other names
 proc pengm::study::harness {sizes avt generator} {
     set kit [dict get $sizes kit]
     set nfet [pengm::kit::get $kit nfet]
@@ -79,14 +89,18 @@ proc pengm::study::harness {sizes avt generator} {
     set devices [dict get $sizes preamp]
     set stages [dict get $devices stages]
     set ports [pengm::design::preamp_ports $sizes]
-    for {set stage 1} {$stage < $stages} {incr stage} {
-        lappend ports {*}[pengm::netlist::outputs $stage $stages]
+    set cell preamp
+    if {$avt ne ""} {
+        set cell preamp_probe
+        for {set stage 1} {$stage < $stages} {incr stage} {
+            lappend ports {*}[pengm::netlist::outputs $stage $stages]
+        }
     }
     set nodes [lreplace $ports 0 1 vdd_dut 0]
     set reference [dict get $sizes bench ref]
 
     set lines [list "* $generator"]
-    lappend lines "xdut [join $nodes] preamp_probe"
+    lappend lines "xdut [join $nodes] $cell"
     lappend lines [format "xref vbp vbp vdd vdd %s w=%s l=%s mult=%d m=%d" $pfet \
         [dict get $reference w] [dict get $reference l] [dict get $reference m] [dict get $reference m]]
     lappend lines "iref vbp 0 [pengm::netlist::format_number [dict get $sizes bench iref]]"
@@ -98,6 +112,9 @@ proc pengm::study::harness {sizes avt generator} {
         lappend lines "veqb eqb 0 pulse({vdd} {vdd-vdd*switching} {taz} 1n 1n {tclk/2-1n} {tstep})"
     }
 
+    if {$avt eq ""} {
+        return [join $lines \n]\n
+    }
     set avt_n [expr {[dict get $avt nfet] / 1000.0}]
     set avt_p [expr {[dict get $avt pfet] / 1000.0}]
     lappend lines ".control" "set num_threads=1" "op"
@@ -156,6 +173,14 @@ proc pengm::study::figures {output where} {
     return $figures
 }
 
+# a corner, and the input level where it is not the middle one
+proc pengm::study::condition {corner vcm} {
+    if {$vcm == 0.9} {
+        return $corner
+    }
+    return $corner/$vcm
+}
+
 # the worst corner of one figure: the corner and its value
 proc pengm::study::worst {values sense} {
     set found ""
@@ -170,6 +195,15 @@ proc pengm::study::worst {values sense} {
         error "no corner to pick from"
     }
     return [list $found $worst]
+}
+
+# a study bench as a sign-off deck of the cell preamp
+proc pengm::study::signoff_deck {root bench sizes generator} {
+    set channel [open [file join $root benches study network.spice] r]
+    set network [read $channel]
+    close $channel
+    return [compose [file join $root benches study $bench.spice] \
+        [list [harness $sizes "" $generator] $network]]
 }
 
 proc pengm::study::prepare {root out design avt} {
@@ -198,17 +232,20 @@ proc pengm::study::run {root out designs jobs} {
     set commands [dict create]
     foreach design $designs {
         lassign [prepare $root $out $design $avt] name folder netlist harness
-        foreach bench $benches {
-            foreach corner [dict keys $pengm::corners::comparator] {
-                set runs [file join $folder $bench-$corner]
-                file mkdir $runs
-                set deck [compose [file join $root benches study $bench.spice] \
-                    [list [header $corner] $netlist $harness $network_text]]
-                set channel [open [file join $runs run.sp] w]
-                puts -nonewline $channel $deck
-                close $channel
-                dict set commands [list $name $bench $corner] \
-                    [dict create dir $runs command [list ngspice -b run.sp]]
+        dict for {bench levels} $benches {
+            foreach vcm $levels {
+                foreach corner [dict keys $pengm::corners::comparator] {
+                    set condition [condition $corner $vcm]
+                    set runs [file join $folder $bench-[string map {/ -} $condition]]
+                    file mkdir $runs
+                    set deck [compose [file join $root benches study $bench.spice] \
+                        [list [header $corner $vcm] $netlist $harness $network_text]]
+                    set channel [open [file join $runs run.sp] w]
+                    puts -nonewline $channel $deck
+                    close $channel
+                    dict set commands [list $name $bench $condition] \
+                        [dict create dir $runs command [list ngspice -b run.sp]]
+                }
             }
         }
     }

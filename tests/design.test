@@ -53,7 +53,7 @@ test design-ratio-2 {the ratio counts the length too} -body {
 } -match glob -result {*preamp_ratio2_above_half.tcl:11: preamp.cross2: cross-coupled ratio r = 0.505 to load2 is above 0.5}
 
 test design-ratio-3 {a ratio of exactly 0.5 is accepted} -body {
-    set sizes [pengm::design::sizes [file join $root design comparator.tcl] preamp]
+    set sizes [pengm::design::sizes [case preamp_ratio_half] preamp]
     list [dict get $sizes preamp cross1 m] [dict get $sizes preamp load1 m]
 } -result {1 2}
 
@@ -84,5 +84,14 @@ test design-stages-4 {a device name that the preamplifier does not have is refus
 test design-stages-5 {a design without a stage count has two stages} -body {
     dict get [pengm::design::sizes [case preamp_good] preamp] preamp stages
 } -result 2
+
+test design-well-1 {a well tie that is neither the source nor vdd is refused} -body {
+    preamp_error preamp_well_garbled
+} -match glob -result {*preamp_well_garbled.tcl:8: preamp.well1: 'ground' is not source or vdd}
+
+test design-well-2 {the pair's well follows its common source unless told} -body {
+    set sizes [pengm::design::sizes [case preamp_vdd_well] preamp]
+    list [dict get $sizes preamp well1] [dict get $sizes preamp well2]
+} -result {vdd source}
 
 cleanupTests

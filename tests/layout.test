@@ -38,7 +38,7 @@ test layout-read-4 {a width below the kit minimum stops the layout} -body {
     list $status [regexp {preamp.cross2.w: 0.41 um is below the kit minimum} $output] $written
 } -result {1 1 0}
 
-test layout-read-5 {a first pair that does not split into ABBA rows is refused} -body {
+test layout-read-5 {a first pair of an odd unit count is refused} -body {
     lassign [draw preamp_in1_odd_count] status output written
     list $status [regexp {preamp.in1.m} $output] $written
 } -result {1 1 0}
@@ -50,6 +50,26 @@ test layout-read-6 {a second pair that does not interdigitate is refused} -body 
 
 test layout-read-7 {grid-snapped and minimum sizes are drawn} -body {
     lassign [draw preamp_good] status output written
+    list $status $written
+} -result {0 1}
+
+test layout-read-8 {two units a side are drawn as AB over BA, with no cross-coupled loads} -body {
+    lassign [draw preamp_two_units] status output written
+    list $status $written
+} -result {0 1}
+
+test layout-read-9 {three stages are refused rather than drawn as two} -body {
+    lassign [draw preamp_three_stages] status output written
+    list $status [regexp {preamp.stages: the layout draws two stages, not 3} $output] $written
+} -result {1 1 0}
+
+test layout-read-10 {the pair in the vdd well, the eq switch and its dummies are drawn} -body {
+    lassign [draw preamp_vdd_well] status output written
+    list $status $written
+} -result {0 1}
+
+test layout-read-11 {the eq switch, its dummies and the capacitor are drawn} -body {
+    lassign [draw preamp_switched] status output written
     list $status $written
 } -result {0 1}
 
@@ -72,5 +92,15 @@ test layout-sizes-1 {the drawn units carry the grid-snapped sizes} -body {
     lassign [draw preamp_good] status output written
     extracted_sizes preamp_good
 } -result {{w=0.42 l=4} {w=0.42 l=8} {w=1 l=3} {w=2 l=2} {w=4 l=0.5} {w=4 l=1.01}}
+
+test layout-sizes-2 {the two-row pair and plain diode loads carry their sizes} -body {
+    lassign [draw preamp_two_units] status output written
+    extracted_sizes preamp_two_units
+} -result {{w=0.42 l=3.5} {w=0.84 l=9} {w=2 l=0.5} {w=2 l=2} {w=2.5 l=0.5}}
+
+test layout-sizes-3 {switches, dummies and the capacitor carry their sizes} -body {
+    lassign [draw preamp_switched] status output written
+    extracted_sizes preamp_switched
+} -result {{w=0.42 l=0.5} {w=0.42 l=1} {w=0.42 l=3} {w=0.42 l=6} {w=1.5 l=0.7} {w=12.5 l=8} {w=2 l=2} {w=5 l=0.5}}
 
 cleanupTests

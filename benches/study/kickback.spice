@@ -1,7 +1,7 @@
 preamplifier kickback into 20 kohm sources
-* the study runner puts the corner's models, the candidate with its harness
-* and the plate network below this title
-.param vcm=0.9 taz=400n tstep=500n fclk=44meg tclk={1/fclk} switching=1 edge=10n
+* the candidate with its bias and eq drive, and the plate network, go below
+* this title
+.param taz=400n tstep=500n fclk=44meg tclk={1/fclk} switching=1 edge=10n
 .csparam taz={taz} tstep={tstep}
 
 * inn's source steps while inp's is still (steps 1 to 5), then inp's steps

@@ -1,7 +1,7 @@
 preamplifier input noise by the noise bench's method
-* the study runner puts the corner's models, the candidate with its harness
-* and the plate network below this title; every switch is held off
-.param vcm=0.9 taz=400n tstep=500n fclk=44meg tclk={1/fclk} switching=0 edge=10n
+* the candidate with its bias and eq drive, and the plate network, go below
+* this title; every switch is held off
+.param taz=400n tstep=500n fclk=44meg tclk={1/fclk} switching=0 edge=10n
 vinp inp 0 dc {vcm} ac 0.5
 vinn inn 0 dc {vcm} ac -0.5
 

@@ -1,36 +1,42 @@
-unit devices of the preamplifier at their bias
-* pair unit at 0.375 uA, the first stage's 1.5 uA per side over four units
-xpair gpair gpair vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
-ipair gpair 0 0.375u
+operating points of the preamplifier's devices, for the hand calculation
+.include "build/comparator/preamp.spice"
+.include "build/comparator/bench.param"
 
-* first-stage load unit at 0.5 uA, the diode's 1 uA over two units
-xload1 gload1 gload1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=3
-iload1 vdd gload1 0.5u
-
-* second-stage load unit at 0.25 uA
-xload2 gload2 gload2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4
-iload2 vdd gload2 0.25u
-
-* tail unit at the reference current
-xtail gtail gtail vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2
-itail gtail 0 0.5u
-
+xdut vdd 0 inp inn vbp eq eqb pre_p pre_n preamp
+xref vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={ref_w} l={ref_l} mult={ref_m} m={ref_m}
+iref vbp 0 {iref}
 vdd vdd 0 {vdd}
+veq eq 0 0
+veqb eqb 0 {vdd}
+vinp inp 0 0.9
+vinn inn 0 0.9
 
 .control
 set num_threads=1
 op
-let pair_gm_id = @m.xpair.msky130_fd_pr__pfet_g5v0d10v5[gm] / @m.xpair.msky130_fd_pr__pfet_g5v0d10v5[id]
-let pair_gds_id = @m.xpair.msky130_fd_pr__pfet_g5v0d10v5[gds] / @m.xpair.msky130_fd_pr__pfet_g5v0d10v5[id]
-let pair_vsg = v(vdd) - v(gpair)
-let load1_gm_id = @m.xload1.msky130_fd_pr__nfet_g5v0d10v5[gm] / @m.xload1.msky130_fd_pr__nfet_g5v0d10v5[id]
-let load1_gds_id = @m.xload1.msky130_fd_pr__nfet_g5v0d10v5[gds] / @m.xload1.msky130_fd_pr__nfet_g5v0d10v5[id]
-let load1_vgs = v(gload1)
-let load2_gm_id = @m.xload2.msky130_fd_pr__nfet_g5v0d10v5[gm] / @m.xload2.msky130_fd_pr__nfet_g5v0d10v5[id]
-let load2_gds_id = @m.xload2.msky130_fd_pr__nfet_g5v0d10v5[gds] / @m.xload2.msky130_fd_pr__nfet_g5v0d10v5[id]
-let load2_vgs = v(gload2)
-let tail_vsg = v(vdd) - v(gtail)
-let tail_vdsat = @m.xtail.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-print pair_gm_id pair_gds_id pair_vsg load1_gm_id load1_gds_id load1_vgs load2_gm_id load2_gds_id load2_vgs tail_vsg tail_vdsat
+let in1p_id = abs(@m.xdut.xin1p.msky130_fd_pr__pfet_g5v0d10v5[id])
+let in1p_gm = @m.xdut.xin1p.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let in1p_gds = @m.xdut.xin1p.msky130_fd_pr__pfet_g5v0d10v5[gds]
+echo "in1p_id = $&in1p_id"
+echo "in1p_gm = $&in1p_gm"
+echo "in1p_gds = $&in1p_gds"
+let load1p_id = abs(@m.xdut.xload1p.msky130_fd_pr__nfet_g5v0d10v5[id])
+let load1p_gm = @m.xdut.xload1p.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let load1p_gds = @m.xdut.xload1p.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "load1p_id = $&load1p_id"
+echo "load1p_gm = $&load1p_gm"
+echo "load1p_gds = $&load1p_gds"
+let in2p_id = abs(@m.xdut.xin2p.msky130_fd_pr__pfet_g5v0d10v5[id])
+let in2p_gm = @m.xdut.xin2p.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let in2p_gds = @m.xdut.xin2p.msky130_fd_pr__pfet_g5v0d10v5[gds]
+echo "in2p_id = $&in2p_id"
+echo "in2p_gm = $&in2p_gm"
+echo "in2p_gds = $&in2p_gds"
+let load2p_id = abs(@m.xdut.xload2p.msky130_fd_pr__nfet_g5v0d10v5[id])
+let load2p_gm = @m.xdut.xload2p.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let load2p_gds = @m.xdut.xload2p.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "load2p_id = $&load2p_id"
+echo "load2p_gm = $&load2p_gm"
+echo "load2p_gds = $&load2p_gds"
 .endc
 .end

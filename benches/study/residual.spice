@@ -1,8 +1,8 @@
 preamplifier residual offset with a planted series offset
-* the study runner puts the corner's models, the candidate with its harness
-* and the plate network below this title; the harness sets vos3, three sigma
+* the candidate with its bias and eq drive, and the plate network, go below
+* this title; the harness sets vos3, three sigma
 * of the preamplifier's input offset
-.param vcm=0.9 taz=400n tstep=500n fclk=44meg tclk={1/fclk} switching=1 edge=10n
+.param taz=400n tstep=500n fclk=44meg tclk={1/fclk} switching=1 edge=10n
 .param vos=0 delta=2m strobe=3
 .csparam taz={taz} tstep={tstep} tclk={tclk} delta={delta} strobe={strobe}
 

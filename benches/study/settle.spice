@@ -1,7 +1,7 @@
 preamplifier settling at the strobe after a single-slope step
-* the study runner puts the corner's models, the candidate with its harness
-* and the plate network below this title
-.param vcm=0.9 taz=400n tstep=500n fclk=44meg tclk={1/fclk} switching=1 edge=10n
+* the candidate with its bias and eq drive, and the plate network, go below
+* this title
+.param taz=400n tstep=500n fclk=44meg tclk={1/fclk} switching=1 edge=10n
 .csparam taz={taz} tstep={tstep} tclk={tclk}
 
 * inn: 75 mV below the trip point, 0.5 mV above it, then the mirror

@@ -1,8 +1,8 @@
-# first pair that cannot be split into two ABBA rows
+# first pair of an odd unit count, which no ABBA row can hold
 kit sky130A
 preamp {
     tail1  {w 2 l 2 m 6}
-    in1    {w 4 l 1 m 6}
+    in1    {w 4 l 1 m 5}
     load1  {w 1 l 3 m 2}
     cross1 {w 1 l 3 m 1}
     tail2  {w 2 l 2 m 3}
