@@ -5,7 +5,7 @@ DESIGN = design/comparator.tcl
 COMPARATOR = build/comparator
 CHAR = build/char
 
-.PHONY: all char netlist layout signoff test clean
+.PHONY: all char netlist layout signoff study test clean
 
 all: char signoff
 
@@ -19,7 +19,10 @@ $(CHAR)/complete: char/sweep.spice char/plot.gnuplot $(CHARACTERISER)
 
 netlist: $(COMPARATOR)/preamp.spice
 
-$(COMPARATOR)/preamp.spice $(COMPARATOR)/preamp_probe.spice $(COMPARATOR)/bench.param: $(DESIGN) $(PENGM)
+SIGNOFF_DECKS = $(COMPARATOR)/preamp_settle.spice $(COMPARATOR)/preamp_kickback.spice
+STUDY_BENCHES = benches/study/settle.spice benches/study/kickback.spice benches/study/network.spice
+
+$(COMPARATOR)/preamp.spice $(COMPARATOR)/preamp_probe.spice $(COMPARATOR)/bench.param $(SIGNOFF_DECKS) &: $(DESIGN) $(PENGM) $(STUDY_BENCHES)
 	tclsh bin/pengm netlist preamp -design $(DESIGN) -out $(COMPARATOR)
 
 layout: $(COMPARATOR)/preamp.gds
@@ -31,6 +34,9 @@ $(COMPARATOR)/preamp.gds: layout/preamp.tcl $(DESIGN) $(PENGM)
 signoff: netlist layout
 	signoff run signoff/comparator.toml
 	@cat build/signoff/comparator/spec/table.md build/signoff/comparator/spec/values.csv
+
+study: char
+	tclsh bin/pengm study -out build/study
 
 test: netlist char
 	tclsh tests/all.tcl

@@ -229,4 +229,24 @@ Cases read from the plan and the specification, or measured
      - high for the oscillator
      - Open, for the oscillator's equation set. Its resistor values come from the passive table, which records what the simulator does. The bias resistor should be of a type whose model carries its coefficient in ngspice (res_high_po or a diffusion resistor), so that the signed-off temperature behaviour is the one silicon has, and the passive table gains that type before the oscillator is sized. Every datasheet figure that rests on xhigh_po must say that its temperature coefficient is absent.
      - test char-passive-3 (listed as a miss in signoff/pending); frequency and stability rows of the oscillator (planned)
+   * - RC-4
+     - The plan (DR-11) ties the first pair's n-well to its common source. That well turns the pair's gate-to-body capacitance into a second path from the moving common source into a still input (2.8 mV against 1.9 mV on a 20 kohm input for a 16 um2 pair with no tail capacitor, tt), and the drains' junctions in that well carry the common source's motion into mid_p and mid_n, unequally where the drains differ in area. With diodes that keep enough gain, the pair was also crushed at a 0.3 V input (margin -25 to -304 mV over the corners for the topology study's eq_second).
+     - medium
+     - The first pair sits in the tails' vdd well. Its body effect lifts cs1 at low inputs, which leaves 280 to 537 mV of margin at 0.3 V, and the tail keeps 191 mV at 1.5 V at ss_cold (headroom table of the preamplifier page, commit 97472d6). The second pair keeps its own well.
+     - headroom table; settle and kickback benches of the study at 0.3, 0.9 and 1.5 V; stretch rows preamp_settled and preamp_kickback at the three levels
+   * - RC-5
+     - A capacitor on the first pair's common source (1.2 pF) cut the kickback to 0.69 mV on the schematic, but cs1 then recovers in about 23 ns, and the slow common-mode tail becomes a differential error through any asymmetry of the two sides. In the first layout, where cs1 coupled 3.5 fF into mid_n and 2.0 fF into mid_p, the extracted settled fraction at ss_hot fell from 0.96 to below 0.55. Device mismatch does the same on silicon.
+     - high
+     - No common-source capacitor. The kickback is held by the pair's area and the vdd well, and every differential net is laid out with both sides alike (two-row pairs, mirrored columns).
+     - topology study (preamplifier topology page); stretch row preamp_settled
+   * - RC-6
+     - The chosen preamplifier settles to 0.994 at ss_hot on the schematic but much less on the extracted layout (preamplifier topology page). The first stage is still recovering when eq releases at 11.4 ns, since the input's own edge takes 10 ns, and wiring of about 5 fF on pre and 10 fF on mid slows both stages.
+     - high
+     - Open. The solver must size both stages against the extracted node capacitance and hold f at the strobe with it, or the sequencer's eq pulse must outlast the input edge and the first stage's recovery. Pending row pengm:block:comparator:settling.
+     - stretch row preamp_settled (extracted, every corner and input level)
+   * - RC-7
+     - No preamplifier candidate meets the noise row with the others. Diodes that leave the first pair saturated at a 0.3 V input cap the first stage's gain at about 2.5, so the first loads and the second stage add to the pair's own noise: 366 uV at ff_hot for the chosen topology, 332 uV without eq (which settles to 0.935), and 289 uV only for eq on both stages, which kicks 12.5 mV.
+     - high
+     - Open, for the solver, which trades current, bandwidth and the first stage's gain against the supply and settling rows. The noise row stays pending with these figures.
+     - noise bench of the topology study; noise row (planned)
 
