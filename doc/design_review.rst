@@ -222,8 +222,8 @@ Cases read from the plan and the specification, or measured
    * - RC-2
      - The plan lets switches equalise the stage outputs at the step start and then counts no slew, but no port drives them, and a pulse of one 25 ns clock would still eat a third of a 75 ns strobe delay. On the first preamplifier sizes, the recovery after a 75 mV clipping step to 0.5 mV overdrive is 266 ns on the schematic and 355 ns on the extracted layout at tt without equalisation. With a one-clock pulse on nfet switches across both stages it is 86 ns at tt and 103 ns at ss_hot on the schematic (``bin/pengm spice benches/study/preamp_equalisation.spice -corner ss -temp 125 -vdd 3.0``), so the pulse alone does not fit the decision row either.
      - high
-     - Open. The comparator needs an eq port timed in whole sequencer clocks, a recovery equation that adds the pulse length over the clock spread, and a faster preamplifier within the 8 uA supply row. The solver must never set the slew term to zero unless eq is driven in every bench.
-     - stretch row preamp_recovery at every corner; pending row pengm:block:comparator:equalisation
+     - The preamplifier has an eq port (topology study): a switch across the second stage, closed for half a clock from each step's start, behind a first stage that does not collapse. It settles to 0.994 three clocks after the step on the schematic at ss_hot, and to 0.83 after extraction, which stays open as RC-6.
+     - stretch rows preamp_recovery (eq held open) and preamp_settled (eq driven) at every corner; pending row pengm:block:comparator:settling
    * - RC-3
      - The plan (DR-8, DR-12) expects the xhigh_po sheet resistance to fall by a factor of 1.5 from -40 to 125 C and mixes in a poly resistor of positive coefficient to cancel it. The kit's xhigh_po body is a resistor whose value is an expression, and ngspice 45 applies no tc1 or tc2 to such a resistor, so in every simulation the sheet resistance stays at 2000 ohm/sq from -40 to 125 C, where the kit's temperature law gives 2344 to 1560 ohm/sq (passive table of ``bin/pengm char`` at commit f2e6439). In the same simulator res_high_po rises from 2514 to 2726 ohm, res_generic_nd from 1071 to 1352 ohm and res_generic_po from 482 to 559 ohm over the range (w of 1 to 1.41 um, l of 10 um, tt). A bias compensated for the real xhigh_po slope would therefore be signed off with a slope that silicon does not have, and a compensation shown in simulation would not hold on silicon.
      - high for the oscillator

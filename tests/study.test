@@ -69,6 +69,56 @@ test study-residual-4 {the shift against vos (1 - f) / f by hand, within 25 perc
     expr {$ratio > 0.75 && $ratio < 1.25}
 } -result 1
 
+test study-settle-1 {the settled fraction of the ideal preamplifier against 1 - exp(-(3 T - T / 2) / 20 ns)} -body {
+    set figures [bench_on settle study_ideal_preamp {PLANTED 0.003}]
+    set hand [expr {1 - exp(-2.5 / 44e6 / 20e-9)}]
+    list [expr {abs([dict get $figures settled_3] - $hand) < 0.01}] \
+        [expr {abs([dict get $figures settled_2] - (1 - exp(-1.5 / 44e6 / 20e-9))) < 0.02}]
+} -result {1 1}
+
+# the harness's three sigma offset against the same sum by hand from the
+# operating points of the preamplifier page's deck and the mismatch tables
+test study-offset-1 {vos3 of the chosen preamplifier at tt against a hand sum} -body {
+    set sizes [pengm::design::sizes [file join $root design comparator.tcl] preamp]
+    set avt [pengm::study::avt [file join $root build char]]
+    set harness [pengm::study::harness $sizes $avt "a test"]
+    set channel [open [file join $root build comparator preamp_probe.spice] r]
+    set netlist [read $channel]
+    close $channel
+    set folder [file join $root build tests study offset]
+    file delete -force $folder
+    file mkdir $folder
+    set deck "three sigma offset\n[pengm::study::header tt]$netlist$harness"
+    append deck ".param taz=400n tstep=500n tclk=22.7n switching=0\nvinp inp 0 {vcm}\nvinn inn 0 {vcm}\n"
+    append deck ".control\nlet v = \$vos3\necho \"vos3 = \$&v\"\n"
+    foreach device {in1p load1p in2p load2p} kind {pfet nfet pfet nfet} {
+        foreach value {gm gds} {
+            append deck "let x = @m.xdut.x$device.msky130_fd_pr__${kind}_g5v0d10v5\[$value\]\n"
+            append deck "echo \"${device}_$value = \$&x\"\n"
+        }
+    }
+    append deck ".endc\n.end\n"
+    set channel [open [file join $folder run.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+    set previous [pwd]
+    cd $folder
+    catch {exec ngspice -b run.sp 2>@1} output
+    cd $previous
+    set op [pengm::study::figures $output $folder]
+    dict with op {}
+    set devices [dict get $sizes preamp]
+    set p [expr {[dict get $avt pfet] / 1000.0}]
+    set n [expr {[dict get $avt nfet] / 1000.0}]
+    set first [expr {$p ** 2 / [pengm::study::area [dict get $devices in1]]
+        + $n ** 2 / [pengm::study::area [dict get $devices load1]] * ($load1p_gm / $in1p_gm) ** 2}]
+    set second [expr {$p ** 2 / [pengm::study::area [dict get $devices in2]]
+        + $n ** 2 / [pengm::study::area [dict get $devices load2]] * ($load2p_gm / $in2p_gm) ** 2}]
+    set gain [expr {$in1p_gm / ($load1p_gm + $in1p_gds + $load1p_gds)}]
+    set hand [expr {3 * sqrt($first + $second / $gain ** 2)}]
+    expr {abs($vos3 / $hand - 1) < 0.02}
+} -result 1
+
 # worst corner
 
 test study-worst-1 {the least value, lower one first and last} -body {
