@@ -36,17 +36,14 @@ The device tables that the sizing reads are written by `bin/pengm char` from ngs
 
 ## Run times
 
-Measured on this machine (8 cores) at commit f2e6439:
+Measured on this machine (8 cores):
 
-| Run | Time |
-|---|---|
-| `bin/pengm char -reference 1`, five corners side by side | 27 s |
-| the same pinned to 2 cores (`taskset -c 0,1 bin/pengm char -jobs 2`) | 60 s |
-| tt alone in the same run, expanded section against `.lib` | 18.4 s against 22.3 s (1.21 times) |
-| a deck that only loads the tt models, expanded section against `.lib` | 0.21 s against 5.1 s |
-
-## Open items
-
-signoff/pending lists every row, check, fault, view and block that is not met or not built yet, each with its reason. Rows under `comparator:` and `ring_oscillator:` are judged by signoff, which fails a row under which nothing fails. Rows under `pengm:` are the project's own, and a test listed there as `pengm:test:NAME` is reported as a miss without failing the run. No release is cut while the list holds a row. CI prints the list at the end of every run.
-
-The specification's corners and limits are in signoff/comparator.limits.toml and signoff/ring_oscillator.limits.toml, which are locked copies and are never edited here.
+| Run | Commit | Time |
+|---|---|---|
+| `bin/pengm char -reference 1`, five corners side by side | f2e6439 | 27 s |
+| the same pinned to 2 cores (`taskset -c 0,1 bin/pengm char -jobs 2`) | f2e6439 | 60 s |
+| tt alone in that run, expanded section against `.lib` | f2e6439 | 18.4 s against 22.3 s (1.21 times) |
+| a deck that only loads the tt models, expanded section against `.lib` | f2e6439 | 0.21 s against 5.1 s |
+| `bin/pengm study -jobs 6`, five candidates, 200 runs | 97472d6 | 226 s |
+| `.ci/run` on a clean clone with an empty HOME | e62e5c1 | 157 s |
+| the same pinned to 2 cores (`taskset -c 0,1`) | 799109b | 370 s |
