@@ -97,12 +97,26 @@ MIM capacitance, high and low            2.23 and 1.78  2.23 and 1.78
 
 The xhigh_po sheet resistance does not move with temperature in these runs (2000 ohm/sq at -40, 27 and 125 C), while the kit's body model gives a temperature law of rs (1 + tc1 dT + tc2 dT^2) with tc1 = -2.47e-3 per K, which would put it at 1560 ohm/sq at 125 C. ngspice 45 applies no tc1 or tc2 to a resistor whose value is an expression, and the kit's xhigh_po body is such a resistor (a known fault, reported to the kit as "ngspice does not apply tc1, tc2 to resistors with equation for r"). The test that holds the table to the hand value at 125 C therefore fails and is listed in signoff/pending. Every simulation of the oscillator inherits this, which is recorded in the design review.
 
+Reading the tables
+------------------
+
+The solver reads the device tables through four procedures of pengm/solver.tcl. Each interpolates linearly in gm/ID along the curve of one length and source-bulk voltage, then in length and in source-bulk voltage between grid points. Only the branch from the highest gate voltage down to the first peak of gm/ID is used, which leaves out the long devices' second rise at very low currents. A request outside the tables (a gm/ID beyond the branch, a length or source-bulk voltage off the grid ends, a temperature or supply with no table) is refused with the request in the message.
+
+====================================================================  ==============================================================
+Procedure                                                             Returns
+====================================================================  ==============================================================
+``pengm::lookup DEVICE COLUMN -gm_id X -l L ?-vsb V? ?-corner C?``    vgs, id_w, gm_gds, ft, cgg_w or vth at that point (tt, 27 C and 3.3 V unless -corner, -temp and -vdd say otherwise)
+``pengm::size DEVICE -gm_id X -id I -l L ?-vsb V?``                   unit width (0.01 um grid, at least 0.42 um, at most 5 um), unit count, and the gm, gds, cgg and vgs of those sizes
+``pengm::length DEVICE -gm_id X -gm_gds G``                           the shortest grid length whose gm/gds reaches G
+``pengm::budget ?NUMBERS?``                                           the coarse step (75 mV), its half with the redundant bit (37.5 mV), the 11-bit LSB and the SAR LSB (both 0.59 mV) from the converter's numbers
+====================================================================  ==============================================================
+
 Checks
 ------
 
 The reader (pengm/table.tcl) refuses a table, naming the file and the line, when a row has the wrong number of fields, a field is not a number, the header names another device, corner or kit, a column is missing, the temperature or supply is not on the grid, a length or source-bulk voltage is off the grid, or vgs lies outside the sweep. Columns may come in any order. A table is checked whole before anything is returned, and the writer renames a finished file into place, so no table is ever read or left in part.
 
-The tests compare one point of each device table with a single device in a deck of its own (tests/cases/char_op_point.spice) at tt, 27 C, 3.3 V and at ss, -40 C, 3.0 V, within 2 percent, and one noise point with a .noise run of one device at the table's gate voltage. A_VT is held within 15 percent of the kit's coefficient times root 2, the MIM figures within 1 percent of the kit's parameters, and the sheet resistance within 2 percent of the hand value at 27 C.
+The tests compare one point of each device table with a single device in a deck of its own (tests/cases/char_op_point.spice) at tt, 27 C, 3.3 V and at ss, -40 C, 3.0 V, within 2 percent, and one noise point with a .noise run of one device at the table's gate voltage. A_VT is held within 15 percent of the kit's coefficient times root 2, the MIM figures within 1 percent of the kit's parameters, and the sheet resistance within 2 percent of the hand value at 27 C. The solver's lookups are held within 1 percent of the points that ngspice itself found for the noise table, and a device that pengm::size has sized carries its current within 3 percent in a deck of its own at the gate voltage that the lookup gave.
 
 Run time
 --------
