@@ -24,6 +24,20 @@ proc pengm::solver::device_name {device} {
     error "unknown device '$device' (known: [join [dict values $pengm::char::devices] {, }])"
 }
 
+# one option taken out of a list of options: its value and the rest
+proc pengm::solver::take {arguments option} {
+    set found ""
+    set rest {}
+    foreach {key value} $arguments {
+        if {$key eq $option} {
+            set found $value
+        } else {
+            lappend rest $key $value
+        }
+    }
+    return [list $found $rest]
+}
+
 proc pengm::solver::options {request arguments} {
     variable defaults
     if {[llength $arguments] % 2} {
@@ -154,15 +168,7 @@ proc pengm::lookup {device column args} {
 # width and unit count for a current at a gm/ID, with what those sizes give
 proc pengm::size {device args} {
     set request "size $device $args"
-    set current ""
-    set rest {}
-    foreach {key value} $args {
-        if {$key eq "-id"} {
-            set current $value
-        } else {
-            lappend rest $key $value
-        }
-    }
+    lassign [pengm::solver::take $args -id] current rest
     if {![pengm::table::number $current] || $current <= 0} {
         error "$request: -id '$current' is not a positive current"
     }
@@ -189,15 +195,7 @@ proc pengm::size {device args} {
 # the shortest grid length whose gm/gds reaches the target at a gm/ID
 proc pengm::length {device args} {
     set request "length $device $args"
-    set target ""
-    set rest {}
-    foreach {key value} $args {
-        if {$key eq "-gm_gds"} {
-            set target $value
-        } else {
-            lappend rest $key $value
-        }
-    }
+    lassign [pengm::solver::take $args -gm_gds] target rest
     if {![pengm::table::number $target] || $target <= 0} {
         error "$request: -gm_gds '$target' is not a positive ratio"
     }
