@@ -3,9 +3,10 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PENGM = bin/pengm $(wildcard pengm/*.tcl)
 DESIGN = design/comparator.tcl
 COMPARATOR = build/comparator
+SIZES = $(COMPARATOR)/sizes.tcl
 CHAR = build/char
 
-.PHONY: all char netlist layout signoff study test clean
+.PHONY: all char size netlist layout signoff study test clean
 
 all: char signoff
 
@@ -17,19 +18,24 @@ $(CHAR)/complete: char/sweep.spice char/plot.gnuplot $(CHARACTERISER)
 	tclsh bin/pengm char -out $(CHAR)
 	touch $@
 
+size: $(SIZES)
+
+$(SIZES) $(COMPARATOR)/bench.tcl $(COMPARATOR)/predictions.tcl &: $(DESIGN) $(PENGM) $(CHAR)/complete signoff/comparator.limits.toml
+	tclsh bin/pengm size comparator -design $(DESIGN) -out $(COMPARATOR)
+
 netlist: $(COMPARATOR)/preamp.spice
 
 SIGNOFF_DECKS = $(COMPARATOR)/preamp_settle.spice $(COMPARATOR)/preamp_kickback.spice
 STUDY_BENCHES = benches/study/settle.spice benches/study/kickback.spice benches/study/network.spice
 
-$(COMPARATOR)/preamp.spice $(COMPARATOR)/preamp_probe.spice $(COMPARATOR)/bench.param $(SIGNOFF_DECKS) &: $(DESIGN) $(PENGM) $(STUDY_BENCHES)
-	tclsh bin/pengm netlist preamp -design $(DESIGN) -out $(COMPARATOR)
+$(COMPARATOR)/preamp.spice $(COMPARATOR)/preamp_probe.spice $(COMPARATOR)/bench.param $(SIGNOFF_DECKS) &: $(SIZES) $(PENGM) $(STUDY_BENCHES)
+	tclsh bin/pengm netlist preamp -design $(SIZES) -out $(COMPARATOR)
 
 layout: $(COMPARATOR)/preamp.gds
 
-$(COMPARATOR)/preamp.gds: layout/preamp.tcl $(DESIGN) $(PENGM)
+$(COMPARATOR)/preamp.gds: layout/preamp.tcl $(SIZES) $(PENGM)
 	@echo "layout: preamp"
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl </dev/null
+	PENGM_DESIGN=$(SIZES) magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl </dev/null
 
 signoff: netlist layout
 	signoff run signoff/comparator.toml

@@ -1,23 +1,51 @@
-# first sizes of the preamplifier, the candidate eq_second_vdd of the topology
-# study (eq on the second stage only, the first pair in the vdd well); the
-# solver replaces them with sizes computed from targets in a later release
+# targets of the comparator's equation set: currents in A, gm/ID in 1/V,
+# widths and lengths in um, capacitances in F; bin/pengm size comparator
+# turns them into sizes
 kit sky130A
 
-# widths and lengths in um, m is the number of unit devices
+# column bias line; every tail is a whole number of these units
+bias {current 0.5e-6 gm_id 10.86 l 2}
+
+# the topology study's choice: diode loads only (r = 0), the first pair in
+# the vdd well for headroom at a 0.3 V input, eq across the second stage
 preamp {
-    tail1    {w 2 l 2 m 8}
-    in1      {w 4.5 l 0.5 m 2}
-    well1    vdd
-    load1    {w 1 l 2 m 1}
-    tail2    {w 2 l 2 m 3}
-    in2      {w 0.6 l 0.7 m 2}
-    load2    {w 0.42 l 6 m 1}
-    eq2      {w 0.42 l 1 m 1}
-    dummy2   {w 0.42 l 0.5 m 1}
+    stage1 {
+        current 4e-6
+        in   {gm_id 17.5 l 0.5 well vdd}
+        load {gm_id 6.5 l 2}
+        r 0
+    }
+    stage2 {
+        current 3e-6
+        in   {gm_id 12 l 0.7 well source}
+        load {gm_id 4 l 3}
+        r 0
+        eq   {w 0.42 l 1}
+    }
+    margin 0.05
 }
 
-# column bias generator of the benches: a diode-connected tail unit
-bench {
-    iref 0.5e-6
-    ref  {w 2 l 2 m 1}
+# wiring on each net, from the extraction of the preamplifier's layout;
+# lat, latch and out are estimates until the whole layout exists
+wiring {mid 11.3e-15 pre 9.1e-15 lat 5e-15 latch 3e-15 out 3e-15}
+
+coupling {c 200e-15}
+
+# long auto-zero switches, because their leakage at 125 C droops the plates
+autozero {w 0.42 l 2}
+
+# the input pair's area comes from its offset allotment
+latch {
+    input {gm_id 12 l 1}
+    integration 2e-9
+    tail {l 0.5}
+    precharge {w 0.84 l 0.5}
+    reset {w 0.84 l 0.5}
+    output {n {w 1 l 1} p {w 2 l 1}}
 }
+
+# set-reset latch and output inverter
+logic {n {w 0.84 l 0.5} p {w 1.68 l 0.5}}
+
+# eq is held for this fraction of a clock from each input step
+clock {eq 0.5}

@@ -951,7 +951,7 @@ if {[info exists pengm_design]} {
 } elseif {[info exists ::env(PENGM_DESIGN)] && $::env(PENGM_DESIGN) ne ""} {
     set design $::env(PENGM_DESIGN)
 } else {
-    set design [file join $root design comparator.tcl]
+    set design [file join $root build comparator sizes.tcl]
 }
 set build [file join $root build comparator]
 if {[info exists ::env(PENGM_LAYOUT_OUT)] && $::env(PENGM_LAYOUT_OUT) ne ""} {

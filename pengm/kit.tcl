@@ -1,3 +1,7 @@
+# the overlap and junction entries are drain capacitance per um of width
+# (F/um) for the drawn diffusion of 0.29 um: the gate overlap of an off device,
+# and the junction added by ad and pd, from the admittance of 10 um devices at
+# 1 MHz (tests/cases/kit_drain.spice, tt, 27 C, nfet at 0.9 V, pfet at 2.3 V)
 namespace eval pengm::kit {
     variable kits {
         sky130A {
@@ -6,6 +10,10 @@ namespace eval pengm::kit {
             min_w 0.42
             min_l 0.5
             grid 0.01
+            nfet_overlap 0.32e-15
+            nfet_junction 0.27e-15
+            pfet_overlap 0.30e-15
+            pfet_junction 0.20e-15
         }
     }
 }

@@ -11,8 +11,10 @@ namespace eval pengm::solver {
 proc pengm::solver::configure {char} {
     variable folder
     variable tables
+    variable curves
     set folder $char
     set tables {}
+    set curves {}
 }
 
 proc pengm::solver::device_name {device} {
@@ -105,16 +107,22 @@ proc pengm::solver::on_curve {branch index gm_id request} {
     if {$gm_id < $first - 1e-12} {
         error "$request: gm/ID $gm_id is below the smallest of the table ([format %.3g $first])"
     }
-    foreach low [lrange $branch 0 end-1] high [lrange $branch 1 end] {
-        set a [lindex $low 4]
-        set b [lindex $high 4]
-        if {$gm_id >= $a && $gm_id <= $b} {
-            set fraction [expr {$b == $a ? 0.0 : ($gm_id - $a) / ($b - $a)}]
-            set x [lindex $low $index]
-            return [expr {$x + $fraction * ([lindex $high $index] - $x)}]
+    set low 0
+    set high [expr {[llength $branch] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $branch $middle 4] <= $gm_id} {
+            set low $middle
+        } else {
+            set high $middle
         }
     }
-    return [lindex $branch end $index]
+    set a [lindex $branch $low 4]
+    set b [lindex $branch $high 4]
+    set fraction [expr {$b == $a ? 0.0 : ($gm_id - $a) / ($b - $a)}]
+    set fraction [expr {min(1.0, max(0.0, $fraction))}]
+    set x [lindex $branch $low $index]
+    return [expr {$x + $fraction * ([lindex $branch $high $index] - $x)}]
 }
 
 # the grid points around a value and the weight of the upper one
@@ -134,6 +142,30 @@ proc pengm::solver::bracket {value grid name request} {
     return [list [lindex $grid end] [lindex $grid end] 0.0]
 }
 
+# the four curves around a point of length and vsb, with their weights
+proc pengm::solver::neighbours {name options request} {
+    dict with options {}
+    set branches [table $name ${-corner} ${-temp} ${-vdd}]
+    lassign [bracket ${-l} $pengm::char::lengths l $request] l1 l2 wl
+    lassign [bracket ${-vsb} $pengm::char::source_bulk vsb $request] v1 v2 wv
+    set curves {}
+    foreach vsb [list $v1 $v2] weight_vsb [list [expr {1 - $wv}] $wv] {
+        foreach l [list $l1 $l2] weight_l [list [expr {1 - $wl}] $wl] {
+            lappend curves [dict get $branches [list [expr {double($vsb)}] [expr {double($l)}]]] \
+                [expr {$weight_vsb * $weight_l}]
+        }
+    }
+    return $curves
+}
+
+proc pengm::solver::blend {curves index gm_id request} {
+    set value 0.0
+    foreach {branch weight} $curves {
+        set value [expr {$value + $weight * [on_curve $branch $index $gm_id $request]}]
+    }
+    return $value
+}
+
 proc pengm::lookup {device column args} {
     set request "lookup $device $column $args"
     if {$column ni $pengm::solver::columns} {
@@ -146,23 +178,9 @@ proc pengm::lookup {device column args} {
             error "$request: $key is missing"
         }
     }
-    dict with options {}
-    set branches [pengm::solver::table $name ${-corner} ${-temp} ${-vdd}]
+    set curves [pengm::solver::neighbours $name $options $request]
     set index [lsearch -exact $pengm::table::device_columns $column]
-    lassign [pengm::solver::bracket ${-l} $pengm::char::lengths l $request] l1 l2 wl
-    lassign [pengm::solver::bracket ${-vsb} $pengm::char::source_bulk vsb $request] v1 v2 wv
-    set values {}
-    foreach vsb [list $v1 $v2] {
-        set pair {}
-        foreach l [list $l1 $l2] {
-            set branch [dict get $branches [list [expr {double($vsb)}] [expr {double($l)}]]]
-            lappend pair [pengm::solver::on_curve $branch $index ${-gm_id} $request]
-        }
-        lassign $pair a b
-        lappend values [expr {$a + $wl * ($b - $a)}]
-    }
-    lassign $values a b
-    return [expr {$a + $wv * ($b - $a)}]
+    return [pengm::solver::blend $curves $index [dict get $options -gm_id] $request]
 }
 
 # width and unit count for a current at a gm/ID, with what those sizes give
@@ -226,4 +244,180 @@ proc pengm::budget {{converter {}}} {
         tolerance_mv [expr {500.0 * $step}] \
         lsb_mv [expr {1000.0 * $range / 2 ** $bits}] \
         sar_lsb_mv [expr {1000.0 * $sar_span / 2 ** $sar_bits}]]
+}
+
+# a device of given sizes carrying a current: the gm/ID at which its id_w is
+# met, found by bisection along the branch, and what that point gives
+proc pengm::operate {device args} {
+    set request "operate $device $args"
+    set sizes {}
+    foreach key {-w -m -id} {
+        lassign [pengm::solver::take $args $key] value args
+        if {![pengm::table::number $value] || $value <= 0} {
+            error "$request: $key '$value' is not a positive number"
+        }
+        dict set sizes $key $value
+    }
+    set name [pengm::solver::device_name $device]
+    set options [pengm::solver::options $request [concat $args -gm_id 1]]
+    if {[dict get $options -l] eq ""} {
+        error "$request: -l is missing"
+    }
+    set curves [pengm::solver::neighbours $name $options $request]
+    set width [expr {[dict get $sizes -w] * [dict get $sizes -m]}]
+    set current [dict get $sizes -id]
+    set id_w [expr {$current / $width}]
+
+    # id_w falls as gm/ID rises along every branch
+    set low [tcl::mathfunc::max {*}[lmap {branch weight} $curves {lindex $branch 0 4}]]
+    set high [tcl::mathfunc::min {*}[lmap {branch weight} $curves {lindex $branch end 4}]]
+    set column [lsearch -exact $pengm::table::device_columns id_w]
+    set at_low [pengm::solver::blend $curves $column $low $request]
+    set at_high [pengm::solver::blend $curves $column $high $request]
+    if {$id_w > $at_low || $id_w < $at_high} {
+        error "$request: [format %.3g $id_w] A/um is outside the table ([format %.3g $at_high] to [format %.3g $at_low])"
+    }
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[pengm::solver::blend $curves $column $middle $request] > $id_w} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set gm_id [expr {($low + $high) / 2}]
+    set gm [expr {$gm_id * $current}]
+    set result [dict create gm_id $gm_id gm $gm]
+    foreach column {gm_gds cgg_w vgs vth} {
+        set index [lsearch -exact $pengm::table::device_columns $column]
+        dict set result $column [pengm::solver::blend $curves $index $gm_id $request]
+    }
+    dict set result gds [expr {$gm / [dict get $result gm_gds]}]
+    dict set result cgg [expr {$width * [dict get $result cgg_w]}]
+    return $result
+}
+
+# a column at a gate voltage, for switches and latch devices that are driven
+# rail to rail rather than biased at a gm/ID
+proc pengm::at_vgs {device column args} {
+    set request "at_vgs $device $column $args"
+    lassign [pengm::solver::take $args -vgs] vgs rest
+    if {![pengm::table::number $vgs]} {
+        error "$request: -vgs '$vgs' is not a number"
+    }
+    set options [pengm::solver::options $request [concat $rest -gm_id 1]]
+    dict with options {}
+    set index [lsearch -exact $pengm::table::device_columns $column]
+    if {$index < 0} {
+        error "$request: unknown column '$column'"
+    }
+    set name [pengm::solver::device_name $device]
+    set rows [pengm::solver::full_curve $name ${-corner} ${-temp} ${-vdd} ${-l} $request]
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    if {$vgs < $first - 1e-9 || $vgs > $last + 1e-9} {
+        error "$request: vgs $vgs is outside the sweep ($first to $last)"
+    }
+    foreach low [lrange $rows 0 end-1] high [lrange $rows 1 end] {
+        set a [lindex $low 0]
+        set b [lindex $high 0]
+        if {$vgs >= $a && $vgs <= $b} {
+            set fraction [expr {($vgs - $a) / ($b - $a)}]
+            set x [lindex $low $index]
+            return [expr {$x + $fraction * ([lindex $high $index] - $x)}]
+        }
+    }
+    return [lindex $rows end $index]
+}
+
+# every row of one length at vsb 0, ascending in vgs; a length between grid
+# points takes the nearer shorter one, which errs toward the stronger device
+proc pengm::solver::full_curve {device corner temp vdd l request} {
+    variable folder
+    variable curves
+    lassign [bracket $l $pengm::char::lengths l $request] l1
+    set key [list $device $corner $temp $vdd $l1]
+    if {[info exists curves] && [dict exists $curves $key]} {
+        return [dict get $curves $key]
+    }
+    set path [file join $folder $corner ${device}_${temp}C_${vdd}V.tsv]
+    set rows {}
+    foreach row [dict get [pengm::table::device $path sky130A $device $corner] rows] {
+        if {[lindex $row 1] == 0 && abs([lindex $row 2] - $l1) < 1e-9} {
+            lappend rows $row
+        }
+    }
+    set rows [lsort -real -index 0 $rows]
+    dict set curves $key $rows
+    return $rows
+}
+
+# drain-current noise per ampere of drain current: the white density (A2/Hz)
+# and the flicker coefficient (A2, density times frequency), bilinear in
+# gm/ID and length on the noise table's grid at one of its temperatures
+proc pengm::noise {device args} {
+    set folder $pengm::solver::folder
+    set request "noise $device $args"
+    set name [pengm::solver::device_name $device]
+    set options [pengm::solver::options $request $args]
+    dict with options {}
+    foreach key {-gm_id -l} {
+        if {[dict get $options $key] eq ""} {
+            error "$request: $key is missing"
+        }
+    }
+    set path [file join $folder ${-corner} ${name}_noise.tsv]
+    set table [pengm::table::noise $path sky130A $name ${-corner}]
+    set points [dict create]
+    set gm_ids {}
+    foreach row [dict get $table rows] {
+        lassign $row temp l gm_id vgs id_w low high
+        if {$temp != ${-temp}} {
+            continue
+        }
+        set current [expr {$id_w * $pengm::char::width}]
+        dict set points [list [expr {double($l)}] [expr {double($gm_id)}]] \
+            [list [expr {$high / $current}] [expr {($low - $high) * 1e4 / $current}]]
+        lappend gm_ids $gm_id
+    }
+    if {![dict size $points]} {
+        error "$request: $path has no rows at ${-temp} C"
+    }
+    lassign [pengm::solver::bracket ${-l} $pengm::char::lengths l $request] l1 l2 wl
+    lassign [pengm::solver::bracket ${-gm_id} [lsort -unique -real $gm_ids] gm/ID $request] g1 g2 wg
+    set result {0.0 0.0}
+    foreach l [list $l1 $l2] weight_l [list [expr {1 - $wl}] $wl] {
+        foreach gm_id [list $g1 $g2] weight_g [list [expr {1 - $wg}] $wg] {
+            set key [list [expr {double($l)}] [expr {double($gm_id)}]]
+            if {![dict exists $points $key]} {
+                error "$request: $path has no point at l $l, gm/ID $gm_id, ${-temp} C"
+            }
+            set weight [expr {$weight_l * $weight_g}]
+            set result [lmap value $result point [dict get $points $key] {
+                expr {$value + $weight * $point}
+            }]
+        }
+    }
+    return [dict create white [lindex $result 0] flicker [lindex $result 1]]
+}
+
+# off-state current per um at vgs = 0; where the sweep drops the rows below
+# its floor, the first kept row bounds it from above
+proc pengm::leakage {device args} {
+    set request "leakage $device $args"
+    set options [pengm::solver::options $request [concat $args -gm_id 1]]
+    dict with options {}
+    set name [pengm::solver::device_name $device]
+    set rows [pengm::solver::full_curve $name ${-corner} ${-temp} ${-vdd} ${-l} $request]
+    if {[lindex $rows 0 0] > 1e-9} {
+        return [lindex $rows 0 3]
+    }
+    return [pengm::at_vgs $device id_w -vgs 0 {*}$args]
+}
+
+# the lowest gate voltage that the sweep kept at a length, the device just on
+proc pengm::solver::first_vgs {device l options} {
+    set options [options "first_vgs $device" [concat $options -gm_id 1]]
+    dict with options {}
+    return [lindex [full_curve [device_name $device] ${-corner} ${-temp} ${-vdd} $l "first_vgs $device"] 0 0]
 }

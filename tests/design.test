@@ -62,7 +62,7 @@ test design-file-1 {a missing design file is refused} -body {
 } -match glob -result {*no_such_case.tcl: cannot read the design file}
 
 test design-file-2 {the project's own design file reads} -body {
-    dict get [pengm::design::sizes [file join $root design comparator.tcl] preamp] kit
+    dict get [pengm::design::sizes [file join $root build comparator sizes.tcl] preamp] kit
 } -result sky130A
 
 test design-stages-1 {dummy switches without their switch are refused} -body {

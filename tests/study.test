@@ -79,7 +79,7 @@ test study-settle-1 {the settled fraction of the ideal preamplifier against 1 - 
 # the harness's three sigma offset against the same sum by hand from the
 # operating points of the preamplifier page's deck and the mismatch tables
 test study-offset-1 {vos3 of the chosen preamplifier at tt against a hand sum} -body {
-    set sizes [pengm::design::sizes [file join $root design comparator.tcl] preamp]
+    set sizes [pengm::design::sizes [file join $root build comparator sizes.tcl] preamp]
     set avt [pengm::study::avt [file join $root build char]]
     set harness [pengm::study::harness $sizes $avt "a test"]
     set channel [open [file join $root build comparator preamp_probe.spice] r]

@@ -1,0 +1,204 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+pengm::solver::configure [file join $root build char]
+set limits [pengm::comparator::limits [file join $root signoff comparator.limits.toml]]
+
+# the message without the folders of a path that it starts with
+proc refused {script} {
+    catch {uplevel 1 $script} message
+    regsub {^/\S*/} $message "" message
+    return $message
+}
+
+proc close_to {value expected tolerance} {
+    expr {abs($value / $expected - 1) < $tolerance}
+}
+
+proc solve_case {name} {
+    pengm::comparator::solve [pengm::comparator::targets [file join $::here cases $name.tcl]] $::limits
+}
+
+proc write_case {name text} {
+    set path [file join $::root build tests comparator $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# equations against hand values
+
+test comparator-gain-1 {r = 0.5 and equal gm/ID: gm_in = g I / 2, gm_d = g I / 3, gain 3} -body {
+    set g 10.0
+    set current 1e-6
+    pengm::comparator::stage_gain [expr {$g * $current / 2}] [expr {$g * $current / 3}] 0.5 0
+} -result 3.0
+
+test comparator-pole-1 {20 fF on a diode of 10 uS at r = 0.5 is a pole of 4 ns} -body {
+    close_to [pengm::comparator::pole 20e-15 10e-6 0.5 0] 4e-9 1e-9
+} -result 1
+
+test comparator-division-1 {200 fF into 20 fF of latch and 5 fF of wiring gives 0.889} -body {
+    close_to [pengm::comparator::division 200e-15 20e-15 5e-15] 0.888889 1e-5
+} -result 1
+
+test comparator-residual-1 {1 mV of offset at f = 0.84 leaves 0.19 mV} -body {
+    format %.4f [pengm::comparator::residual 1.0 0.84]
+} -result 0.1905
+
+test comparator-settled-1 {two equal poles of 10 ns from rest, 50 ns after release: 1 - 6 exp(-5) = 0.9596} -body {
+    format %.4f [pengm::comparator::settled 10e-9 10e-9 0 50e-9]
+} -result 0.9596
+
+# tau1 2 ns, tau2 10 ns, release 10 ns, strobe 60 ns, start -150:
+# left = -151 exp(-5) = -1.01741, shape = 2 / (2 - 10) (exp(-25) - exp(-5)) = 0.0016845,
+# f = 1 - exp(-5) + left shape = 0.993262 - 0.001714 = 0.99155
+test comparator-settled-2 {the first stage's leftover of the previous step reaches the output} -body {
+    format %.5f [pengm::comparator::settled 2e-9 10e-9 10e-9 60e-9 -150]
+} -result 0.99155
+
+# a 10 ns ramp on tau1 = 2 ns leaves (start - 1) tau1 / edge (exp(edge / tau1) - 1)
+# exp(-release / tau1) at release: -151 0.2 147.41 exp(-6) = -11.0346; the
+# output is then held at hold (1 + left) until release, and the strobe at
+# release reads that hold
+test comparator-settled-3 {a ramped input edge and the part that eq holds} -body {
+    list [format %.4f [pengm::comparator::settled 2e-9 10e-9 12e-9 12e-9 -150 10e-9 0.1]] \
+        [pengm::comparator::settled 2e-9 10e-9 5e-9 50e-9 -150 10e-9 0.1]
+} -result {-1.0035 0.0}
+
+test comparator-settled-4 {a slower second stage settles less at the same strobe} -body {
+    expr {[pengm::comparator::settled 2e-9 12e-9 10e-9 60e-9 -150] < [pengm::comparator::settled 2e-9 10e-9 10e-9 60e-9 -150]}
+} -result 1
+
+test comparator-headroom-1 {3.0 V less a source at 2.5 V, 2 / 10 and 50 mV of margin leaves 250 mV} -body {
+    format %.3f [pengm::comparator::headroom 3.0 2.5 10 0.05]
+} -result 0.250
+
+test comparator-range-1 {collapse at ln(1 / r) / (gm/ID) with cross-coupled loads, 90 percent steering without} -body {
+    list [format %.4f [pengm::comparator::collapse 10 0.25]] [format %.4f [pengm::comparator::collapse 10 0]]
+} -result {0.1386 0.2944}
+
+test comparator-range-2 {a stage slows 1.33 times at half its collapse point and 3.84 times at 86 percent} -body {
+    list [format %.2f [pengm::comparator::slowdown 0.05 0.1]] [format %.2f [pengm::comparator::slowdown 0.086 0.1]] \
+        [pengm::comparator::slowdown 0.1 0.1]
+} -result {1.33 3.84 Inf}
+
+test comparator-regeneration-1 {1 ns of integration, then 0.2 ns ln(1.65 / (3 mV 10)) = 1.8015 ns} -body {
+    format %.4f [expr {1e9 * [pengm::comparator::regeneration 1e-9 0.2e-9 1.65 3e-3 10]}]
+} -result 1.8015
+
+# white 1e-16 V2/Hz over 1 / (4 (2 + 10) ns) = 20.83 MHz and 4e-16 / 2.5^2 over
+# 25 MHz, no flicker: thermal 2.0833e-9 + 1.6e-9 = 3.6833e-9 V2, doubled
+# 85.83 uV; kT/C of 250 fF at 398.15 K: sqrt(2 k T / C) = 209.71 uV, over 7.2
+# 29.13 uV; both together 90.64 uV
+test comparator-noise-1 {thermal noise counted twice and the plates' kT/C over A alpha} -body {
+    set noise [pengm::comparator::input_noise 1e-16 0 4e-16 0 2.5 2e-9 10e-9 398.15 250e-15 7.2]
+    list [format %.2f [dict get $noise thermal_uv]] [format %.2f [dict get $noise ktc_uv]] \
+        [format %.2f [dict get $noise noise_uv]]
+} -result {85.83 29.13 90.64}
+
+test comparator-noise-2 {flicker from 10 kHz to the corner of both poles} -body {
+    set noise [pengm::comparator::input_noise 0 1e-12 0 0 2.5 2e-9 10e-9 300 1 1]
+    set corner [expr {1 / (2 * acos(-1) * 12e-9)}]
+    close_to [dict get $noise flicker_uv] [expr {1e6 * sqrt(2 * 1e-12 * log($corner / 1e4))}] 1e-9
+} -result 1
+
+# fraction 1 - exp(-((n - 1/2) T) / 10 ns) reaches 0.95 when (n - 1/2) T = 10 ns ln 20
+test comparator-band-1 {the fast edge and the strobe count for a made-up settling} -body {
+    proc made_up {n period} {
+        expr {1 - exp(-($n - 0.5) * $period / 10e-9)}
+    }
+    set edge [pengm::comparator::fast_edge made_up 3]
+    list [close_to $edge [expr {2.5 / (10e-9 * log(20))}] 1e-3] \
+        [pengm::comparator::strobe_count made_up [expr {1 / 44e6}] 8] \
+        [pengm::comparator::strobe_count made_up [expr {1 / 120e6}] 3]
+} -result {1 2 {}}
+
+test comparator-band-2 {the slow edge: 3 clocks within 100 ns less 15 ns of regeneration and buffers} -body {
+    format %.4f [expr {[pengm::comparator::slow_edge 3 100e-9 15e-9] / 1e6}]
+} -result 35.2941
+
+test comparator-worst-1 {the least and the greatest of unequal values in both orders} -body {
+    list [pengm::comparator::worst {a 1 b 2} min] [pengm::comparator::worst {a 2 b 1} min] \
+        [pengm::comparator::worst {a 1 b 2} max] [pengm::comparator::worst {a 2 b 1} max]
+} -result {{a 1} {b 1} {b 2} {a 2}}
+
+test comparator-worst-2 {no values, a garbled value and an unknown sense are refused} -body {
+    list [refused {pengm::comparator::worst {} min}] [refused {pengm::comparator::worst {a x} min}] \
+        [refused {pengm::comparator::worst {a 1} least}]
+} -result {{worst: no values} {worst: 'x' at a is not a number} {worst: 'least' is not min or max}}
+
+# offset budget: f A alpha = 0.95 8 0.9 = 6.84; latch input 3 2 mV / 6.84 = 0.8772;
+# output 3 20 mV / (10 6.84) = 0.8772; injection 3 hypot(0.1 / 6.84, 0.01 / 7.6) = 0.0440;
+# residual 30 0.05 / 0.95 = 1.5789; droop 0.5 / 6.84 = 0.0731;
+# total 0.4 + hypot of the five = 0.4 + 2.0098 = 2.4098
+test comparator-budget-1 {the allotment terms and the total by hand} -body {
+    set figures {gain 8 alpha 0.9 sigma_latch_input 2e-3 sigma_latch_output 20e-3 g_int 10
+        injection_az 0.1e-3 injection_eq 0.01e-3 preamp_offset_mv 30 droop_plate 0.5e-3}
+    set terms [pengm::comparator::budget_terms $figures 0.95]
+    lmap term {latch_input latch_output injection residual droop total} {format %.4f [dict get $terms $term]}
+} -result {0.8772 0.8772 0.0440 1.5789 0.0731 2.4098}
+
+# limits and targets
+
+test comparator-limits-1 {the locked rows: noise, supply and decision} -body {
+    list [dict get $limits noise max] [dict get $limits supply max] [dict get $limits decision max]
+} -result {300 8.0 100}
+
+test comparator-limits-2 {a garbled line, a limit before its row's name, a missing file} -body {
+    set garbled [write_case garbled.toml "\[\[spec\]\]\nname = \"noise\"\nmax 300\n"]
+    set early [write_case early.toml "\[\[spec\]\]\nmax = 300\nname = \"noise\"\n"]
+    set word [write_case word.toml "\[\[spec\]\]\nname = \"noise\"\nmax = high\n"]
+    list [refused {pengm::comparator::limits $garbled}] [refused {pengm::comparator::limits $early}] \
+        [refused {pengm::comparator::limits $word}] [refused {pengm::comparator::limits nofile.toml}]
+} -result {{garbled.toml:3: not a key and value: max 300} {early.toml:2: max comes before the row's name} {word.toml:3: max 'high' is not a number} {nofile.toml: cannot read the limits file}}
+
+test comparator-limits-3 {a row that the equations hold against is missing} -body {
+    refused {pengm::comparator::limit {noise {max 300}} supply max}
+} -result {the limits have no max for the row supply}
+
+test comparator-targets-1 {a missing key, a garbled value and a ratio just past 0.5 name the file and line} -body {
+    lmap name {missing_key garbled ratio_past} {
+        refused {pengm::comparator::targets [file join $here cases comparator_$name.tcl]}
+    }
+} -result {{comparator_missing_key.tcl:13: preamp.stage2.load.gm_id: missing} {comparator_garbled.tcl:19: preamp.stage2.current: '3uA' is not a number} {comparator_ratio_past.tcl:16: preamp.stage1.r: r = 0.51 is above 0.5}}
+
+# the whole equation set
+
+test comparator-solve-1 {the chosen targets pass: three clocks, a band that holds 36 to 44 MHz} -body {
+    set result [pengm::comparator::solve [pengm::comparator::targets [file join $root design comparator.tcl]] $limits]
+    lassign [dict get $result bench band] low high
+    list [dict get $result bench strobe_clocks] [expr {$low <= 36e6}] [expr {$high >= 44e6}] \
+        [expr {[lindex [pengm::comparator::worst [dict get $result rows settled_fast] min] 1] >= 0.95}]
+} -result {3 1 1 1}
+
+test comparator-solve-2 {a first stage one bias unit past the supply limit is refused} -body {
+    refused {solve_case comparator_supply_past}
+} -match glob -result {comparator refused:*supply: 8.6* at ff_cold against the limit of 8.0*}
+
+test comparator-solve-3 {a second stage just too slow: f just below 0.95 at ss_hot is refused} -body {
+    refused {solve_case comparator_settled_below}
+} -match glob -result {comparator refused:*settled fraction: f = 0.949 at ss_hot, 3 clocks of 44 MHz*}
+
+test comparator-solve-4 {headroom: a margin 5 mV too large is refused, 5 mV less passes} -body {
+    list [refused {solve_case comparator_headroom_past}] \
+        [dict get [solve_case comparator_headroom_inside] bench strobe_clocks]
+} -match glob -result {{comparator refused:*headroom tail1: 5 mV short of saturation plus margin at ss_cold*} 3}
+
+test comparator-solve-5 {a gm/ID beyond the tables is refused with the target and the request} -body {
+    refused {solve_case comparator_out_of_table}
+} -result {preamp.stage1.in: lookup pfet id_w -gm_id 40 -l 0.50 -vsb 0.0: gm/ID 40 is above the largest of the table (21.7)}
+
+# the kit's drain capacitances against the admittance of a second simulation
+test comparator-kit-1 {overlap and junction capacitance per um within 10 percent of ngspice} -body {
+    set output [exec tclsh [file join $root bin pengm] spice [file join $here cases kit_drain.spice] 2>@1]
+    lmap name {nfet_overlap nfet_junction pfet_overlap pfet_junction} {
+        regexp -line "^$name = (\\S+)" $output -> value
+        close_to $value [pengm::kit::get sky130A $name] 0.1
+    }
+} -result {1 1 1 1}
+
+cleanupTests
