@@ -1098,7 +1098,7 @@ proc pengm::comparator::page {result predictions origin} {
     lappend lines {*}[rst_table {Device {W (um)} {L (um)} Units} $table] ""
 
     lappend lines "Predictions" "-----------" ""
-    lappend lines "Each row gives the figure at every corner, the worst of them, and the limit it is held against (the specification's row where one exists). Settled fractions and decision times marked fast are at [format %.0f [expr {$fastest / 1e6}]] MHz, those marked slow at [format %.0f [expr {$slowest / 1e6}]] MHz." ""
+    lappend lines "Each row gives the figure at every corner, the worst of them, and the limit it is held against: the specification's row where one exists, the solver's own bound for headroom and the settled fraction, and the allotment of the offset budget for each of its terms. Settled fractions and decision times marked fast are at [format %.0f [expr {$fastest / 1e6}]] MHz, those marked slow at [format %.0f [expr {$slowest / 1e6}]] MHz." ""
     set table {}
     dict for {name row} $predictions {
         set line [list $name]
@@ -1113,10 +1113,17 @@ proc pengm::comparator::page {result predictions origin} {
         lappend line $limit [dict get $row unit]
         lappend table $line
     }
-    lappend lines {*}[rst_table [concat Figure $corners Worst Limit Unit] $table] ""
+    lappend lines {*}[rst_table [concat Figure $corners Worst {Limit or allotment} Unit] $table] ""
 
     lappend lines "Binding rows" "------------" ""
     set binding [dict get $result binding]
+    set over {}
+    dict for {name row} $predictions {
+        if {[string match offset_*_mv $name] && $name ne "offset_total_mv" && [dict get $row value] > [dict get $row limit]} {
+            lappend over [format "%s (%.3g mV at %s against %s)" [string map {offset_ "" _mv "" _ " "} $name] \
+                [dict get $row value] [dict get $row worst] [dict get $row limit]]
+        }
+    }
     if {![llength $binding]} {
         lappend lines "Every row that the equations predict is within its limit at every corner." ""
     } else {
@@ -1124,6 +1131,9 @@ proc pengm::comparator::page {result predictions origin} {
             lappend lines [format "The %s row binds: %.4g at %s against the limit of %s." \
                 [dict get $row row] [dict get $row value] [dict get $row corner] [dict get $row limit]] ""
         }
+    }
+    if {[llength $over]} {
+        lappend lines "Terms of the offset budget above their allotment, while the total stays within the limit: [join $over {, }]." ""
     }
     return [join $lines \n]
 }

@@ -128,4 +128,79 @@ test solver-budget-2 {a garbled converter number is refused} -body {
     refused {pengm::budget {references sixteen}}
 } -result {budget: references 'sixteen' is not a positive number}
 
+# the sized nfet deck at a gate voltage, its current and gm/ID
+proc point_deck {width length units gate} {
+    set channel [open [file join $::here cases solver_point.spice] r]
+    set text [read $channel]
+    close $channel
+    set folder [file join $::root build tests solver]
+    file mkdir $folder
+    set deck [file join $folder solver_point_[pid].spice]
+    set channel [open $deck w]
+    puts -nonewline $channel [string map [list "width=1 length=1 units=1 gate=1" \
+        "width=$width length=$length units=$units gate=$gate"] $text]
+    close $channel
+    set output [exec tclsh [file join $::root bin pengm] spice $deck 2>@1]
+    regexp -line {^current = (\S+)} $output -> current
+    regexp -line {^gm_id = (\S+)} $output -> gm_id
+    return [list $current $gm_id]
+}
+
+test solver-operate-1 {a device of given sizes at a current: the gate voltage found gives that current in a deck of its own} -body {
+    set point [pengm::operate nfet -w 5 -l 2 -m 2 -id 20e-6]
+    lassign [point_deck 5 2 2 [dict get $point vgs]] current gm_id
+    list [expr {abs($current / 20e-6 - 1) < 0.03}] [expr {abs($gm_id / [dict get $point gm_id] - 1) < 0.03}]
+} -result {1 1}
+
+# the tables come from 10 um devices; a 1 um diode load carries 6 percent less
+# at the same gate voltage (1.88 against 2.0 uA, tt), which the solver does not see
+test solver-operate-4 {a narrow device at the solver's gate voltage carries its current within 3 percent} -body {
+    set point [pengm::operate nfet -w 1 -l 2 -m 1 -id 2e-6]
+    lassign [point_deck 1 2 1 [dict get $point vgs]] current gm_id
+    expr {abs($current / 2e-6 - 1) < 0.03}
+} -result 1
+
+test solver-operate-2 {operate inverts size: the gm/ID that size was asked for comes back} -body {
+    set size [pengm::size pfet -gm_id 12 -id 1e-6 -l 1]
+    set point [pengm::operate pfet -w [dict get $size w] -l 1 -m [dict get $size m] -id 1e-6]
+    expr {abs([dict get $point gm_id] / 12 - 1) < 0.01}
+} -result 1
+
+test solver-operate-3 {a current beyond the table and a garbled width are refused} -body {
+    list [refused {pengm::operate nfet -w 1 -l 1 -m 1 -id 1}] [refused {pengm::operate nfet -w x -l 1 -m 1 -id 1e-6}]
+} -match glob -result {{operate nfet -w 1 -l 1 -m 1 -id 1: 1 A/um is outside the table*} {operate nfet -w x -l 1 -m 1 -id 1e-6: -w 'x' is not a positive number}}
+
+test solver-at-vgs-1 {a column at a gate voltage: the table's own rows, and halfway between them} -body {
+    set a [pengm::at_vgs nfet id_w -vgs 1.0 -l 1]
+    set b [pengm::at_vgs nfet id_w -vgs 1.01 -l 1]
+    list [expr {$b > $a}] [expr {abs([pengm::at_vgs nfet id_w -vgs 1.005 -l 1] - ($a + $b) / 2) < 1e-6 * $a}] \
+        [refused {pengm::at_vgs nfet id_w -vgs 3.4 -l 1}]
+} -result {1 1 {at_vgs nfet id_w -vgs 3.4 -l 1: vgs 3.4 is outside the sweep (0.13 to 3.3)}}
+
+test solver-leakage-1 {the off current at 125 C falls with length, and a row below the floor is bounded by the first kept row} -body {
+    set short [pengm::leakage nfet -l 0.5 -corner ff -temp 125 -vdd 3.6]
+    set long [pengm::leakage nfet -l 2 -corner ff -temp 125 -vdd 3.6]
+    set cold [pengm::leakage nfet -l 0.5]
+    list [expr {$short > 5 * $long}] [expr {$cold >= 1e-12 && $cold < 1.5e-12}]
+} -result {1 1}
+
+test solver-noise-1 {noise per ampere at a table point, and halfway in gm/ID} -body {
+    set table [pengm::table::noise [file join $root build char tt nfet_g5v0d10v5_noise.tsv] sky130A nfet_g5v0d10v5 tt]
+    foreach row [dict get $table rows] {
+        lassign $row temp l gm_id vgs id_w low high
+        if {$temp == 27 && $l == 2 && $gm_id == 10} {
+            set at10 [expr {$high / ($id_w * 10)}]
+        }
+        if {$temp == 27 && $l == 2 && $gm_id == 15} {
+            set at15 [expr {$high / ($id_w * 10)}]
+        }
+    }
+    list [expr {abs([dict get [pengm::noise nfet -gm_id 10 -l 2] white] / $at10 - 1) < 1e-9}] \
+        [expr {abs([dict get [pengm::noise nfet -gm_id 12.5 -l 2] white] / (($at10 + $at15) / 2) - 1) < 1e-9}]
+} -result {1 1}
+
+test solver-noise-2 {a gm/ID past the noise grid and a temperature with no rows are refused} -body {
+    list [refused {pengm::noise nfet -gm_id 40 -l 2}] [refused {pengm::noise nfet -gm_id 10 -l 2 -temp 85}]
+} -match glob -result {{noise nfet -gm_id 40 -l 2: gm/ID 40 is outside the grid*} {noise nfet -gm_id 10 -l 2 -temp 85: *has no rows at 85 C}}
+
 cleanupTests
