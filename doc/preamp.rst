@@ -3,7 +3,7 @@ Preamplifier
 
 The preamplifier is the first part of the column comparator. It has two gain stages, each a pfet input pair fed by a pfet tail mirrored from the column bias line vbp and loaded on each side by a diode-connected nfet. Neither stage has a cross-coupled load, so no stage output collapses toward vss when a 75 mV single-slope step steers a pair. The first pair sits in the tails' n-well at vdd. The second pair sits in its own n-well, tied to its common source cs2. An nfet switch across the second stage's outputs (pre_p, pre_n) is closed by eq for half a sequencer clock at the start of every decision step, with a shorted dummy of half its width beside it on each output, driven by eqb. pre_p and pre_n are the bottom plates of the coupling capacitors in the whole comparator.
 
-The topology was chosen by the study of the topology page, and the sizes below are the first sizes of that study's chosen candidate, held in design/comparator.tcl. The solver will replace them with sizes computed from targets.
+The topology was chosen by the study of the topology page. The sizes are computed by the comparator's equation set (``bin/pengm size comparator``) from the targets in design/comparator.tcl, and are listed with every prediction on the comparator sizing page.
 
 Ports
 -----
@@ -27,60 +27,33 @@ mid_p and mid_n, the first stage's outputs, are labelled in the layout's top cel
 Sizes
 -----
 
-Every device is made of unit devices of the width and length given, in parallel. All sizes are on the 0.01 um grid and at or above the kit minimum of 0.42 um width and 0.5 um length.
+Every device is made of unit devices of the width and length given, in parallel. All sizes are on the 0.01 um grid and at or above the kit minimum of 0.42 um width and 0.5 um length. The table is the solver's output at commit 616b98f.
 
-========  ==============  =======  =======  =====  =====================================
-Device    Type            W (um)   L (um)   Units  Note
-========  ==============  =======  =======  =====  =====================================
-tail1     pfet_g5v0d10v5  2        2        8      4.0 uA
-in1       pfet_g5v0d10v5  4.5      0.5      2      per side, AB over BA, in the vdd well
-load1     nfet_g5v0d10v5  1        2        1      per side
-tail2     pfet_g5v0d10v5  2        2        3      1.5 uA
-in2       pfet_g5v0d10v5  0.6      0.7      2      per side, AB over BA, well on cs2
-load2     nfet_g5v0d10v5  0.42     6        1      per side
+========  ==============  =======  =======  =====  =========================================
+Device    Type            W (um)   L (um)   Units  Target
+========  ==============  =======  =======  =====  =========================================
+tail1     pfet_g5v0d10v5  2        2        8      4.0 uA, eight bias units
+in1       pfet_g5v0d10v5  3.52     0.5      2      gm/ID 17.5 at its own vsb, in the vdd well
+load1     nfet_g5v0d10v5  0.97     2        1      gm/ID 6.5
+tail2     pfet_g5v0d10v5  2        2        6      3.0 uA
+in2       pfet_g5v0d10v5  0.9      0.7      2      gm/ID 12, well on cs2
+load2     nfet_g5v0d10v5  0.42     3        1      gm/ID 4
 eq2       nfet_g5v0d10v5  0.42     1        1      across pre_p and pre_n
-dummy2    nfet_g5v0d10v5  0.42     0.5      1      per side, shorted, on eqb
-========  ==============  =======  =======  =====  =====================================
+dummy2    nfet_g5v0d10v5  0.42     0.5      1      half the switch's gate area, on eqb
+========  ==============  =======  =======  =====  =========================================
 
-The testbenches make vbp with one tail unit, diode-connected and fed with 0.5 uA, which stands for the column bias generator. The tails are whole multiples of that unit, because the models are binned by width and a mirror of unequal unit widths does not hold its ratio. The preamplifier draws 5.5 uA.
+The testbenches make vbp with one tail unit, diode-connected and fed with 0.5 uA, which stands for the column bias generator. The tails are whole multiples of that unit, because the models are binned by width and a mirror of unequal unit widths does not hold its ratio. The second stage carries 3 uA, more than the first sizes' 1.5 uA, because its pole must settle to 0.95 three clocks of 44 MHz after a 75 mV step behind the latch's input capacitance (comparator sizing page). The preamplifier therefore draws 7 uA, and the stretch row preamp_current, set at 6 uA for the first sizes, is missed by design.
 
-Gain
-----
+Gain and headroom
+-----------------
 
 The gain of one stage with diode loads only is
 
    A_i = gm_in / (gm_d + g_ds)
 
-with gm_in the transconductance of one input device at I_tail / 2, gm_d that of the diode at the same current, and g_ds the sum of the output conductances on one output node. The operating points come from ``bin/pengm spice benches/study/preamp_points.spice -corner tt -temp 27`` at commit 97472d6.
+with gm_in the transconductance of one input device at I_tail / 2, gm_d that of the diode at the same current, and g_ds the sum of the output conductances on one output node. The solver evaluates it from the tables at each corner, with the first pair at the source-bulk voltage that its vdd well gives. It predicts 6.4 to 7.9 over the corners, and the extracted layout gives 5.6 to 7.3 (table below). The gains are low because the first stage's diodes must leave the first pair saturated with a 0.3 V input. A diode of higher gm/ID would give more gain but would sit above the pair's drain limit at that level.
 
-=====================  ================  ================
-Quantity               Stage 1           Stage 2
-=====================  ================  ================
-current per side       2.01 uA           0.754 uA
-pair gm/ID             17.5 /V           12.2 /V
-gm_in                  35.1 uS           9.19 uS
-diode gm/ID            6.46 /V           3.79 /V
-gm_d                   12.97 uS          2.85 uS
-g_ds on one output     1.09 uS           0.157 uS
-A_i                    2.50              3.05
-=====================  ================  ================
-
-The calculation gives A = 2.50 x 3.05 = 7.6 at tt and 27 C. The noise bench of the topology study reads 7.6 at 10 kHz on the schematic, and the preamp testbench 7.6 on the extracted layout.
-
-The gains are low because the first stage's diodes must leave the first pair saturated with a 0.3 V input. A diode of higher gm/ID would give more gain but would sit above the pair's drain limit at that level.
-
-Headroom
---------
-
-The first pair's body sits at vdd, so its threshold rises at low inputs, which lifts cs1 and leaves the pair more room. The table gives the saturation margin, the magnitude of V_DS less that of V_DSAT, from ``bin/pengm spice benches/study/preamp_headroom.spice`` at each corner (commit 97472d6).
-
-==============================  =========  =========  =========  =========  =========
-Margin (mV)                     ss_cold    ss_hot     ff_hot     ff_cold    tt
-==============================  =========  =========  =========  =========  =========
-first pair, inputs at 0.3 V     485        280        333        537        428
-tail1, inputs at 1.5 V          191        370        975        788        560
-second pair                     849        440        385        784        653
-==============================  =========  =========  =========  =========  =========
+The first pair's body sits at vdd, so its threshold rises at low inputs, which lifts cs1 and leaves the pair more room. The solver's margins beyond saturation (V_DS less 2 / (gm/ID), less 50 mV) are least for the first tail at 1.5 V inputs at ss_cold (85 mV) and for the first pair at 0.3 V inputs at ff_hot (155 mV).
 
 Layout
 ------
@@ -90,18 +63,18 @@ The layout is drawn by layout/preamp.tcl in Magic from the design file. From the
 Extracted figures
 -----------------
 
-The stretch rows of the preamplifier print these figures of the extracted layout at every corner of the comparator. They were made by ``make`` at commit 97472d6, which runs ``signoff run signoff/comparator.toml``.
+The stretch rows of the preamplifier print these figures of the extracted layout at every corner of the comparator, from ``signoff run signoff/comparator.toml`` at commit 70336c0. Settled is the least over the three input levels of the settled fraction three clocks of 44 MHz after a 75 mV step to 0.5 mV overdrive (eq driven, 200 fF plates into 20 fF), and kickback the greatest over them.
 
-=======  ==========  ============  =============
-Corner   Gain (V/V)  Current (uA)  Recovery (ns)
-=======  ==========  ============  =============
-tt       7.61        5.53          123          
-ss_hot   8.54        5.50          164          
-ss_cold  7.36        5.33          114          
-ff_hot   7.75        5.75          137          
-ff_cold  6.67        5.58          95           
-=======  ==========  ============  =============
+=======  ==========  ============  =============  =======  =============
+Corner   Gain (V/V)  Current (uA)  Recovery (ns)  Settled  Kickback (mV)
+=======  ==========  ============  =============  =======  =============
+tt       6.41        7.03          57             0.998    0.78
+ss_hot   7.34        6.99          76             0.994    0.74
+ss_cold  6.19        6.76          53             0.999    0.64
+ff_hot   6.62        7.32          65             0.997    0.94
+ff_cold  5.61        7.10          45             0.999    0.99
+=======  ==========  ============  =============  =======  =============
 
-The layout is 11.36 um wide and 50.24 um tall, and signoff reports 601 um2 for the preamp cell, with the implant and thick-oxide margins.
+The layout is 10.65 um wide and 51.13 um tall, and signoff reports 575 um2 for the preamp cell, with the implant and thick-oxide margins.
 
-Recovery is measured with eq held open. With eq driven as the sequencer does, the settled fraction three clocks after the step is the preamp_settled row of the topology page.
+Recovery is measured with eq held open. The first sizes settled to only 0.83 at ss_hot after extraction, because the wiring on mid and pre (11 and 9 fF) and the drain junctions, which the schematic does not carry, slowed both stages. The solver now sizes against those capacitances (comparator sizing page), and the same bench reads 0.994.

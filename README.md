@@ -2,7 +2,7 @@
 
 pengm sizes the column read-out of a 3.3 V image sensor on SKY130. It turns gm/ID tables and design equations into SPICE netlists and Magic layouts of two blocks, the column comparator of a two-step single-slope/SAR converter and the ring oscillator that clocks the column sequencer. Only nfet_g5v0d10v5 and pfet_g5v0d10v5 of sky130A are used as transistors, and every block must hold its figures from 3.0 to 3.6 V and from -40 to 125 C after extraction.
 
-The device tables that the sizing reads are written by `bin/pengm char` from ngspice sweeps of both devices at every process corner, temperature and supply (doc/characterisation.rst). The first cell built is the comparator's preamplifier, whose topology was chosen by a study of five candidates (doc/preamp_topology.rst). Its sizes are held in design/comparator.tcl, its netlist is written by `bin/pengm netlist preamp`, and its layout is drawn by layout/preamp.tcl in Magic. The manual is in doc/ (reStructuredText).
+The device tables that the sizing reads are written by `bin/pengm char` from ngspice sweeps of both devices at every process corner, temperature and supply (doc/characterisation.rst). The first cell built is the comparator's preamplifier, whose topology was chosen by a study of five candidates (doc/preamp_topology.rst). The comparator's equation set turns the targets in design/comparator.tcl into sizes, bench values and predictions (`bin/pengm size comparator`, doc/comparator_sizing.rst, doc/offset_budget.rst). The preamplifier's netlist is written from those sizes by `bin/pengm netlist preamp`, and its layout is drawn from them by layout/preamp.tcl in Magic. The manual is in doc/ (reStructuredText).
 
 ## Commands
 
@@ -10,11 +10,14 @@ The device tables that the sizing reads are written by `bin/pengm char` from ngs
 |---|---|
 | `make` | characterises both devices, writes the netlists and layouts of every block from source under build/, and signs each off with `signoff run` |
 | `make test` | runs the unit tests (tests/all.tcl), which end with the line `N passed, N failed` |
+| `make size` | runs the comparator's equation set (also part of `make`) |
 | `make study` | runs the preamplifier topology study (not part of `make`) |
 
 `bin/pengm char ?-out DIR? ?-corners LIST? ?-jobs N? ?-reference 0|1? ?-plot 0|1?` runs char/sweep.spice once for each process corner, side by side (as many at a time as the machine has cores, unless `-jobs` says otherwise), and writes the device, noise, mismatch and passive tables under build/char/CORNER, with a plot of the tt curves (build/char/tt_gmid.png, made with gnuplot). `bin/pengm char-corner CORNER` runs one corner alone. With `-reference 1` the tt corner is also run alone through its expanded model section and through ngspice's `.lib`, and both times are printed.
 
-`bin/pengm netlist preamp ?-design FILE? ?-out DIR?` writes the preamplifier's subcircuit (preamp.spice), a probe variant that also brings out the inner stage outputs (preamp_probe.spice), the bias parameters of its testbenches (bench.param), and the sign-off decks of its settling and kickback rows (preamp_settle.spice, preamp_kickback.spice), which put the study's benches around the cell. A design file that cannot be read is refused with its file, line and key.
+`bin/pengm size comparator ?-design FILE? ?-out DIR? ?-char DIR? ?-limits FILE? ?-doc FILE?` reads the targets (design/comparator.tcl), the tables (build/char) and the specification's limits (signoff/comparator.limits.toml), and writes sizes.tcl, bench.tcl and predictions.tcl under build/comparator with the sizing page, which `-doc` also writes elsewhere (doc/comparator_sizing.rst is made with `-doc`). A design that misses headroom, the stage-2 range, the settled fraction of 0.95, the clock band or a limit is refused with the equation and its numbers, and rows that only trade against others (noise, kickback) are printed as binding.
+
+`bin/pengm netlist preamp ?-design FILE? ?-out DIR?` writes the preamplifier's subcircuit (preamp.spice), a probe variant that also brings out the inner stage outputs (preamp_probe.spice), the bias parameters of its testbenches (bench.param), and the sign-off decks of its settling and kickback rows (preamp_settle.spice, preamp_kickback.spice), which put the study's benches around the cell. It reads build/comparator/sizes.tcl unless `-design` names another sizes file. A sizes file that cannot be read is refused with its file, line and key.
 
 `bin/pengm study ?-designs FILES? ?-out DIR? ?-jobs N?` runs every bench of benches/study on every candidate of design/study at the five corners of the comparator, side by side, and writes every figure to build/study/results.tsv and the worst corner of each to build/study/table.rst.
 
