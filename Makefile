@@ -23,13 +23,16 @@ size: $(SIZES)
 $(SIZES) $(COMPARATOR)/bench.tcl $(COMPARATOR)/predictions.tcl &: $(DESIGN) $(PENGM) $(CHAR)/complete signoff/comparator.limits.toml
 	tclsh bin/pengm size comparator -design $(DESIGN) -out $(COMPARATOR)
 
-netlist: $(COMPARATOR)/preamp.spice
+netlist: $(COMPARATOR)/preamp.spice $(COMPARATOR)/comparator.spice
 
 SIGNOFF_DECKS = $(COMPARATOR)/preamp_settle.spice $(COMPARATOR)/preamp_kickback.spice
 STUDY_BENCHES = benches/study/settle.spice benches/study/kickback.spice benches/study/network.spice
 
 $(COMPARATOR)/preamp.spice $(COMPARATOR)/preamp_probe.spice $(COMPARATOR)/bench.param $(SIGNOFF_DECKS) &: $(SIZES) $(PENGM) $(STUDY_BENCHES)
 	tclsh bin/pengm netlist preamp -design $(SIZES) -out $(COMPARATOR)
+
+$(COMPARATOR)/comparator.spice $(COMPARATOR)/sequencer.spice $(COMPARATOR)/search.spice &: $(SIZES) $(COMPARATOR)/bench.tcl $(PENGM)
+	tclsh bin/pengm netlist comparator -design $(SIZES) -out $(COMPARATOR)
 
 layout: $(COMPARATOR)/preamp.gds
 

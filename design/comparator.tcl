@@ -37,8 +37,8 @@ autozero {w 0.42 l 2}
 # the input pair's area comes from its offset allotment
 latch {
     input {gm_id 12 l 1}
-    integration 2e-9
-    tail {l 0.5}
+    integration 1e-9
+    tail {l 3}
     precharge {w 0.84 l 0.5}
     reset {w 0.84 l 0.5}
     output {n {w 1 l 1} p {w 2 l 1}}

@@ -1,7 +1,7 @@
 namespace eval pengm::comparator {
     # the converter around the comparator
     variable column {
-        step 500e-9 steps 24 autozero 400e-9 source 20e3 edge 10e-9
+        step 500e-9 steps 24 sample_step 16 clock_fall 250e-9 autozero 400e-9 source 20e3 edge 10e-9
         ramp 0.075 overdrive 0.5e-3 vcm 0.9 low 0.3 high 1.5 load 20e-15
     }
 
@@ -405,6 +405,12 @@ proc pengm::comparator::size {targets avt gain} {
     foreach side {n p} {
         dict set sizes latch output$side [dict create w [snap [dict get $targets latch output $side w]] \
             l [snap [dict get $targets latch output $side l]] m 1]
+        if {$side eq "p"} {
+
+            # the output stage's clocked pfet feeds both branches
+            dict set sizes latch outtail [dict create w [snap [expr {2 * [dict get $targets latch output p w]}]] \
+                l [snap [dict get $targets latch output p l]] m 1]
+        }
         dict set sizes logic $side [dict create w [snap [dict get $targets logic $side w]] \
             l [snap [dict get $targets logic $side l]] m 1]
     }
@@ -412,10 +418,11 @@ proc pengm::comparator::size {targets avt gain} {
 }
 
 # the clocked tail of the latch: the current that discharges the precharged
-# drains by one nfet threshold in the integration time; where the minimum
+# drains from vdd to the reset nfets' threshold in the integration time, at
+# tt and 3.3 V; where the minimum
 # width at the target length carries more, the length grows along the grid
 proc pengm::comparator::latch_tail {sizes targets drain vth} {
-    set current [expr {2 * $drain * $vth / [dict get $targets latch integration]}]
+    set current [expr {2 * $drain * (3.3 - $vth) / [dict get $targets latch integration]}]
     set min_w [pengm::kit::get sky130A min_w]
     foreach l [lsort -real $pengm::char::lengths] {
         if {$l < [dict get $targets latch tail l] - 1e-9} {
@@ -649,8 +656,8 @@ proc pengm::comparator::evaluate {sizes targets avt corner} {
         * ([dict get $figures cgg_in1] * $step / 2 + [width $in1] * $overlap_p * $gain1 * $step / 2)}]
     dict set figures kickback_mv [expr {1e3 * $kick}]
 
-    # latch: the drains discharge by a threshold in the integration time,
-    # the pair's gain over it, then the output stage regenerates
+    # latch: the drains discharge from vdd until the reset nfets let go of the
+    # outputs, the pair's gain over that time, then the output stage regenerates
     set precharge [dict get $latch precharge]
     set reset [dict get $latch reset]
     set vth [pengm::at_vgs nfet vth -vgs [expr {$vdd / 2}] -l [dict get $reset l] {*}$options]
@@ -665,7 +672,7 @@ proc pengm::comparator::evaluate {sizes targets avt corner} {
         set pair_current [expr {2 * [width $input] * [pengm::at_vgs nfet id_w \
             -vgs [expr {$vdd / 2 - 0.1}] -l [dict get $input l] {*}$options]}]
         set latch_current [expr {min($tail_current, $pair_current)}]
-        set integration [expr {$drain * $vth / ($latch_current / 2)}]
+        set integration [expr {$drain * ($vdd - $vth) / ($latch_current / 2)}]
         set li [pengm::operate nfet -w [dict get $input w] -l [dict get $input l] -m [dict get $input m] \
             -id [expr {$latch_current / 2}] {*}$options]
         set g_int [expr {[dict get $li gm] * $integration / $drain}]
@@ -795,7 +802,8 @@ proc pengm::comparator::solve {targets limits} {
     if {![dict exists $targets preamp stage2 eq]} {
         error "preamp.stage2.eq: the equations take the chosen topology, eq on the second stage"
     }
-    lassign $oscillator slowest fastest
+    set slowest [tcl::mathfunc::min {*}$oscillator]
+    set fastest [tcl::mathfunc::max {*}$oscillator]
     set decision_limit [expr {1e-9 * [limit $limits decision max]}]
 
     # the latch pair's area and the tail depend on f A alpha, which depends
@@ -885,7 +893,9 @@ proc pengm::comparator::solve {targets limits} {
 
     set bench [dict create strobe_clocks $n eq_clocks $eq_fraction band [list $f_lo $f_hi] \
         assumed [list $slowest $fastest] iref [dict get $sizes bench iref] \
-        step [dict get $column step] autozero [dict get $column autozero] vcm [dict get $column vcm]]
+        step [dict get $column step] autozero [dict get $column autozero] vcm [dict get $column vcm] \
+        steps [dict get $column steps] sample_step [dict get $column sample_step] \
+        clock_fall [dict get $column clock_fall] load [dict get $column load]]
     dict set sizes bench iref [dict get $sizes bench iref]
     return [dict create sizes $sizes bench $bench rows $rows binding $checks corners $by_corner]
 }
@@ -897,7 +907,8 @@ proc pengm::comparator::solve {targets limits} {
 proc pengm::comparator::check {rows limits n f_lo f_hi by_corner} {
     variable oscillator
     variable settled_min
-    lassign $oscillator slowest fastest
+    set slowest [tcl::mathfunc::min {*}$oscillator]
+    set fastest [tcl::mathfunc::max {*}$oscillator]
     set refusals {}
     foreach name {headroom_tail1 headroom_pair1 headroom_tail2 headroom_pair2} {
         lassign [worst [dict get $rows ${name}_mv] min] corner value
@@ -1063,7 +1074,8 @@ proc pengm::comparator::page {result predictions origin} {
     set bench [dict get $result bench]
     set sizes [dict get $result sizes]
     lassign [dict get $bench band] f_lo f_hi
-    lassign $oscillator slowest fastest
+    set slowest [tcl::mathfunc::min {*}$oscillator]
+    set fastest [tcl::mathfunc::max {*}$oscillator]
     set lines {}
     lappend lines ".. $origin" ""
     lappend lines "Comparator sizing" "=================" ""

@@ -123,7 +123,7 @@ proc pengm::design::sizes {path block} {
     if {[catch {pengm::kit::get $kit nfet} message]} {
         fail $source kit $message
     }
-    if {$block ne "preamp"} {
+    if {$block ni {preamp comparator}} {
         error "unknown block '$block'"
     }
     set sizes [dict create kit $kit]
@@ -183,6 +183,29 @@ proc pengm::design::sizes {path block} {
         fail $source {bench iref} "'$iref' must be a positive current in A"
     }
     dict set sizes bench iref $iref
+    if {$block eq "comparator"} {
+        set sizes [dict merge $sizes [comparator_parts $source $kit]]
+    }
+    return $sizes
+}
+
+# the parts of the comparator around the preamplifier
+proc pengm::design::comparator_parts {source kit} {
+    set sizes {}
+    foreach key {w l} {
+        set value [number $source [list coupling $key]]
+        if {$value < 1} {
+            fail $source [list coupling $key] "$value um is too small for a cap_mim_m3_1"
+        }
+        dict set sizes coupling $key [pengm::kit::snap $kit $value]
+    }
+    dict set sizes autozero [device $source autozero $kit]
+    foreach name {input tail precharge reset outputn outputp outtail} {
+        dict set sizes latch $name [device $source [list latch $name] $kit]
+    }
+    foreach name {n p} {
+        dict set sizes logic $name [device $source [list logic $name] $kit]
+    }
     return $sizes
 }
 

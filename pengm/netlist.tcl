@@ -98,3 +98,65 @@ proc pengm::netlist::bench_parameters {sizes {generator ""}} {
         [dict get $reference w] [dict get $reference l] [dict get $reference m]]
     return $text
 }
+
+# the whole comparator around the preamplifier: coupling capacitors with the
+# top plate (c0) on the latch side, auto-zero switches, the double-tail latch,
+# a nor set-reset latch that holds through the latch's reset, and the output
+proc pengm::netlist::comparator {sizes {generator ""}} {
+    set kit [dict get $sizes kit]
+    set nfet [pengm::kit::get $kit nfet]
+    set pfet [pengm::kit::get $kit pfet]
+    set latch [dict get $sizes latch]
+    set n [dict get $sizes logic n]
+    set p [dict get $sizes logic p]
+    set plate [dict get $sizes coupling]
+    set az [dict get $sizes autozero]
+
+    set lines {}
+    if {$generator ne ""} {
+        lappend lines "* $generator"
+    }
+    lappend lines [string trimright [preamp $sizes]]
+    lappend lines "" ".subckt comparator vdd vss inp inn vbp vrst az eq clk out"
+    lappend lines "xpre     vdd    vss    inp    inn    vbp    eq     eqb    pre_p  pre_n  preamp"
+
+    lappend lines "* coupling capacitors and auto-zero"
+    foreach side {p n} {
+        lappend lines [format "xc%-7s lat_%s  pre_%s  %s w=%s l=%s m=1" $side $side $side \
+            sky130_fd_pr__cap_mim_m3_1 [dict get $plate w] [dict get $plate l]]
+    }
+    lappend lines [device azp lat_p az vrst vss $nfet $az]
+    lappend lines [device azn lat_n az vrst vss $nfet $az]
+
+    lappend lines "* latch input stage, drains precharged while clk is low"
+    lappend lines [device tail tail clk vss vss $nfet [dict get $latch tail]]
+    lappend lines [device inp dp lat_p tail vss $nfet [dict get $latch input]]
+    lappend lines [device inn dn lat_n tail vss $nfet [dict get $latch input]]
+    lappend lines [device prep dp clk vdd vdd $pfet [dict get $latch precharge]]
+    lappend lines [device pren dn clk vdd vdd $pfet [dict get $latch precharge]]
+
+    lappend lines "* latch output stage, held low through the reset nfets while clk is low"
+    lappend lines [device outtail ptail clkb vdd vdd $pfet [dict get $latch outtail]]
+    lappend lines [device outnp outp outn vss vss $nfet [dict get $latch outputn]]
+    lappend lines [device outnn outn outp vss vss $nfet [dict get $latch outputn]]
+    lappend lines [device outpp outp outn ptail vdd $pfet [dict get $latch outputp]]
+    lappend lines [device outpn outn outp ptail vdd $pfet [dict get $latch outputp]]
+    lappend lines [device resetp outp dp vss vss $nfet [dict get $latch reset]]
+    lappend lines [device resetn outn dn vss vss $nfet [dict get $latch reset]]
+
+    lappend lines "* nor set-reset latch: both inputs low during the reset hold it"
+    foreach {output set other} {q outn qb qb outp q} {
+        lappend lines [device ${output}pa ${output}_s $set vdd vdd $pfet $p]
+        lappend lines [device ${output}pb $output $other ${output}_s vdd $pfet $p]
+        lappend lines [device ${output}na $output $set vss vss $nfet $n]
+        lappend lines [device ${output}nb $output $other vss vss $nfet $n]
+    }
+
+    lappend lines "* output and complements"
+    foreach {name input output} {out qb out clkb clk clkb eqb eq eqb} {
+        lappend lines [device ${name}p $output $input vdd vdd $pfet $p]
+        lappend lines [device ${name}n $output $input vss vss $nfet $n]
+    }
+    lappend lines ".ends comparator"
+    return [join $lines \n]\n
+}

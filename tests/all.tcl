@@ -22,8 +22,8 @@ set channel [open $log r]
 set output [read $channel]
 close $channel
 puts -nonewline $output
-set failed [lsort -unique [regexp -all -inline -line {^==== (\S+) FAILED} $output]]
-set failed [lmap {match name} $failed {set name}]
+set failed [regexp -all -inline -line {^==== (\S+) FAILED} $output]
+set failed [lsort -unique [lmap {match name} $failed {set name}]]
 
 # failing tests listed as misses in the pending list do not fail the run
 set listed {}

@@ -1,0 +1,145 @@
+namespace eval pengm::bench {
+    # keys of the bench dict that the generated includes read
+    variable keys {strobe_clocks eq_clocks step autozero steps sample_step clock_fall vcm band assumed}
+}
+
+# the bench dict written by the solver: every key present and a number
+proc pengm::bench::read {path} {
+    variable keys
+    if {![file readable $path]} {
+        error "$path: cannot read the bench file"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match #* [string trimleft $line]]} {
+            set line ""
+        }
+        lappend lines $line
+    }
+    set bench [join $lines \n]
+    if {[catch {dict size $bench}]} {
+        error "$path: not a dict of keys and values"
+    }
+    foreach key $keys {
+        if {![dict exists $bench $key]} {
+            error "$path: $key is missing"
+        }
+        foreach value [dict get $bench $key] {
+            if {![string is double -strict $value]} {
+                error "$path: $key '[dict get $bench $key]' is not a number"
+            }
+        }
+    }
+    foreach key {strobe_clocks steps sample_step} {
+        set value [dict get $bench $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            error "$path: $key '$value' is not a whole number"
+        }
+    }
+    foreach key {band assumed} {
+        if {[llength [dict get $bench $key]] != 2} {
+            error "$path: $key '[dict get $bench $key]' is not two clock frequencies"
+        }
+    }
+    return $bench
+}
+
+# times of the sequencer's pwl points for one signal, as expressions of the
+# bench's parameters; the sampling step has neither eq nor a strobe
+proc pengm::bench::pulses {bench rise fall} {
+    set points [list "0 0"]
+    for {set index 0} {$index < [dict get $bench steps]} {incr index} {
+        if {$index + 1 == [dict get $bench sample_step]} {
+            continue
+        }
+        set start "taz+$index*tstep"
+        set on [expr {$rise eq "0" ? $start : "$start+$rise"}]
+        lappend points "{$on} 0" "{$on+tedge} {vdd*switching}" "{$start+$fall} {vdd*switching}" "{$start+$fall+tedge} 0"
+    }
+    return $points
+}
+
+# pwl text in continuation lines of a few points each
+proc pengm::bench::pwl {name node points} {
+    set lines [list "v$name $node 0 pwl([lindex $points 0]"]
+    foreach {a b c d} [lrange $points 1 end] {
+        lappend lines "+ [string trim [join [list $a $b $c $d]]]"
+    }
+    lset lines end "[lindex $lines end])"
+    return [join $lines \n]
+}
+
+# the column sequencer: auto-zero, then every step with eq for part of a
+# clock from the input's edge and clk rising n clocks after it; the bench
+# sets tclk, so the same include runs at both edges of the clock band
+proc pengm::bench::sequencer {bench generator} {
+    set text "* $generator\n"
+    append text [format ".param taz=%s tstep=%s nstrobe=%d eqclocks=%s tfall=%s tedge=1n switching=1\n" \
+        [dict get $bench autozero] [dict get $bench step] [dict get $bench strobe_clocks] \
+        [dict get $bench eq_clocks] [dict get $bench clock_fall]]
+    append text ".csparam taz={taz} tstep={tstep} nstrobe={nstrobe}\n"
+    append text "vaz az 0 pwl(0 {vdd*switching} {taz-tedge} {vdd*switching} {taz} 0)\n"
+    append text [pwl eq eq [pulses $bench 0 eqclocks*tclk]]\n
+    append text [pwl clk clk [pulses $bench nstrobe*tclk tfall]]\n
+    return $text
+}
+
+# trip-point search inside one transient: from step start on, one bit a step,
+# MSB first, each read 400 ns into its step; the dac node sums the register
+# bits with 10 ns linear edges and sits at mid-scale (zero) until the search
+# starts. A token shifts through k0..kN-1 to mark the step of each bit, and a
+# bit is kept when out reads low, that is when the dac is below the trip point.
+proc pengm::bench::search {start bits lsb generator} {
+    if {![string is integer -strict $bits] || $bits < 2 || $bits > 16} {
+        error "search: '$bits' is not a bit count of 2 to 16"
+    }
+    if {![string is integer -strict $start] || $start < 0} {
+        error "search: '$start' is not a step number"
+    }
+    if {![string is double -strict $lsb] || $lsb <= 0} {
+        error "search: '$lsb' is not a positive step in V"
+    }
+    set lines [list "* $generator"]
+    lappend lines ".param search_start={taz+$start*tstep} search_bits=$bits search_lsb=$lsb tread=400n tinput=10n"
+    lappend lines ".param search_end={search_start+search_bits*tstep}"
+    lappend lines ".csparam search_end={search_end} search_lsb={search_lsb} search_bits={search_bits}" ""
+    lappend lines "* step marks, read pulses and the start token"
+    lappend lines "vsstep sstep 0 pulse(0 1 {search_start-tinput/2} {tinput} {tinput} {tstep/2-tinput} {tstep})"
+    lappend lines "vsread sread 0 pulse(0 1 {search_start+tread-tinput/2} {tinput} {tinput} {tstep/10} {tstep})"
+    lappend lines "vsstart sstart 0 pwl(0 0 {search_start-tstep/2} 0 {search_start-tstep/2+tinput} 1 {search_start+tstep/2-tinput} 1 {search_start+tstep/2} 0)"
+    lappend lines "asseq \[sstep sread sstart\] \[dstep dread dstart\] sar_abr"
+    lappend lines "asout \[out\] \[dout\] sar_obr"
+    lappend lines "asoutb dout doutb sar_inv" ""
+    lappend lines "* token chain"
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set from [expr {$bit == 0 ? "dstart" : "k[expr {$bit - 1}]"}]
+        lappend lines "ask$bit $from dstep NULL NULL k$bit NULL sar_dff0"
+    }
+    lappend lines "" "* register, MSB first"
+    set terms {}
+    set inputs {}
+    set outputs {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend inputs e$bit
+        lappend outputs a$bit
+        lappend lines "asr$bit \[dread k$bit\] r$bit sar_and"
+        lappend lines "asb$bit doutb r$bit NULL NULL b$bit NULL [expr {$bit == 0 ? "sar_dff1" : "sar_dff0"}]"
+        lappend lines "ase$bit \[k$bit b$bit\] e$bit sar_or"
+        lappend terms "[expr {1 << ($bits - 1 - $bit)}]*v(a$bit)"
+    }
+    lappend lines "" "* dac"
+    lappend lines "asdac \[$inputs\] \[$outputs\] sar_dbr"
+    lappend lines "bsdac dac 0 v = {search_lsb}*([join $terms +]-[expr {1 << ($bits - 1)}])" ""
+    lappend lines ".model sar_abr adc_bridge(in_low=0.5 in_high=0.5 rise_delay=100p fall_delay=100p)"
+    lappend lines ".model sar_obr adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)"
+    lappend lines ".model sar_inv d_inverter(rise_delay=100p fall_delay=100p)"
+    lappend lines ".model sar_and d_and(rise_delay=100p fall_delay=100p)"
+    lappend lines ".model sar_or d_or(rise_delay=100p fall_delay=100p)"
+    lappend lines ".model sar_dff0 d_dff(clk_delay=100p rise_delay=100p fall_delay=100p ic=0)"
+    lappend lines ".model sar_dff1 d_dff(clk_delay=100p rise_delay=100p fall_delay=100p ic=1)"
+    lappend lines ".model sar_dbr dac_bridge(out_low=0 out_high=1 t_rise={tinput} t_fall={tinput})"
+    return [join $lines \n]\n
+}
