@@ -28,8 +28,8 @@ binp inp 0 v = {vcm} + v(dac) + v(test)
 .control
 set num_threads=1
 let worst = 0
-let least_settled = 1
-let least_lat = 1
+let least_settled = 1e9
+let least_lat = 1e9
 let half = vdd / 2
 let first = search_end + tstep
 let second = search_end + 3 * tstep
@@ -44,8 +44,9 @@ foreach period 2.2727e-8 2.7778e-8
   let strobe = nstrobe * $period
   let lat = v(xdut.lat_p) - v(xdut.lat_n)
 
-  * trip point from the middle of the last interval of the search
-  let end_search = search_end - 10n
+  * trip point from the middle of the last interval of the search; the last
+  * trial bit leaves the dac at the step after the search
+  let end_search = search_end + 100n
   meas tran dac_end find v(dac) at=end_search
   let trip_mv = (dac_end + search_lsb / 2) * 1000
   echo "trip_mv_$period = $&trip_mv"

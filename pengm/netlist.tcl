@@ -99,7 +99,8 @@ proc pengm::netlist::bench_parameters {sizes {generator ""}} {
     return $text
 }
 
-# the whole comparator around the preamplifier: coupling capacitors with the
+# the whole comparator around the preamplifier (a cell of its own, in
+# preamp.spice): coupling capacitors with the
 # top plate (c0) on the latch side, auto-zero switches, the double-tail latch,
 # a nor set-reset latch that holds through the latch's reset, and the output
 proc pengm::netlist::comparator {sizes {generator ""}} {
@@ -116,8 +117,7 @@ proc pengm::netlist::comparator {sizes {generator ""}} {
     if {$generator ne ""} {
         lappend lines "* $generator"
     }
-    lappend lines [string trimright [preamp $sizes]]
-    lappend lines "" ".subckt comparator vdd vss inp inn vbp vrst az eq clk out"
+    lappend lines ".subckt comparator vdd vss inp inn vbp vrst az eq clk out"
     lappend lines "xpre     vdd    vss    inp    inn    vbp    eq     eqb    pre_p  pre_n  preamp"
 
     lappend lines "* coupling capacitors and auto-zero"
