@@ -1,0 +1,88 @@
+Comparator
+==========
+
+The column comparator decides once per 500 ns step whether the signal input inp is above the reference input inn. It follows the comparator of Low-Power CMOS Image Sensor Based on Column-Parallel Single-Slope/SAR Quantization Scheme (section II-C): the two-stage preamplifier of the preamplifier page, two coupling capacitors at its outputs that store its offset during auto-zero, and a latch. The netlist is written by ``bin/pengm netlist comparator`` from the sizes of the equation set (comparator sizing page) into build/comparator/comparator.spice, and views/comparator.spice is a copy of it that sign-off compares with every build.
+
+The coupling capacitors are cap_mim_m3_1 of 9.85 x 9.85 um (200 fF), with the top plate (c0) on the latch side (lat_p, lat_n) and the bottom plate on the preamplifier's outputs (pre_p, pre_n). Two nfets of 0.42/2 um tie the latch side to vrst while az is high. The latch is a double-tail latch: an nfet input pair on lat_p and lat_n with a clocked nfet tail, whose drains are precharged to vdd by pfets while clk is low, and a cross-coupled output stage with a clocked pfet tail, held low through nfets that those drains drive. A nor set-reset latch after it holds the decision while the latch resets, and an inverter drives out. Two inverters inside make clkb for the output stage and eqb for the dummies of the preamplifier's eq switch.
+
+Ports
+-----
+
+======  =========  ============================================================
+Port    Direction  Function
+======  =========  ============================================================
+vdd     supply     3.0 to 3.6 V
+vss     ground
+inp     input      signal input, common mode 0.3 to 1.5 V
+inn     input      reference input (ramp or DAC), same range
+vbp     input      gate bias of the tail mirrors from the column bias line
+vrst    input      reset level of the latch side of the plates, vdd/2
+az      input      auto-zero, active high
+eq      input      equalises the preamplifier's second stage while high
+clk     input      latch strobe, evaluate while high
+out     output     high when inp is above inn, held from one strobe to the next
+======  =========  ============================================================
+
+Timing
+------
+
+Auto-zero takes 400 ns with both inputs at 0.9 V. The conversion that follows has 24 steps of 500 ns, and every step but the sixteenth (the SAR array's sampling step) is a decision. The table gives one decision step, with T the sequencer clock and the strobe count n = 3 that the equation set emits.
+
+==================  ===============  =====================================================
+Time from the step  Signal           Event
+==================  ===============  =====================================================
+0                   inp or inn       new input level, a 10 ns linear edge
+0                   eq               rises (1 ns edge)
+T/2                 eq               falls, the second stage is released
+3 T                 clk              rises, the latch evaluates
+3 T + a few ns      out              the new decision
+250 ns              clk              falls, the latch resets and out holds
+==================  ===============  =====================================================
+
+The testbenches run at T of 22.7 and 27.8 ns, the edges of the 36 to 44 MHz band that the oscillator must hold. The band that the equation set accepts (30.8 to 44.2 MHz) contains it. The sequencer include (build/comparator/sequencer.spice) is written from the bench values of the equation set, and each bench sets T.
+
+Testbenches
+-----------
+
+Each bench instantiates ``comparator``, makes vbp with one diode-connected tail unit fed with 0.5 uA, holds vrst at vdd/2, loads out with 20 fF, and drives az, eq and clk through the sequencer include.
+
+=========  ===============  ========================================================================================================
+Bench      Figure           Method
+=========  ===============  ========================================================================================================
+decision   decision_ns      A successive-approximation search in the first ten decision steps (search include, 10 bits of 19.5 uV) finds the trip point. The input then goes 75 mV below it, 0.5 mV above it, 75 mV above it and 0.5 mV below it. The figure is the later of the two 0.5 mV steps' times from the step to out crossing vdd/2, or 500 ns when out did not start on the old side, did not cross, or did not hold until the next strobe; the worst of both clock edges.
+kickback   kickback_mv      Both inputs through 20 kohm. A static 0.5 mV difference for two steps, then inn's source steps by 75 mV across the trip point four times while inp's is still, then inp's source does the same. The figure is the largest difference of a still input from its own source over whole steps, at both clock edges. The linear part is the same with az, eq and clk held low.
+supply     current_ua       Auto-zero and all 24 steps with inp toggling by 10 mV around inn every step. The figure is the average current into vdd, the larger of both clock edges.
+=========  ===============  ========================================================================================================
+
+The schematic's trip point is taken as zero in the kickback bench, because without mismatch the search finds it within 0.03 mV.
+
+Measured figures
+----------------
+
+Until the comparator's layout exists, sign-off holds the schematic to the rows. The figures below are from ``signoff run signoff/comparator.toml`` at commit f280705, at each corner's worst input level (0.3, 0.9 and 1.5 V for decision and kickback, 0.9 V for supply). The decision figure is at 36 MHz, where it is latest, and the time at 44 MHz is given beside it.
+
+=======  ==================  ==================  ==============  ==============  =============
+Corner   Decision (ns)       At 44 MHz (ns)      Kickback (mV)   Linear (mV)     Supply (uA)
+=======  ==================  ==================  ==============  ==============  =============
+tt       88.4                73.2                16.7            0.63            8.67
+ss_hot   90.4                75.1                11.0            0.62            8.47
+ss_cold  89.6                74.3                5.1                             8.23
+ff_hot   88.2                72.9                27.7            0.64            9.27
+ff_cold  87.0                71.7                24.5                            8.90
+=======  ==================  ==================  ==============  ==============  =============
+
+The limits are 100 ns, 1 mV and 8 uA. The decision row is met at every corner and input level. Kickback and supply are not (design review RC-14 and RC-15): the latch's input pair, sized for its offset allotment, bootstraps the floating plates in common mode when clk falls, which reaches the inputs through the preamplifier and costs supply current. The equation set predicts 69.5 to 70.5 ns at 44 MHz and 85.1 to 87.9 ns at 36 MHz, within 4 and 3 percent of these figures.
+
+The plates hold 1.8 to 2.8 mV at the strobe for a 0.5 mV overdrive (decision bench, lat_strobe_mv).
+
+Faults
+------
+
+============================  ==========================================================================  ===================================================
+Fault                         Patch                                                                       Result on the schematic (decision, limit 100 ns)
+============================  ==========================================================================  ===================================================
+tail_quarter_width            the first preamplifier stage's tail at a quarter of its width               88.4 ns at tt, 90.4 ns at ss and 125 C, 89.4 ns at ss and -40 C
+latch_tail_quarter_width      the latch input stage's clocked tail at a quarter of its width              92.8 ns at tt, 97.6 ns at ss and 125 C, 94.6 ns at ss and -40 C
+============================  ==========================================================================  ===================================================
+
+Both patches act on the netlist writer (tests/faults), so the bias reference and the strobe count stay as the equation set emitted them. Sign-off cannot judge them until the layout exists, because the decision row fails without the fault too, and the figures above come from ``bin/pengm spice`` on the patched netlist with the decision bench. Neither pushes the decision past 100 ns at those corners: eq clears the preamplifier's memory of the previous step, so a weaker first stage still hands the latch the right sign (design review DR-25), and a quarter tail stretches the latch's integration by 5 to 7 ns only.
