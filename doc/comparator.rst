@@ -71,7 +71,7 @@ ff_hot   88.2                72.9                27.7            0.64           
 ff_cold  87.0                71.7                24.5                            8.90
 =======  ==================  ==================  ==============  ==============  =============
 
-The limits are 100 ns, 1 mV and 8 uA. The decision row is met at every corner and input level. Kickback and supply are not (design review RC-14 and RC-15): the latch's input pair, sized for its offset allotment, bootstraps the floating plates in common mode when clk falls, which reaches the inputs through the preamplifier and costs supply current. The equation set predicts 69.5 to 70.5 ns at 44 MHz and 85.1 to 87.9 ns at 36 MHz, within 4 and 3 percent of these figures.
+The limits are 100 ns, 1 mV and 8 uA. The decision row is met at every corner and input level. Kickback and supply are not (design review RC-14 and RC-15): the latch's input pair, sized for its offset allotment, bootstraps the floating plates in common mode when clk falls, which reaches the inputs through the preamplifier and costs supply current. The equation set predicts 69.4 to 70.8 ns at 44 MHz and 84.5 to 86.0 ns at 36 MHz, 3 to 6 percent below these figures: its regeneration and buffer time (1.3 to 2.6 ns) is less than half of the 3.5 to 7 ns that the schematic takes after the strobe.
 
 The plates hold 1.8 to 2.8 mV at the strobe for a 0.5 mV overdrive (decision bench, lat_strobe_mv).
 

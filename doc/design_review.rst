@@ -250,14 +250,14 @@ Cases read from the plan and the specification, or measured
      - Open. The equation set predicts 288 uV at ss_hot for its sizes, with the second stage's larger current and the latch's load narrowing the noise bandwidth, but on the first sizes it read 11 to 17 percent below the study's noise bench (RC-10), so the row stays pending until the noise bench measures the comparator.
      - noise bench of the topology study; noise row (planned)
    * - RC-8
-     - The plan's stage-2 range (3 sigma of the stored offset at most half of ln(1 / r_2) / (gm/ID)_in2) has no bound for the chosen preamplifier, whose loads are diodes alone (r = 0). Such a stage does not collapse, but a stored offset still steers its pair, and each side then settles with its own diode at its own current: at the stored offset of 85 mV the slower side's pole is 13.2 ns against 10.5 ns balanced at ss_hot (comparator sizing page, commit 616b98f).
+     - The plan's stage-2 range (3 sigma of the stored offset at most half of ln(1 / r_2) / (gm/ID)_in2) has no bound for the chosen preamplifier, whose loads are diodes alone (r = 0). Such a stage does not collapse, but a stored offset still steers its pair, and each side then settles with its own diode at its own current: at the stored offset of 85 mV the slower side's pole is 13.2 ns against 10.5 ns balanced at ss_hot (comparator sizing page, commit d12f1ae).
      - medium
      - For r = 0 the collapse point is taken where the pair steers 90 percent of its tail to one side, ln(19) / (gm/ID)_in2, and half of it is the range (103 mV at ff_cold against 80 mV stored). The settled fraction is computed with each side's pole at its own current, weighted by its gain, instead of the plan's slowdown factor, which the equations keep for cross-coupled loads.
      - tests comparator-range-1 and 2; settled fraction at every corner
    * - RC-9
      - The offset allotment gives the equalisation residual 0.5 mV, which needs 3 sigma(V_os,pre) of at most 9.9 mV at f = 0.95. Auto-zero stores the whole preamplifier's offset, 32 to 33 mV at 3 sigma for a first pair of 3.52/0.5 um (two units a side), and a pair large enough for 9.9 mV (about 35 um2) would raise the kickback past 1 mV through its gate capacitance by the solver's kickback estimate (0.70 mV for today's 3.5 um2, nearly all of it through that capacitance).
      - medium
-     - None in the sizes. The solver reports the term over its allotment (1.62 mV at ss_hot) and holds the total, 2.47 mV against the limit of 3.0 mV (offset budget page). The offset rows under mismatch decide.
+     - None in the sizes. The solver reports the term over its allotment (1.62 mV at ss_hot) and holds the total, 2.35 mV against the limit of 3.0 mV (offset budget page). The offset rows under mismatch decide.
      - offset, offset_tt and offset_ss rows (planned)
    * - RC-10
      - The plan's noise table covers gm/ID of 5 to 20, but the chosen second-stage diode sits near 4, and at 125 C the pfet's gm/ID peaks at 16.4, so a first pair at 17.5 and 27 C runs at 15 to 16 when hot and above 20 when cold. On the first sizes the equation set read 307 and 302 uV at ss_hot and ff_hot against 344 and 366 uV from the study's noise bench (11 and 17 percent low, wiring left out as in the bench).
@@ -275,7 +275,7 @@ Cases read from the plan and the specification, or measured
      - The solver holds the second stage at its free output times g_d2 / (g_d2 + 2 g_eq) until release, with g_eq the switch's triode conductance from the tables, and ramps the first stage over the input's 10 ns edge.
      - test comparator-settled-3; stretch row preamp_settled
    * - RC-13
-     - With the 36 to 44 MHz band, the decision limit allows only n = 3 clocks (4 clocks at 36 MHz take 111 ns). The chosen sizes settle to 0.952 at ss_hot with the fast edge at 44 MHz, so the band that the comparator accepts, 31.4 to 44.2 MHz, holds the assumed band with 0.5 percent to spare at the top.
+     - With the 36 to 44 MHz band, the decision limit allows only n = 3 clocks (4 clocks at 36 MHz take 111 ns). The chosen sizes settle to 0.952 at ss_hot with the fast edge at 44 MHz, so the band that the comparator accepts, 30.8 to 44.2 MHz, holds the assumed band with 0.5 percent to spare at the top.
      - medium
      - The solver emits the band, and the oscillator's clock_band row must hold it at every corner. A faster second stage would widen the top of the band at the cost of supply current (7.8 uA predicted against 8).
      - clock_band row of the oscillator (planned); decision row at both edges (planned)

@@ -17,23 +17,23 @@ Low-Power CMOS Image Sensor Based on Column-Parallel Single-Slope/SAR Quantizati
 Allotment
 ---------
 
-The residual offset after auto-zero is shared among the terms below. Every random term is referred to the preamplifier's input, through f A alpha for a term at the latch input (the settled fraction f at the strobe, the preamplifier's gain A, and the plate division alpha) and also through the latch's integration gain G_int for a term in the latch's output stage. The total is the systematic mean plus the random terms and the droop added in quadrature. The solver's figures are from ``bin/pengm size comparator`` at commit 616b98f (the comparator sizing page), at each term's worst corner, with f at 44 MHz, the fast edge of the assumed clock band, where it is least.
+The residual offset after auto-zero is shared among the terms below. Every random term is referred to the preamplifier's input, through f A alpha for a term at the latch input (the settled fraction f at the strobe, the preamplifier's gain A, and the plate division alpha) and also through the latch's integration gain G_int for a term in the latch's output stage. The total is the systematic mean plus the random terms and the droop added in quadrature. The solver's figures are from ``bin/pengm size comparator`` at commit d12f1ae (the comparator sizing page), at each term's worst corner, with f at 44 MHz, the fast edge of the assumed clock band, where it is least.
 
 ================================================================  ===============  ==========================
 Term                                                              Allotted (mV)    Solver (mV, worst corner)
 ================================================================  ===============  ==========================
 latch input pair, 3 sigma, over f A alpha                         1.2              1.20 (ff_cold)
-latch output stage, 3 sigma, over G_int f A alpha                 1.2              0.93 (ff_hot)
+latch output stage, 3 sigma, over G_int f A alpha                 1.2              0.37 (ss_cold)
 switch charge injection (auto-zero and eq), 3 sigma               0.5              0.09 (ff_cold)
 equalisation residual, 3 sigma(V_os,pre) (1 - f) / f              0.5              1.62 (ss_hot)
 droop of the stored offset over 12 us                             0.3              0.10 (ff_hot)
 systematic offset of the layout (mean)                            0.4              0.4 (allotted, not computed)
-total                                                             2.3              2.47 (ss_hot), limit 3.0
+total                                                             2.3              2.35 (ss_hot), limit 3.0
 ================================================================  ===============  ==========================
 
-The latch input pair is sized from its allotment, so it lands on it. With f A alpha of 5.1 to 6.0 over the corners, each device needs 38.5 um2 (8 units of 4.81/1 um), whose gate capacitance while the latch is off (about 40 fF) is most of the plate's load and sets most of the second stage's pole. The output stage's devices (1/1 um nfet, 2/1 um pfet) are inside their allotment because G_int is 9 to 21.
+The latch input pair is sized from its allotment, so it lands on it. With f A alpha of 5.1 to 6.0 over the corners, each device needs 38.5 um2 (8 units of 4.81/1 um), whose gate capacitance while the latch is off (about 40 fF) is most of the plate's load and sets most of the second stage's pole. The output stage's devices (1/1 um nfet, 2/1 um pfet) are inside their allotment because G_int is 23 to 29.
 
-The equalisation residual is the term that the chosen preamplifier misses. Auto-zero stores the whole preamplifier's offset, 3 sigma(V_os,pre) = 32 to 33 mV at the input for its small first pair (3.52/0.5 um, two units a side), and a strobe at f = 0.952 at ss_hot leaves 5 percent of it, 1.62 mV. The allotment of 0.5 mV would need either f of 0.985 or a first pair of about 35 um2, and a pair of that size raises the kickback through its gate capacitance past the specification's 1 mV (the topology page). The total is 2.47 mV against the limit of 3.0 mV at ss_hot, so the offset rows, which simulate the whole conversion under mismatch, decide whether the shortfall matters.
+The equalisation residual is the term that the chosen preamplifier misses. Auto-zero stores the whole preamplifier's offset, 3 sigma(V_os,pre) = 32 to 33 mV at the input for its small first pair (3.52/0.5 um, two units a side), and a strobe at f = 0.952 at ss_hot leaves 5 percent of it, 1.62 mV. The allotment of 0.5 mV would need either f of 0.985 or a first pair of about 35 um2, and a pair of that size raises the kickback through its gate capacitance past the specification's 1 mV (the topology page). The total is 2.35 mV against the limit of 3.0 mV at ss_hot, so the offset rows, which simulate the whole conversion under mismatch, decide whether the shortfall matters.
 
 The switch charge injection is small because the auto-zero switches are 0.42/2 um and the plates are 220 to 275 fF. Those switches are long on purpose: at ff_hot the off current of a 0.84/0.5 um nfet (1.6e-10 A at vgs = 0) would droop the plates by up to 17 mV over the conversion, 2.8 mV at the input, and a length of 2 um brings that to 0.1 mV. The droop figure is a bound, because the tables give the off current at vds = vdd/2 and the switch sees only the plate's excursion around vrst.
 
