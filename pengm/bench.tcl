@@ -87,28 +87,45 @@ proc pengm::bench::sequencer {bench generator} {
     return $text
 }
 
-# trip-point search inside one transient: from step start on, one bit a step,
-# MSB first, each read 400 ns into its step; the dac node sums the register
-# bits with 10 ns linear edges and sits at mid-scale (zero) until the search
-# starts. A token shifts through k0..kN-1 to mark the step of each bit, and a
-# bit is kept when out reads low, that is when the dac is below the trip point.
-proc pengm::bench::search {start bits lsb generator} {
-    if {![string is integer -strict $bits] || $bits < 2 || $bits > 16} {
-        error "search: '$bits' is not a bit count of 2 to 16"
+# trip-point search inside one transient, one bit a step in the steps
+# listed (MSB first), each read 400 ns into its step; the dac node sums the
+# register bits with 10 ns linear edges and sits at mid-scale (zero) until the
+# search starts. A token shifts through k0..kN-1 to mark the step of each bit,
+# and a bit is kept when out reads low, that is when the dac is below the
+# trip point. The final code holds from the step after the last.
+proc pengm::bench::search {steps lsb generator} {
+    set bits [llength $steps]
+    if {$bits < 2 || $bits > 16} {
+        error "search: [llength $steps] steps is not a bit count of 2 to 16"
     }
-    if {![string is integer -strict $start] || $start < 0} {
-        error "search: '$start' is not a step number"
+    set previous -1
+    foreach step $steps {
+        if {![string is integer -strict $step] || $step <= $previous} {
+            error "search: '$steps' is not a rising list of step numbers"
+        }
+        set previous $step
     }
     if {![string is double -strict $lsb] || $lsb <= 0} {
         error "search: '$lsb' is not a positive step in V"
     }
+    set first [lindex $steps 0]
+    set after [expr {[lindex $steps end] + 1}]
     set lines [list "* $generator"]
-    lappend lines ".param search_start={taz+$start*tstep} search_bits=$bits search_lsb=$lsb tread=400n tinput=10n"
-    lappend lines ".param search_end={search_start+search_bits*tstep}"
+    lappend lines ".param search_start={taz+$first*tstep} search_bits=$bits search_lsb=$lsb tread=400n tinput=10n"
+    lappend lines ".param search_end={taz+$after*tstep}"
     lappend lines ".csparam search_end={search_end} search_lsb={search_lsb} search_bits={search_bits}" ""
     lappend lines "* step marks, read pulses and the start token"
-    lappend lines "vsstep sstep 0 pulse(0 1 {search_start-tinput/2} {tinput} {tinput} {tstep/2-tinput} {tstep})"
-    lappend lines "vsread sread 0 pulse(0 1 {search_start+tread-tinput/2} {tinput} {tinput} {tstep/10} {tstep})"
+    set marks {}
+    set reads {}
+    foreach step [concat $steps $after] {
+        set start "taz+$step*tstep"
+        lappend marks "{$start-tinput/2} 0 {$start+tinput/2} 1 {$start+tstep/2-tinput/2} 1 {$start+tstep/2+tinput/2} 0"
+        if {$step != $after} {
+            lappend reads "{$start+tread-tinput/2} 0 {$start+tread+tinput/2} 1 {$start+tread+tstep/10} 1 {$start+tread+tstep/10+tinput} 0"
+        }
+    }
+    lappend lines "vsstep sstep 0 pwl(0 0\n+ [join $marks "\n+ "])"
+    lappend lines "vsread sread 0 pwl(0 0\n+ [join $reads "\n+ "])"
     lappend lines "vsstart sstart 0 pwl(0 0 {search_start-tstep/2} 0 {search_start-tstep/2+tinput} 1 {search_start+tstep/2-tinput} 1 {search_start+tstep/2} 0)"
     lappend lines "asseq \[sstep sread sstart\] \[dstep dread dstart\] sar_abr"
     lappend lines "asout \[out\] \[dout\] sar_obr"

@@ -1,0 +1,42 @@
+comparator residual offset after auto-zero, found at the end of the conversion
+.param vcm=0.9 tclk={1/44e6}
+.include "$ROOT/build/comparator/bench.param"
+.include "$ROOT/build/comparator/sequencer.spice"
+.include "$ROOT/build/comparator/search_end.spice"
+
+xdut vdd 0 inp inn vbp vrst az eq clk out comparator
+cout out 0 20f
+xref vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={ref_w} l={ref_l} mult={ref_m} m={ref_m}
+iref vbp 0 {iref}
+vdd vdd 0 {vdd}
+vrst vrst 0 {vdd/2}
+
+* auto-zero at 0.9 V, then both inputs at vcm for the whole conversion; the
+* search in the last ten decision steps moves inp
+vinn inn 0 pwl(0 0.9 {taz} 0.9 {taz+tinput} {vcm})
+binp inp 0 v = v(inn) + v(dac)
+
+.control
+set num_threads=1
+let stop = search_end + 150n
+set stop = "$&stop"
+tran 0.5n $stop
+
+* what auto-zero stored, just before az falls
+let stored = taz - 2n
+meas tran mid_p_at find v(xdut.xpre.mid_p) at=stored
+meas tran mid_n_at find v(xdut.xpre.mid_n) at=stored
+meas tran pre_p_at find v(xdut.pre_p) at=stored
+meas tran pre_n_at find v(xdut.pre_n) at=stored
+let mid_stored_mv = (mid_p_at - mid_n_at) * 1000
+let pre_stored_mv = (pre_p_at - pre_n_at) * 1000
+echo "mid_stored_mv = $&mid_stored_mv"
+echo "pre_stored_mv = $&pre_stored_mv"
+
+* trip point from the middle of the search's last interval
+let final = search_end + 100n
+meas tran dac_end find v(dac) at=final
+let offset_mv = (dac_end + search_lsb / 2) * 1000
+echo "offset_mv = $&offset_mv"
+.endc
+.end
