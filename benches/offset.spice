@@ -20,7 +20,7 @@ binp inp 0 v = v(inn) + v(dac)
 set num_threads=1
 let stop = search_end + 150n
 set stop = "$&stop"
-tran 0.5n $stop
+tran 1n $stop 0 2n
 
 * what auto-zero stored, just before az falls
 let stored = taz - 2n
