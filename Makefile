@@ -6,7 +6,7 @@ COMPARATOR = build/comparator
 SIZES = $(COMPARATOR)/sizes.tcl
 CHAR = build/char
 
-.PHONY: all char size netlist layout signoff study test clean
+.PHONY: all char size netlist layout signoff study predict test clean
 
 all: char signoff
 
@@ -47,8 +47,12 @@ signoff: netlist layout
 study: char
 	tclsh bin/pengm study -out build/study
 
+predict: netlist char
+	tclsh bin/pengm predict
+
 test: netlist char
 	tclsh tests/all.tcl
+	tclsh bin/pengm predict
 
 clean:
 	rm -rf build

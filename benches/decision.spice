@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 vsense vdd vdd_dut 0
 vrst vrst 0 {vdd/2}
 
-* the search in steps 0 to 9 finds the trip point; then, from the middle of
+* the search in steps 0 to 10 finds the trip point; then, from the middle of
 * its last interval: 75 mV below, 0.5 mV above, 75 mV above, 0.5 mV below
 vinn inn 0 {vcm}
 vtest test 0 pwl(0 0 {search_end} 0
@@ -24,6 +24,11 @@ vtest test 0 pwl(0 0 {search_end} 0
 + {search_end+2*tstep+tinput} {search_lsb/2+0.075} {search_end+3*tstep} {search_lsb/2+0.075}
 + {search_end+3*tstep+tinput} {search_lsb/2-0.0005})
 binp inp 0 v = {vcm} + v(dac) + v(test)
+
+* the plates' difference near the trip point is a few parts in 1e5 of their
+* level, so the default relative tolerance leaves the search a few LSB of
+* numerical scatter
+.options reltol=1e-4
 
 .control
 set num_threads=1
@@ -37,7 +42,15 @@ let stop = search_end + 4 * tstep + 3 * 30n
 set stop = "$&stop"
 
 * fast edge of the clock band first, then the slow edge
-foreach period 2.2727e-8 2.7778e-8
+foreach run 1 2
+  if $run = 1
+    set edge = fast
+    let period = 2.2727e-8
+  else
+    set edge = slow
+    let period = 2.7778e-8
+  end
+  set period = "$&period"
   alterparam tclk = $period
   reset
   tran 0.1n $stop
@@ -49,7 +62,7 @@ foreach period 2.2727e-8 2.7778e-8
   let end_search = search_end + 100n
   meas tran dac_end find v(dac) at=end_search
   let trip_mv = (dac_end + search_lsb / 2) * 1000
-  echo "trip_mv_$period = $&trip_mv"
+  echo "trip_mv_$edge = $&trip_mv"
 
   * a step must start on the old side, cross vdd/2 within it, and hold until
   * the next strobe; anything else reads 500 ns
@@ -75,7 +88,7 @@ foreach period 2.2727e-8 2.7778e-8
     let right = before * after * found
     let decision = right * (crossing - start) + (1 - right) * 500n
     let decision_ns = decision * 1e9
-    echo "decision_ns_{$case}_$period = $&decision_ns"
+    echo "decision_ns_{$case}_$edge = $&decision_ns"
     let worst = (worst + decision + abs(worst - decision)) / 2
 
     * plates at the strobe against their value at the end of the step
@@ -85,8 +98,8 @@ foreach period 2.2727e-8 2.7778e-8
     meas tran lat_end find lat at=at_end
     let settled = lat_strobe / lat_end
     let lat_mv = sense * lat_strobe * 1000
-    echo "settled_{$case}_$period = $&settled"
-    echo "lat_strobe_mv_{$case}_$period = $&lat_mv"
+    echo "settled_{$case}_$edge = $&settled"
+    echo "lat_strobe_mv_{$case}_$edge = $&lat_mv"
     let least_settled = (least_settled + settled - abs(least_settled - settled)) / 2
     let least_lat = (least_lat + lat_mv - abs(least_lat - lat_mv)) / 2
   end

@@ -16,6 +16,11 @@ vrst vrst 0 {vdd/2}
 vinn inn 0 pwl(0 0.9 {taz} 0.9 {taz+tinput} {vcm})
 binp inp 0 v = v(inn) + v(dac)
 
+* the plates' difference near the trip point is a few parts in 1e5 of their
+* level, so the default relative tolerance leaves the search a few LSB of
+* numerical scatter
+.options reltol=1e-4
+
 .control
 set num_threads=1
 let stop = search_end + 150n

@@ -20,13 +20,19 @@ set num_threads=1
 let stop = taz + 24 * tstep
 set stop = "$&stop"
 let worst = 0
-foreach period 2.2727e-8 2.7778e-8
-  alterparam tclk = $period
+foreach run 1 2
+  if $run = 1
+    set edge = fast
+    alterparam tclk = 2.2727e-8
+  else
+    set edge = slow
+    alterparam tclk = 2.7778e-8
+  end
   reset
   tran 0.2n $stop
   meas tran supply avg i(vsense) from=0 to=$stop
   let current_ua = supply * 1e6
-  echo "current_ua_$period = $&current_ua"
+  echo "current_ua_$edge = $&current_ua"
   let worst = (worst + current_ua + abs(worst - current_ua)) / 2
 end
 echo "current_ua = $&worst"

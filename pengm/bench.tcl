@@ -74,16 +74,17 @@ proc pengm::bench::pwl {name node points} {
 
 # the column sequencer: auto-zero, then every step with eq for part of a
 # clock from the input's edge and clk rising n clocks after it; the bench
-# sets tclk, so the same include runs at both edges of the clock band
+# sets tclk, so the same include runs at both edges of the clock band;
+# switching = 0 holds az, eq and clk low, strobing = 0 holds clk alone
 proc pengm::bench::sequencer {bench generator} {
     set text "* $generator\n"
-    append text [format ".param taz=%s tstep=%s nstrobe=%d eqclocks=%s tfall=%s tedge=1n switching=1\n" \
+    append text [format ".param taz=%s tstep=%s nstrobe=%d eqclocks=%s tfall=%s tedge=1n switching=1 strobing=1\n" \
         [dict get $bench autozero] [dict get $bench step] [dict get $bench strobe_clocks] \
         [dict get $bench eq_clocks] [dict get $bench clock_fall]]
     append text ".csparam taz={taz} tstep={tstep} nstrobe={nstrobe}\n"
     append text "vaz az 0 pwl(0 {vdd*switching} {taz-tedge} {vdd*switching} {taz} 0)\n"
     append text [pwl eq eq [pulses $bench 0 eqclocks*tclk]]\n
-    append text [pwl clk clk [pulses $bench nstrobe*tclk tfall]]\n
+    append text [string map {vdd*switching vdd*switching*strobing} [pwl clk clk [pulses $bench nstrobe*tclk tfall]]]\n
     return $text
 }
 

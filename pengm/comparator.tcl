@@ -763,6 +763,12 @@ proc pengm::comparator::fraction {figures eq_fraction n period} {
     return [expr {$total / $weights}]
 }
 
+# the same with no stored offset, as on a schematic without mismatch
+proc pengm::comparator::settled_balanced {figures eq_fraction n period} {
+    dict set figures sides [list [dict get $figures tau2] 1.0]
+    return [fraction $figures $eq_fraction $n $period]
+}
+
 proc pengm::comparator::fraction_all {figures_by_corner eq_fraction n period} {
     set least Inf
     dict for {corner figures} $figures_by_corner {
@@ -873,6 +879,7 @@ proc pengm::comparator::solve {targets limits} {
             dict set rows $name $corner [dict get $figures $name]
         }
         dict set rows settled_fast $corner $f_fast
+        dict set rows settled_balanced $corner [settled_balanced $figures $eq_fraction $n [expr {1.0 / $fastest}]]
         dict set rows settled_slow $corner $f_slow
         dict set rows regeneration_ns $corner [expr {1e9 * $regen}]
         dict set rows integration_ns $corner [expr {1e9 * [dict get $figures integration]}]
@@ -983,6 +990,7 @@ namespace eval pengm::comparator {
         range_mv            mV    min ""
         settled_fast        ""    min 0.95
         settled_slow        ""    min 0.95
+        settled_balanced    ""    min ""
         thermal_uv          uV    max ""
         flicker_uv          uV    max ""
         ktc_uv              uV    max ""
