@@ -25,11 +25,6 @@ vtest test 0 pwl(0 0 {search_end} 0
 + {search_end+3*tstep+tinput} {search_lsb/2-0.0005})
 binp inp 0 v = {vcm} + v(dac) + v(test)
 
-* the plates' difference near the trip point is a few parts in 1e5 of their
-* level, so the default relative tolerance leaves the search a few LSB of
-* numerical scatter
-.options reltol=1e-4
-
 .control
 set num_threads=1
 let worst = 0
@@ -53,7 +48,7 @@ foreach run 1 2
   set period = "$&period"
   alterparam tclk = $period
   reset
-  tran 0.1n $stop
+  tran 0.2n $stop 0 0.5n
   let strobe = nstrobe * $period
   let lat = v(xdut.lat_p) - v(xdut.lat_n)
 
@@ -86,6 +81,16 @@ foreach run 1 2
     let after = sense * (level_hold - half) gt 0
     let found = crossing lt 1
     let right = before * after * found
+
+    * the crossing between the last sample on the old side and the first on the new
+    let reach = found * crossing + (1 - found) * (start + 1n)
+    let earlier = (time lt reach) * (time ge start) * time
+    let previous = vecmax(earlier)
+    meas tran level_previous find v(out) at=previous
+    meas tran level_reach find v(out) at=reach
+    let step = level_reach - level_previous
+    let share = (half - level_previous) / (step + (step eq 0))
+    let crossing = previous + share * (reach - previous)
     let decision = right * (crossing - start) + (1 - right) * 500n
     let decision_ns = decision * 1e9
     echo "decision_ns_{$case}_$edge = $&decision_ns"

@@ -54,7 +54,7 @@ foreach run 1 2 3
     alterparam switching = 0
   end
   reset
-  tran 0.1n $stop
+  tran 0.2n $stop 0 0.5n
   let still_p = abs(v(inp) - v(sp))
   let still_n = abs(v(inn) - v(sn))
   meas tran static_p max still_p from=static_from to=static_to

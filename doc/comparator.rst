@@ -52,9 +52,12 @@ Bench      Figure           Method
 decision   decision_ns      A successive-approximation search in the first ten decision steps (search include, 10 bits of 19.5 uV) finds the trip point. The input then goes 75 mV below it, 0.5 mV above it, 75 mV above it and 0.5 mV below it. The figure is the later of the two 0.5 mV steps' times from the step to out crossing vdd/2, or 500 ns when out did not start on the old side, did not cross, or did not hold until the next strobe; the worst of both clock edges.
 kickback   kickback_mv      Both inputs through 20 kohm. A static 0.5 mV difference for two steps, then inn's source steps by 75 mV across the trip point four times while inp's is still, then inp's source does the same. The figure is the largest difference of a still input from its own source over whole steps, at both clock edges. The linear part is the same with az, eq and clk held low.
 supply     current_ua       Auto-zero and all 24 steps with inp toggling by 10 mV around inn every step. The figure is the average current into vdd, the larger of both clock edges.
+offset     offset_mv        Auto-zero at 0.9 V, then both inputs at vcm for the whole conversion at 44 MHz, the fast edge, where the equalisation residual is largest. The search (search_end include, 11 bits of 10 uV) runs in the last eleven decision steps, so the droop of the plates over the conversion is included. It also prints the stored differences mid_stored_mv and pre_stored_mv just before az falls.
+noise      noise_uv         With az, eq and clk low, .noise of pre_p - pre_n (copied to a top-level net) from 10 kHz to 10 GHz, the gain A0 from an .ac point at 10 kHz, and C_plate and alpha from an AC probe of the plates. The figure is sqrt(2 onoise^2 / A0^2 + 2 k T / C_plate / (A0 alpha)^2).
+settled    settled          The prediction check's own bench: the decision bench's steps with clk held low, and v(lat_p, lat_n) at the strobe over its value at the end of the step.
 =========  ===============  ========================================================================================================
 
-The schematic's trip point is taken as zero in the kickback bench, because without mismatch the search finds it within 0.03 mV.
+The schematic's trip point is taken as zero in the kickback bench, because without mismatch the search finds it within 0.02 mV. The searches run at a relative tolerance of 1e-4, because the plates' difference near the trip point is a few parts in 1e5 of their level: at the default tolerance the offset bench scattered by 20 to 40 uV with the time step.
 
 Measured figures
 ----------------

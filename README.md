@@ -11,13 +11,18 @@ The device tables that the sizing reads are written by `bin/pengm char` from ngs
 | `make` | characterises both devices, writes the netlists and layouts of every block from source under build/, and signs each off with `signoff run` |
 | `make test` | runs the unit tests (tests/all.tcl), which end with the line `N passed, N failed` |
 | `make size` | runs the comparator's equation set (also part of `make`) |
+| `make predict` | the prediction check: ngspice on the generated netlist at every corner against the solver's predictions (also run by `make test`) |
 | `make study` | runs the preamplifier topology study (not part of `make`) |
 
 `bin/pengm char ?-out DIR? ?-corners LIST? ?-jobs N? ?-reference 0|1? ?-plot 0|1?` runs char/sweep.spice once for each process corner, side by side (as many at a time as the machine has cores, unless `-jobs` says otherwise), and writes the device, noise, mismatch and passive tables under build/char/CORNER, with a plot of the tt curves (build/char/tt_gmid.png, made with gnuplot). `bin/pengm char-corner CORNER` runs one corner alone. With `-reference 1` the tt corner is also run alone through its expanded model section and through ngspice's `.lib`, and both times are printed.
 
 `bin/pengm size comparator ?-design FILE? ?-out DIR? ?-char DIR? ?-limits FILE? ?-doc FILE?` reads the targets (design/comparator.tcl), the tables (build/char) and the specification's limits (signoff/comparator.limits.toml), and writes sizes.tcl, bench.tcl and predictions.tcl under build/comparator with the sizing page, which `-doc` also writes elsewhere (doc/comparator_sizing.rst is made with `-doc`). A design that misses headroom, the stage-2 range, the settled fraction of 0.95, the clock band or a limit is refused with the equation and its numbers, and rows that only trade against others (noise, kickback) are printed as binding.
 
+`bin/pengm netlist comparator ?-design FILE? ?-out DIR?` writes the whole comparator's subcircuit (comparator.spice, which instantiates the preamp cell), the sequencer include of the benches (sequencer.spice) and the two trip-point search includes (search.spice for the decision bench, search_end.spice for the offset bench), all from the sizes and bench values of the equation set.
+
 `bin/pengm netlist preamp ?-design FILE? ?-out DIR?` writes the preamplifier's subcircuit (preamp.spice), a probe variant that also brings out the inner stage outputs (preamp_probe.spice), the bias parameters of its testbenches (bench.param), and the sign-off decks of its settling and kickback rows (preamp_settle.spice, preamp_kickback.spice), which put the study's benches around the cell. It reads build/comparator/sizes.tcl unless `-design` names another sizes file. A sizes file that cannot be read is refused with its file, line and key.
+
+`bin/pengm predict ?-out DIR? ?-jobs N? ?-predictions FILE? ?-pending FILE?` runs the noise, decision, settling and offset benches on the comparator's schematic at every corner, the offset bench once more with a 3 sigma series offset at the input, and compares gain, noise, the settled fraction at the strobe, the decision time at both clock edges and the trip shift with the solver's predictions. A ratio outside 0.75 to 1.25 (on 1 - f for the settled fraction) is printed as a miss with both figures, and says whether signoff/pending lists it as a pengm:predict row; a miss does not fail the run, a run that fails or a figure that is missing does. The ratios of every corner are in build/predict/report.tsv.
 
 `bin/pengm study ?-designs FILES? ?-out DIR? ?-jobs N?` runs every bench of benches/study on every candidate of design/study at the five corners of the comparator, side by side, and writes every figure to build/study/results.tsv and the worst corner of each to build/study/table.rst.
 
