@@ -29,7 +29,7 @@ foreach run 1 2
     alterparam tclk = 2.7778e-8
   end
   reset
-  tran 0.2n $stop 0 0.5n
+  tran 0.2n $stop
   meas tran supply avg i(vsense) from=0 to=$stop
   let current_ua = supply * 1e6
   echo "current_ua_$edge = $&current_ua"

@@ -62,21 +62,35 @@ The schematic's trip point is taken as zero in the kickback bench, because witho
 Measured figures
 ----------------
 
-Until the comparator's layout exists, sign-off holds the schematic to the rows. The figures below are from ``signoff run signoff/comparator.toml`` at commit f280705, at each corner's worst input level (0.3, 0.9 and 1.5 V for decision and kickback, 0.9 V for supply). The decision figure is at 36 MHz, where it is latest, and the time at 44 MHz is given beside it.
+Until the comparator's layout exists, sign-off holds the schematic to the rows. The figures below are from ``.ci/run`` at commit 274f181 (``signoff run signoff/comparator.toml``), at each corner's worst input level (0.3, 0.9 and 1.5 V for decision and kickback, 0.9 V for noise), except supply, which is from the run at commit f280705, because the supply bench's largest time step was 0.5 ns in 274f181 and read 2 to 3 percent higher than at the 0.2 ns that it keeps. The decision figure is at 36 MHz, where it is latest, and the time at 44 MHz is given beside it.
 
-=======  ==================  ==================  ==============  ==============  =============
-Corner   Decision (ns)       At 44 MHz (ns)      Kickback (mV)   Linear (mV)     Supply (uA)
-=======  ==================  ==================  ==============  ==============  =============
-tt       88.4                73.2                16.7            0.63            8.67
-ss_hot   90.4                75.1                11.0            0.62            8.47
-ss_cold  89.6                74.3                5.1                             8.23
-ff_hot   88.2                72.9                27.7            0.64            9.27
-ff_cold  87.0                71.7                24.5                            8.90
-=======  ==================  ==================  ==============  ==============  =============
+=======  ==============  ==============  =============  ===========  ============  ===========
+Corner   Decision (ns)   At 44 MHz (ns)  Kickback (mV)  Linear (mV)  Supply (uA)   Noise (uV)
+=======  ==============  ==============  =============  ===========  ============  ===========
+tt       88.2            73.1            16.6           0.63         8.67          304
+ss_hot   90.2            75.1            10.7           0.62         8.47          329
+ss_cold  89.4            74.2            5.4            0.61         8.23          268
+ff_hot   88.1            73.0            27.9           0.64         9.27          354
+ff_cold  86.8            71.7            23.4           0.63         8.90          289
+=======  ==============  ==============  =============  ===========  ============  ===========
 
-The limits are 100 ns, 1 mV and 8 uA. The decision row is met at every corner and input level. Kickback and supply are not (design review RC-14 and RC-15): the latch's input pair, sized for its offset allotment, bootstraps the floating plates in common mode when clk falls, which reaches the inputs through the preamplifier and costs supply current. The equation set predicts 69.4 to 70.8 ns at 44 MHz and 84.5 to 86.0 ns at 36 MHz, 3 to 6 percent below these figures: its regeneration and buffer time (1.3 to 2.6 ns) is less than half of the 3.5 to 7 ns that the schematic takes after the strobe.
+The limits are 100 ns, 1 mV, 8 uA and 300 uV. The decision row is met at every corner and input level. Kickback, supply and noise are not (design review RC-14, RC-15 and RC-7): the latch's input pair, sized for its offset allotment, bootstraps the floating plates in common mode when clk falls, which reaches the inputs through the preamplifier and costs supply current, and the preamplifier's noise stays above the limit at three corners. The equation set predicts 69.4 to 70.8 ns at 44 MHz and 84.5 to 86.0 ns at 36 MHz, 3 to 6 percent below these figures: its regeneration and buffer time (1.3 to 2.6 ns) is less than half of the 3.5 to 7 ns that the schematic takes after the strobe.
 
 The plates hold 1.8 to 2.8 mV at the strobe for a 0.5 mV overdrive (decision bench, lat_strobe_mv).
+
+The residual offset under mismatch (40 samples of each corner's mismatch models, auto-zero at 0.9 V, search at the end of the conversion at 44 MHz) is given as \|mean\| + 3 sigma, against the limit of 3 mV, and at the ends of the single-slope range against 37.5 mV.
+
+=======  ======================  ======================  ======================
+Corner   Offset at 0.9 V (mV)    At 0.3 V (mV)           At 1.5 V (mV)
+=======  ======================  ======================  ======================
+tt       4.02                    3.92                    3.77
+ss_hot   3.27
+ss_cold  4.05                    4.06                    3.82
+ff_hot   4.22                    4.13                    4.10
+ff_cold  3.95
+=======  ======================  ======================  ======================
+
+The offset row is missed at every corner. At tt the preamplifier's outputs held 21.7 mV (mid) and 63.6 mV (pre) of stored offset at 1 sigma just before az fell (``signoff sim signoff/comparator.toml offset --corner tt --schematic --samples 40``), and the prediction check's planted offset of 3 sigma at the input leaves 3.87 mV at ff_cold, where the equations give 0.11 mV (design review RC-17).
 
 Faults
 ------
@@ -86,6 +100,7 @@ Fault                         Patch                                             
 ============================  ==========================================================================  ===================================================
 tail_quarter_width            the first preamplifier stage's tail at a quarter of its width               88.4 ns at tt, 90.4 ns at ss and 125 C, 89.4 ns at ss and -40 C
 latch_tail_quarter_width      the latch input stage's clocked tail at a quarter of its width              92.8 ns at tt, 97.6 ns at ss and 125 C, 94.6 ns at ss and -40 C
+coupling_caps_tenth           both coupling capacitors at a tenth of their area                           offset_tt: 9.95 mV against 4.02 mV without the fault (limit 3 mV)
 ============================  ==========================================================================  ===================================================
 
-Both patches act on the netlist writer (tests/faults), so the bias reference and the strobe count stay as the equation set emitted them. Sign-off cannot judge them until the layout exists, because the decision row fails without the fault too, and the figures above come from ``bin/pengm spice`` on the patched netlist with the decision bench. Neither pushes the decision past 100 ns at those corners: eq clears the preamplifier's memory of the previous step, so a weaker first stage still hands the latch the right sign (design review DR-25), and a quarter tail stretches the latch's integration by 5 to 7 ns only.
+The patches act on the netlist writer (tests/faults), so the bias reference and the strobe count stay as the equation set emitted them. Sign-off cannot judge them until the layout exists, because their rows fail without the fault too. The decision figures above come from ``bin/pengm spice`` on the patched netlist with the decision bench, and the offset figure from ``signoff sim signoff/comparator.toml offset --corner tt --schematic --samples 40`` in a patched copy. The capacitor fault moves offset_tt far past the limit. Neither tail fault pushes the decision past 100 ns at those corners: eq clears the preamplifier's memory of the previous step, so a weaker first stage still hands the latch the right sign (design review DR-25), and a quarter tail stretches the latch's integration by 5 to 7 ns only.

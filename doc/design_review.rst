@@ -295,7 +295,7 @@ Cases read from the plan and the specification, or measured
      - The benches run at the edges of the band that the oscillator is to hold, 36 and 44 MHz, which the solver's band must contain (30.8 to 44.2 MHz). When the oscillator exists its own band replaces these edges.
      - decision, kickback and supply benches; clock_band row of the oscillator (planned)
    * - RC-17
-     - The plan's equalisation residual, 3 sigma(V_os,pre) (1 - f) / f, with f at the operating point of the stored offset, is ten to forty times too small for the chosen preamplifier. A series source of 3 sigma (32 to 33 mV) at the input, stored by auto-zero, moves the trip point by up to 3.87 mV (ff_cold, schematic, ``bin/pengm predict`` at commit 274f181), where the formula with the equations' f gives 0.105 mV and the balanced settling on the schematic is 0.999. With the stored offset the second stage starts each step far from its balanced operating point, and its low-current side settles much more slowly than one pole per side. Under mismatch (40 samples, schematic) |mean| + 3 sigma is 3.27 to 4.22 mV over the corners against the limit of 3 mV.
+     - The plan's equalisation residual, 3 sigma(V_os,pre) (1 - f) / f, with f at the operating point of the stored offset, is ten to forty times too small for the chosen preamplifier. A series source of 3 sigma (32 to 33 mV) at the input, stored by auto-zero, moves the trip point by up to 3.87 mV (ff_cold, schematic, ``bin/pengm predict`` at commit 274f181), where the formula with the equations' f gives 0.105 mV and the balanced settling on the schematic is 0.999. With the stored offset the second stage starts each step far from its balanced operating point, and its low-current side settles much more slowly than one pole per side. Under mismatch (40 samples, schematic) \|mean\| + 3 sigma is 3.27 to 4.22 mV over the corners against the limit of 3 mV.
      - high
      - Open. The stored offset must shrink (a larger first pair, against the kickback row) or the second stage must settle further before the strobe (more current, against the supply row, or a fourth clock, against the decision row). The offset rows stay pending with their figures, and the prediction row pengm:predict:residual with both figures.
      - offset rows on the schematic; prediction check's planted offset

@@ -12,7 +12,7 @@ tolerance of the single-slope phase, redundant bit     half a step              
 SAR LSB                                                150 mV / 256               0.59 mV
 =====================================================  =========================  ==========
 
-Low-Power CMOS Image Sensor Based on Column-Parallel Single-Slope/SAR Quantization Scheme (section II-B) makes the single-slope phase take 15 decisions instead of 7, one of them a redundant bit, so that an error of up to half a step (37.5 mV) in the coarse decision is corrected by the SAR phase. Without it the comparator would have to resolve one LSB of the whole 1.2 V range, 0.59 mV, in every decision. The redundant bit therefore buys a factor of 64 on the single-slope decisions, which see the input at common modes from 0.3 to 1.5 V after an auto-zero at 0.9 V, and the specification's offset_ss row holds them to 37.5 mV. The SAR decisions are made near 0.9 V, where the offset was stored, and their residual offset adds the same constant to every code of the column. The specification bounds it at 3 mV (about five LSB), as |mean| + 3 sigma over 40 samples.
+Low-Power CMOS Image Sensor Based on Column-Parallel Single-Slope/SAR Quantization Scheme (section II-B) makes the single-slope phase take 15 decisions instead of 7, one of them a redundant bit, so that an error of up to half a step (37.5 mV) in the coarse decision is corrected by the SAR phase. Without it the comparator would have to resolve one LSB of the whole 1.2 V range, 0.59 mV, in every decision. The redundant bit therefore buys a factor of 64 on the single-slope decisions, which see the input at common modes from 0.3 to 1.5 V after an auto-zero at 0.9 V, and the specification's offset_ss row holds them to 37.5 mV. The SAR decisions are made near 0.9 V, where the offset was stored, and their residual offset adds the same constant to every code of the column. The specification bounds it at 3 mV (about five LSB), as \|mean\| + 3 sigma over 40 samples.
 
 Allotment
 ---------
@@ -52,4 +52,19 @@ equalisation residual                 3 sigma(V_os,pre) (1 - f) / f
 droop                                 2 I_off 12 us / C_plate over f A alpha, I_off of one switch at vgs = 0
 ====================================  ======================================================================================
 
-The measured offset at every corner will be set beside these terms when the offset bench exists (pending rows comparator:spec:offset, offset_tt and offset_ss).
+Measured offset
+---------------
+
+The offset bench measures the whole residual under mismatch, so it gives the total and not the terms. The table sets it beside the solver's total and its largest term at each corner. The measured figures are \|mean\| + 3 sigma of 40 samples on the schematic at 0.9 V (``.ci/run`` at commit 274f181), and the residual is the trip shift that a planted 3 sigma series offset at the input leaves (``bin/pengm predict``, same commit).
+
+=======  ===================  ====================  ========================  ====================================
+Corner   Measured (mV)        Solver's total (mV)   Solver's residual (mV)    Planted 3 sigma offset's shift (mV)
+=======  ===================  ====================  ========================  ====================================
+tt       4.02                 1.57                  0.35                      3.86
+ss_hot   3.27                 2.35                  1.62                      2.71
+ss_cold  4.05                 1.64                  0.14                      3.90
+ff_hot   4.22                 2.07                  1.26                      3.84
+ff_cold  3.95                 1.66                  0.11                      3.87
+=======  ===================  ====================  ========================  ====================================
+
+The stored preamplifier offset's residual alone, 2.7 to 3.9 mV, is most of the measured total, and it is 2 to 37 times the term that the allotment's formula gives (design review RC-17). The latch, injection and droop terms are therefore not the ones to shrink. The offset rows stay pending with these figures (pending rows comparator:spec:offset and offset_tt).

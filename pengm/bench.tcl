@@ -6,23 +6,7 @@ namespace eval pengm::bench {
 # the bench dict written by the solver: every key present and a number
 proc pengm::bench::read {path} {
     variable keys
-    if {![file readable $path]} {
-        error "$path: cannot read the bench file"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match #* [string trimleft $line]]} {
-            set line ""
-        }
-        lappend lines $line
-    }
-    set bench [join $lines \n]
-    if {[catch {dict size $bench}]} {
-        error "$path: not a dict of keys and values"
-    }
+    set bench [dict get [pengm::design::read $path "bench file"] text]
     foreach key $keys {
         if {![dict exists $bench $key]} {
             error "$path: $key is missing"

@@ -521,6 +521,8 @@ proc pengm::comparator::evaluate {sizes targets avt corner} {
         set gds [expr {[dict get $p gds] + [dict get $d gds] + $gds_cross}]
         dict set figures gain$stage [stage_gain [dict get $p gm] [dict get $d gm] $r $gds]
         dict set figures conductance$stage [expr {[dict get $d gm] * (1 - $r) + $gds}]
+        dict set figures r$stage $r
+        dict set figures gds$stage $gds
         dict set figures gm_in$stage [dict get $p gm]
         dict set figures gds_in$stage [dict get $p gds]
         dict set figures gm_d$stage [dict get $d gm]
@@ -599,8 +601,8 @@ proc pengm::comparator::evaluate {sizes targets avt corner} {
         set hold [expr {[dict get $figures conductance2] / ([dict get $figures conductance2] + 2 * $switch)}]
     }
     dict set figures hold $hold
-    set tau1 [expr {$mid / [dict get $figures conductance1]}]
-    set tau2 [expr {$pre / [dict get $figures conductance2]}]
+    set tau1 [pole $mid [dict get $figures gm_d1] [dict get $figures r1] [dict get $figures gds1]]
+    set tau2 [pole $pre [dict get $figures gm_d2] [dict get $figures r2] [dict get $figures gds2]]
     dict set figures mid $mid
     dict set figures pre $pre
     dict set figures tau1 $tau1

@@ -8,9 +8,9 @@ namespace eval pengm::design {
 }
 
 # read a design file: a Tcl dict with comment lines, never evaluated
-proc pengm::design::read {path} {
+proc pengm::design::read {path {what "design file"}} {
     if {![file readable $path]} {
-        error "$path: cannot read the design file"
+        error "$path: cannot read the $what"
     }
     set channel [open $path r]
     set text [::read $channel]

@@ -69,22 +69,7 @@ proc pengm::predict::predicted {predictions row corner} {
 }
 
 proc pengm::predict::read_predictions {path} {
-    if {![file readable $path]} {
-        error "$path: cannot read the predictions"
-    }
-    set channel [open $path r]
-    set lines {}
-    foreach line [split [read $channel] \n] {
-        if {![string match #* [string trimleft $line]]} {
-            lappend lines $line
-        }
-    }
-    close $channel
-    set predictions [join $lines \n]
-    if {[catch {dict size $predictions}]} {
-        error "$path: not a dict of predictions"
-    }
-    return $predictions
+    return [dict get [pengm::design::read $path predictions] text]
 }
 
 # a bench of benches/ at one corner: the corner's models, supply and

@@ -57,6 +57,6 @@ test predict-read-1 {a predictions file that cannot be read or is garbled is ref
     puts $channel "gain \{corners"
     close $channel
     list [refused {pengm::predict::read_predictions nofile.tcl}] [refused {pengm::predict::read_predictions $path}]
-} -result {{nofile.tcl: cannot read the predictions} {garbled.tcl: not a dict of predictions}}
+} -result {{nofile.tcl: cannot read the predictions} {garbled.tcl: not a dict of keys and values (unbalanced braces or an odd number of words)}}
 
 cleanupTests

@@ -55,3 +55,18 @@ Measured on this machine (8 cores):
 | `bin/pengm study -jobs 6`, five candidates, 200 runs | 97472d6 | 226 s |
 | `.ci/run` on a clean clone with an empty HOME | e62e5c1 | 157 s |
 | the same pinned to 2 cores (`taskset -c 0,1`) | 799109b | 370 s |
+
+## CI budget
+
+CI must end within 60 minutes on a machine of 2 cores. The offset transient (auto-zero and a whole 12 us conversion) dominates, because the offset rows draw 40 mismatch samples at every listed corner. The table gives the cost of one run of each comparator bench on the schematic at tt, on one core of this machine (``taskset`` to one core, ``bin/pengm spice`` at commit 0debef0, model load included), and the runs that one CI makes.
+
+| Bench | One run at tt | Runs in CI | Core time |
+|---|---|---|---|
+| offset | 5.7 s | 200 (offset), 40 (offset_tt), 240 (offset_ss), 40 (fault coupling_caps_tenth), 10 (prediction check) | 2990 s |
+| decision (both clock edges) | 10.4 s | 15 (decision), 30 (faults tail_quarter_width and latch_tail_quarter_width), 5 (prediction check) | 520 s |
+| kickback (both edges and the linear part) | 8.6 s | 15 | 129 s |
+| supply (both edges) | 30.2 s | 5 | 151 s |
+| settled (prediction check) | 5.2 s | 5 | 26 s |
+| noise | 0.7 s | 5 (noise), 5 (prediction check) | 7 s |
+
+The searches were shortened in cost rather than in bits: the offset bench takes at most 2 ns a time step at a relative tolerance of 1e-4 (5.7 s against 25 to 30 s at 0.1 ns), and the decision and kickback benches at most 0.5 ns (10.4 and 8.6 s against about 40 s). The sample counts and corners are those of the specification.
