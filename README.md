@@ -53,8 +53,9 @@ Measured on this machine (8 cores):
 | tt alone in that run, expanded section against `.lib` | f2e6439 | 18.4 s against 22.3 s (1.21 times) |
 | a deck that only loads the tt models, expanded section against `.lib` | f2e6439 | 0.21 s against 5.1 s |
 | `bin/pengm study -jobs 6`, five candidates, 200 runs | 97472d6 | 226 s |
-| `.ci/run` on a clean clone with an empty HOME | e62e5c1 | 157 s |
-| the same pinned to 2 cores (`taskset -c 0,1`) | 799109b | 370 s |
+| `bin/pengm size comparator` | 340bf0b | 8 to 13 s |
+| `.ci/run` on a clean clone with an empty HOME | 274f181 | 704 s (tests and prediction check 202 s, sign-off spec 391 s, faults 109 s) |
+| the same pinned to 2 cores (`taskset -c 0,1`) | 0debef0 | 1935 s (tests and prediction check 283 s, sign-off spec 1374 s, faults 276 s) |
 
 ## CI budget
 
@@ -69,4 +70,4 @@ CI must end within 60 minutes on a machine of 2 cores. The offset transient (aut
 | settled (prediction check) | 5.2 s | 5 | 26 s |
 | noise | 0.7 s | 5 (noise), 5 (prediction check) | 7 s |
 
-The searches were shortened in cost rather than in bits: the offset bench takes at most 2 ns a time step at a relative tolerance of 1e-4 (5.7 s against 25 to 30 s at 0.1 ns), and the decision and kickback benches at most 0.5 ns (10.4 and 8.6 s against about 40 s). The sample counts and corners are those of the specification.
+With the core times above and the preamplifier's own benches, a whole `.ci/run` took 1935 s pinned to 2 cores (run times above), within the 60 minutes. The supply bench went back to its 0.2 ns step after that run (about 100 core seconds more). The searches were shortened in cost rather than in bits: the offset bench takes at most 2 ns a time step at a relative tolerance of 1e-4 (5.7 s against 25 to 30 s at 0.1 ns), and the decision and kickback benches at most 0.5 ns (10.4 and 8.6 s against about 40 s). The sample counts and corners are those of the specification.
