@@ -280,7 +280,7 @@ Cases read from the plan and the specification, or measured
      - The solver emits the band, and the oscillator's clock_band row must hold it at every corner. A faster second stage would widen the top of the band at the cost of supply current (7.8 uA predicted against 8).
      - clock_band row of the oscillator (planned); decision row at both edges (planned)
    * - RC-14
-     - The double-tail latch's input pair is sized from its offset allotment at f A alpha of about 5.5, so each device is 38.5 um2 (8 x 4.81/1 um). Its channel couples the floating plates to its drains and common source: when clk falls and the precharge pulls the drains to vdd, the pair's channel and common source follow and bootstrap both plates by up to 1.5 V in common mode (lat_p from 1.23 to 2.7 V at tt). pre follows through the coupling capacitors, drives the second pair out of saturation, and the first stage's gate capacitances put the kick on the inputs: 5.0 to 27.7 mV through 20 kohm on the schematic, against 0.63 mV for the linear part alone.
+     - The double-tail latch's input pair is sized from its offset allotment at f A alpha of about 5.5, so each device is 38.5 um2 (8 x 4.81/1 um). Its channel couples the floating plates to its drains and common source: when clk falls and the precharge pulls the drains to vdd, the pair's channel and common source follow and bootstrap both plates by up to 1.5 V in common mode (lat_p from 1.23 to 2.7 V at tt). pre follows through the coupling capacitors, drives the second pair out of saturation, and the first stage's gate capacitances put the kick on the inputs: 5.4 to 27.9 mV through 20 kohm on the schematic (``.ci/run`` at commit 274f181), against 0.63 mV for the linear part alone.
      - high
      - Open. Three latch input stages were simulated on the schematic at tt (kickback bench, decision bench at 44 and 36 MHz): the double-tail stage of the plan, 16.4 mV and a right decision in 72 ns; the pair always on from vss with clocked switches in its drains, 0.77 mV, but the drains share charge with the pair's inverted channel and fall at once, so the search never converges and every decision reads 500 ns; the clocked tail kept and switches added in the drains, 1.34 mV and the same failure. A static gain stage between the plates and a much smaller latch, or a higher preamplifier gain that lets the latch pair shrink, are the ways left; the first adds supply current, which RC-15 has no room for.
      - kickback row on the schematic (pending row comparator:spec:kickback/schematic)
