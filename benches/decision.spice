@@ -61,6 +61,14 @@ foreach run 1 2
   let trip_mv = (dac_end + search_lsb / 2) * 1000
   echo "trip_mv_$edge = $&trip_mv"
 
+  * a search that ends on its first or last code has not found the trip
+  * point, so neither decision after it counts
+  let half_codes = 2 ^ (search_bits - 1)
+  let code = dac_end / search_lsb + half_codes
+  let found_trip = (code gt 0.5) * (code lt 2 * half_codes - 1.5)
+  let clipped = 1 - found_trip
+  echo "search_clipped_$edge = $&clipped"
+
   * a step must start on the old side, cross vdd/2 within it, and hold until
   * the next strobe; anything else reads 500 ns
   foreach case 1 2
@@ -82,7 +90,7 @@ foreach run 1 2
     let before = sense * (level_start - half) lt 0
     let after = sense * (level_hold - half) gt 0
     let found = crossing lt 1
-    let right = before * after * found
+    let right = before * after * found * found_trip
 
     * the crossing between the last sample on the old side and the first on the new
     let reach = found * crossing + (1 - found) * (start + 1n)

@@ -42,10 +42,17 @@ let pre_stored_mv = (pre_p_at - pre_n_at) * 1000
 echo "mid_stored_mv = $&mid_stored_mv"
 echo "pre_stored_mv = $&pre_stored_mv"
 
-* trip point from the middle of the search's last interval
+* trip point from the middle of the search's last interval. A search that
+* ends on its first or last code measured nothing, so it reads 1000 mV of
+* its own sign, outside every limit
 let final = search_end + 100n
 meas tran dac_end find v(dac) at=final
-let offset_mv = (dac_end + search_lsb / 2) * 1000
+let half_codes = 2 ^ (search_bits - 1)
+let code = dac_end / search_lsb + half_codes
+let clipped = (code lt 0.5) + (code gt 2 * half_codes - 1.5)
+let sign = 2 * (dac_end gt 0) - 1
+let offset_mv = (1 - clipped) * (dac_end + search_lsb / 2) * 1000 + clipped * sign * 1000
+echo "search_clipped = $&clipped"
 echo "offset_mv = $&offset_mv"
 .endc
 .end

@@ -1,6 +1,11 @@
 namespace eval pengm::bench {
     # keys of the bench dict that the generated includes read
     variable keys {strobe_clocks eq_clocks step autozero steps sample_step clock_fall vcm band assumed}
+
+    # trip-point searches: 11 bits, 10 uV at the SAR common mode and 100 uV
+    # at every other level, where the offset_ss row's limit is 37.5 mV
+    variable search_bits 11
+    variable search_lsb {fine 10e-6 coarse 100e-6}
 }
 
 # the bench dict written by the solver: every key present and a number
@@ -78,7 +83,7 @@ proc pengm::bench::sequencer {bench generator} {
 # (zero) until the search starts. A token shifts through k0..kN-1 to mark the
 # step of each bit, and a bit is kept when out reads low, that is when the dac
 # is below the trip point. The final code holds from the step after the last.
-proc pengm::bench::search {steps lsb generator} {
+proc pengm::bench::search {steps lsb generator {level ""}} {
     set bits [llength $steps]
     if {$bits < 2 || $bits > 16} {
         error "search: [llength $steps] steps is not a bit count of 2 to 16"
@@ -90,8 +95,19 @@ proc pengm::bench::search {steps lsb generator} {
         }
         set previous $step
     }
-    if {![string is double -strict $lsb] || $lsb <= 0} {
-        error "search: '$lsb' is not a positive step in V"
+    foreach value $lsb {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "search: '$value' is not a positive step in V"
+        }
+    }
+    if {[llength $lsb] == 2} {
+        if {![string is double -strict $level]} {
+            error "search: two steps need the level '$level' at which the first holds"
+        }
+        lassign $lsb fine coarse
+        set lsb "{abs(vcm-$level) < 1e-3 ? $fine : $coarse}"
+    } elseif {[llength $lsb] != 1} {
+        error "search: '$lsb' is not one step or a fine and a coarse step"
     }
     set first [lindex $steps 0]
     set after [expr {[lindex $steps end] + 1}]
@@ -151,6 +167,23 @@ proc pengm::bench::search {steps lsb generator} {
     lappend lines ".model sar_dff1 d_dff(clk_delay=100p rise_delay=100p fall_delay=100p ic=1)"
     lappend lines ".model sar_dbr dac_bridge(out_low=0 out_high=1 t_rise={tinput} t_fall={tinput})"
     return [join $lines \n]\n
+}
+
+# the spans of the searches against the offset rows' limits: the fine step
+# must reach twice the offset row's limit, the coarse step twice offset_ss's.
+# The end codes are no measurement, so a span is the last code short of them.
+proc pengm::bench::spans {bits lsb limits} {
+    set spans {}
+    foreach {step row} [list [dict get $lsb fine] offset [dict get $lsb coarse] offset_ss] {
+        set span [expr {((1 << ($bits - 1)) - 1) * $step}]
+        set limit [expr {max(abs([pengm::comparator::limit $limits $row min]), abs([pengm::comparator::limit $limits $row max]))}]
+        if {$span < 2 * $limit * 1e-3} {
+            error [format "search: %d bits of %g uV span %.3f mV, less than twice the %s row's limit of %g mV" \
+                $bits [expr {$step * 1e6}] [expr {$span * 1e3}] $row $limit]
+        }
+        lappend spans $row [expr {$span * 1e3}]
+    }
+    return $spans
 }
 
 # a spice number with an optional scale suffix, or {name} of a .param that is one
