@@ -67,6 +67,45 @@ proc pengm::comparator::limits {path} {
     return $rows
 }
 
+# the corners of the limits file: name to process, vdd, temp and the
+# passive setting (res and cap move together in this kit)
+proc pengm::comparator::lock_corners {path} {
+    if {![file readable $path]} {
+        error "$path: cannot read the limits file"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set corners [dict create]
+    set section ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim [regsub {#.*$} $line ""]]
+        if {$text eq ""} {
+            continue
+        }
+        if {[regexp {^\[\[(\w+)\]\]$} $text -> section]} {
+            set name ""
+            continue
+        }
+        if {$section ne "corner" || ![regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $text -> key value]} {
+            continue
+        }
+        if {$key eq "name"} {
+            set name $value
+            dict set corners $name {passive typical}
+        } elseif {$name eq ""} {
+            error "$path:$number: $key comes before the corner's name"
+        } elseif {$key in {process vdd temp}} {
+            dict set corners $name $key $value
+        } elseif {$key in {res cap}} {
+            dict set corners $name passive $value
+        }
+    }
+    return $corners
+}
+
 proc pengm::comparator::limit {limits row key} {
     if {![dict exists $limits $row $key]} {
         error "the limits have no $key for the row $row"
@@ -621,6 +660,8 @@ proc pengm::comparator::evaluate {sizes targets avt corner} {
         if {$stage == 1} {
             lassign [pair_source $in [expr {$current / 2}] [dict get $column low] $well $vdd $options] low_source low_point
             dict set figures headroom_pair1_low [headroom $low_source [dict get $d vgs] [dict get $low_point gm_id] $margin]
+            dict set figures vsd_pair1_low [expr {$low_source - [dict get $d vgs]}]
+            dict set figures vsd_tail1_top [expr {$vdd - $top_source}]
         }
 
         set gds [expr {[dict get $p gds] + [dict get $d gds] + $gds_cross}]
@@ -927,6 +968,49 @@ proc pengm::comparator::evaluate {sizes targets avt corner} {
     return $figures
 }
 
+# the first stage's headroom at both ends of the input range at every
+# process section, both supply ends and both temperature ends: the first
+# pair's V_SD at the bottom (its source follows the input while its drains
+# sit at the loads' V_GS) and the tail's at the top, each less its
+# saturation voltage and the design margin. Every device is read at its own
+# finger width and the pair at its own source-bulk voltage.
+proc pengm::comparator::headroom_ends {sizes targets} {
+    variable column
+    set preamp [dict get $sizes preamp]
+    set current [expr {[dict get $preamp tail1 m] * [dict get $sizes bench iref]}]
+    set in [dict get $preamp in1]
+    set load [dict get $preamp load1]
+    set tail [dict get $preamp tail1]
+    set well [dict get $preamp well1]
+    set margin [dict get $targets preamp margin]
+    set diode_current [expr {$current / (2 * (1 + [dict get $targets preamp stage1 r]))}]
+    set points [dict create]
+    foreach process $pengm::char::corners {
+        foreach vdd {3.0 3.6} {
+            foreach temp {-40 125} {
+                set options [list -corner $process -temp $temp -vdd $vdd]
+                set where "${process} at $vdd V and $temp C"
+                if {[catch {
+                    lassign [pair_source $in [expr {$current / 2}] [dict get $column low] $well $vdd $options] low_source low_point
+                    set d [pengm::operate nfet -w [dict get $load w] -l [dict get $load l] -m [dict get $load m] \
+                        -id $diode_current {*}$options]
+                    lassign [pair_source $in [expr {$current / 2}] [dict get $column high] $well $vdd $options] top_source
+                    set t [pengm::operate pfet -w [dict get $tail w] -l [dict get $tail l] -m [dict get $tail m] \
+                        -id $current {*}$options]
+                } message]} {
+                    error "headroom at $where: $message"
+                }
+                dict set points [list $process $vdd $temp] [dict create \
+                    vsd_low [expr {$low_source - [dict get $d vgs]}] \
+                    pair_low [headroom $low_source [dict get $d vgs] [dict get $low_point gm_id] $margin] \
+                    vsd_tail_top [expr {$vdd - $top_source}] \
+                    tail_top [headroom $vdd $top_source [dict get $t gm_id] $margin]]
+            }
+        }
+    }
+    return $points
+}
+
 # settled fraction at one corner for a strobe count and clock period, with
 # stage 2 at the operating point of the stored offset: the response from the
 # end of the eq pulse, where eq has left stage 2 at its hold fraction and the
@@ -1095,7 +1179,8 @@ proc pengm::comparator::solve {targets limits} {
         dict set rows gain_pl $corner [dict get $figures gain_pl]
         dict set rows tau_pl_ns $corner [expr {1e9 * [dict get $figures tau_pl]}]
         dict set rows plate_level_v $corner [dict get $figures plate_level]
-        foreach name {headroom_tail1 headroom_pair1 headroom_pair1_low headroom_tail2 headroom_pair2 headroom_prelatch} {
+        foreach name {headroom_tail1 headroom_pair1 headroom_pair1_low headroom_tail2 headroom_pair2 headroom_prelatch
+                vsd_pair1_low vsd_tail1_top} {
             dict set rows ${name}_mv $corner [expr {1e3 * [dict get $figures $name]}]
         }
         dict set rows stored_mv $corner [dict get $figures stored_mv]
@@ -1124,7 +1209,8 @@ proc pengm::comparator::solve {targets limits} {
     set f_hi [fast_edge [list pengm::comparator::fraction_all $by_corner $eq_fraction] $n]
     set f_lo [slow_edge $n $decision_limit $latency]
 
-    set checks [check $rows $limits $n $f_lo $f_hi $by_corner]
+    set ends [headroom_ends $sizes $targets]
+    set checks [check $rows $limits $n $f_lo $f_hi $by_corner $ends]
 
     set bench [dict create strobe_clocks $n eq_clocks $eq_fraction band [list $f_lo $f_hi] \
         assumed [list $slowest $fastest] iref [dict get $sizes bench iref] \
@@ -1132,14 +1218,15 @@ proc pengm::comparator::solve {targets limits} {
         steps [dict get $column steps] sample_step [dict get $column sample_step] \
         clock_fall [dict get $column clock_fall] load [dict get $column load]]
     dict set sizes bench iref [dict get $sizes bench iref]
-    return [dict create sizes $sizes bench $bench rows $rows binding $checks corners $by_corner]
+    return [dict create sizes $sizes bench $bench rows $rows binding $checks corners $by_corner headroom $ends \
+        margin [dict get $targets preamp margin]]
 }
 
 # refusals and binding rows. A design that misses headroom, the stage-2
 # range, the settled fraction, the clock band, supply, decision time or the
 # offset total is refused; noise and kickback, which trade against those, are
 # returned as binding rows with their figures.
-proc pengm::comparator::check {rows limits n f_lo f_hi by_corner} {
+proc pengm::comparator::check {rows limits n f_lo f_hi by_corner {ends {}}} {
     variable oscillator
     variable settled_min
     set slowest [tcl::mathfunc::min {*}$oscillator]
@@ -1174,7 +1261,7 @@ proc pengm::comparator::check {rows limits n f_lo f_hi by_corner} {
         lappend refusals [format "clock band: %.1f to %.1f MHz does not hold the assumed oscillator band of %.0f to %.0f MHz" \
             [expr {$f_lo / 1e6}] [expr {$f_hi / 1e6}] [expr {$slowest / 1e6}] [expr {$fastest / 1e6}]]
     }
-    set binding {}
+    set binding [ends_binding $ends]
     foreach {row name sense key} {
         decision decision_slow_ns max max
         supply supply_ua max max
@@ -1199,6 +1286,27 @@ proc pengm::comparator::check {rows limits n f_lo f_hi by_corner} {
     return $binding
 }
 
+# the first stage at the ends of the input range, listed as binding rows
+# rather than refused until stage 1 is re-sized for them
+proc pengm::comparator::ends_binding {ends} {
+    set binding {}
+    if {![dict size $ends]} {
+        return $binding
+    }
+    foreach {name label} {pair_low "first pair at 0.3 V" tail_top "first tail at 1.5 V"} {
+        set values [dict create]
+        dict for {point figures} $ends {
+            dict set values [join $point _] [expr {1e3 * [dict get $figures $name]}]
+        }
+        lassign [worst $values min] point value
+        if {$value < 0} {
+            lappend binding [dict create row headroom_$name value $value corner $point limit 0 \
+                text [format "headroom of the %s: %.1f mV short of saturation plus margin at %s" $label [expr {-$value}] $point]]
+        }
+    }
+    return $binding
+}
+
 # rows of the predictions: unit, the sense that makes a corner worst, and
 # the limit (a spec row's name, a number, or "" where none applies)
 namespace eval pengm::comparator {
@@ -1216,6 +1324,8 @@ namespace eval pengm::comparator {
         headroom_tail1_mv   mV    min 0
         headroom_pair1_mv   mV    min 0
         headroom_pair1_low_mv mV  min ""
+        vsd_pair1_low_mv    mV    min ""
+        vsd_tail1_top_mv    mV    min ""
         headroom_tail2_mv   mV    min 0
         headroom_pair2_mv   mV    min 0
         headroom_prelatch_mv mV   min 0
@@ -1382,6 +1492,17 @@ proc pengm::comparator::page {result predictions origin} {
     }
     lappend lines {*}[rst_table [concat Figure $corners Worst {Limit or allotment} Unit] $table] ""
 
+    lappend lines "Headroom at the ends of the input range" "---------------------------------------" ""
+    lappend lines "The first pair's source-drain voltage at a 0.3 V input and the first tail's at 1.5 V, at every process section at both supply ends and both temperature ends, each with its margin over the saturation voltage (2 / (gm/ID)) and the design margin of [format %.0f [expr {1e3 * [dict get $result margin]}]] mV. Every device is read from the tables at its own finger width, and the pair at its own source-bulk voltage." ""
+    set table {}
+    dict for {point figures} [dict get $result headroom] {
+        lassign $point process vdd temp
+        lappend table [list $process $vdd $temp \
+            [format %.0f [expr {1e3 * [dict get $figures vsd_low]}]] [format %.0f [expr {1e3 * [dict get $figures pair_low]}]] \
+            [format %.0f [expr {1e3 * [dict get $figures vsd_tail_top]}]] [format %.0f [expr {1e3 * [dict get $figures tail_top]}]]]
+    }
+    lappend lines {*}[rst_table {Process {vdd (V)} {temp (C)} {Pair V_SD at 0.3 V (mV)} {Margin (mV)} {Tail V_SD at 1.5 V (mV)} {Margin (mV)}} $table] ""
+
     lappend lines "Binding rows" "------------" ""
     set binding [dict get $result binding]
     set over {}
@@ -1395,6 +1516,10 @@ proc pengm::comparator::page {result predictions origin} {
         lappend lines "Every row that the equations predict is within its limit at every corner." ""
     } else {
         foreach row $binding {
+            if {[dict exists $row text]} {
+                lappend lines "The [dict get $row text]." ""
+                continue
+            }
             lappend lines [format "The %s row binds: %.4g at %s against the limit of %s." \
                 [dict get $row row] [dict get $row value] [dict get $row corner] [dict get $row limit]] ""
         }

@@ -14,7 +14,13 @@ namespace eval pengm::predict {
         gain_pl          {row gain_pl             bench noise     figure gain_pl   complement 0}
         divisor_latch    {row divisor_latch       bench latch     figure divisor   complement 0}
         divisor_prelatch {row divisor_prelatch    bench prelatch  figure divisor   complement 0}
+        vsd_pair1_low    {row vsd_pair1_low_mv    bench low       figure vsd_pair1_mv complement 0}
+        vsd_tail1_top    {row vsd_tail1_top_mv    bench top       figure vsd_tail1_mv complement 0}
     }
+
+    # the operating-point runs: the first pair at the bottom of the input
+    # range and its tail at the top
+    variable levels {low 0.3 top 1.5}
 
     # sources in series with one gate of the latch's and the pre-latch's
     # pair. 30 mV moves the trip point by 0.6 to 0.9 mV on the schematic, 60
@@ -45,10 +51,24 @@ proc pengm::predict::ratio {measured predicted {complement 0}} {
     return [expr {double($measured) / $predicted}]
 }
 
+# a voltage that may be negative (a pair in triode): a ratio where both are
+# above zero, and "none", a miss, where either is not
+proc pengm::predict::signed_ratio {measured predicted} {
+    foreach value [list $measured $predicted] {
+        if {![string is double -strict $value]} {
+            error "ratio: '$value' is not a number"
+        }
+    }
+    if {$measured <= 0 || $predicted <= 0} {
+        return none
+    }
+    return [expr {double($measured) / $predicted}]
+}
+
 proc pengm::predict::verdict {ratio} {
     variable low
     variable high
-    if {$ratio >= $low && $ratio <= $high} {
+    if {$ratio ne "none" && $ratio >= $low && $ratio <= $high} {
         return ok
     }
     return miss
@@ -61,10 +81,13 @@ proc pengm::predict::worst {ratios} {
     }
     set chosen ""
     dict for {corner ratio} $ratios {
-        if {![string is double -strict $ratio] || $ratio <= 0} {
+        if {$ratio eq "none"} {
+            set distance Inf
+        } elseif {![string is double -strict $ratio] || $ratio <= 0} {
             error "worst: '$ratio' at $corner is not a ratio"
+        } else {
+            set distance [expr {abs(log($ratio))}]
         }
-        set distance [expr {abs(log($ratio))}]
         if {$chosen eq "" || $distance > $furthest} {
             set chosen $corner
             set furthest $distance
@@ -87,19 +110,19 @@ proc pengm::predict::read_predictions {path} {
 
 # a bench of benches/ at one corner: the corner's models, supply and
 # temperature, the project's root, the cells, and lines changed by the caller
-proc pengm::predict::deck {root bench corner netlists changes} {
+proc pengm::predict::deck {root bench corner netlists changes {vcm 0.9}} {
     set channel [open [file join $root benches $bench.spice] r]
     set lines [split [read $channel] \n]
     close $channel
     set body [join [lrange $lines 1 end] \n]
-    set body [string map [list {$ROOT} $root ".param vcm=0.9 " ".param "] $body]
+    set body [string map [list {$ROOT} $root ".param vcm=0.9 " ".param " ".param vcm=0.9\n" ""] $body]
     foreach {from to} $changes {
         if {[string first $from $body] < 0} {
             error "$bench.spice has no line '$from' to change"
         }
     }
     set body [string map $changes $body]
-    set text "[lindex $lines 0]\n[pengm::study::header $corner 0.9]"
+    set text "[lindex $lines 0]\n[pengm::study::header $corner $vcm]"
     foreach netlist $netlists {
         append text ".include \"$netlist\"\n"
     }
@@ -167,6 +190,7 @@ proc pengm::predict::divisor {plain planted voltage where} {
 # gate of the latch's and the pre-latch's pair in a copy of the netlist
 proc pengm::predict::runs {root out predictions} {
     variable gates
+    variable levels
     set preamp [file join $root build comparator preamp.spice]
     set comparator [file join $root build comparator comparator.spice]
     set channel [open $comparator r]
@@ -196,6 +220,14 @@ proc pengm::predict::runs {root out predictions} {
             }
             set channel [open [file join $folder run.sp] w]
             puts -nonewline $channel [deck $root $bench $corner $netlists $changes]
+            close $channel
+            dict set commands [list $name $corner] [dict create dir $folder command [list ngspice -b run.sp]]
+        }
+        dict for {name vcm} $levels {
+            set folder [file normalize [file join $out $name-$corner]]
+            file mkdir $folder
+            set channel [open [file join $folder run.sp] w]
+            puts -nonewline $channel [deck $root operating $corner [list $preamp $comparator] {} $vcm]
             close $channel
             dict set commands [list $name $corner] [dict create dir $folder command [list ngspice -b run.sp]]
         }
@@ -231,6 +263,10 @@ proc pengm::predict::measured {outputs corner} {
     dict set values decision slow_ns $slow
     set plain [need $offset offset_mv "offset at $corner"]
     dict set values planted shift_mv [expr {abs([need $planted offset_mv "planted offset at $corner"] - $plain)}]
+    foreach {name figure} {low vsd_pair1_mv top vsd_tail1_mv} {
+        set where "operating point ($name) at $corner"
+        dict set values $name $figure [need [read_run $outputs $name $corner $where] $figure $where]
+    }
     dict for {name gate} $gates {
         set where "$name pair at $corner"
         set figures [read_run $outputs $name $corner $where]
@@ -262,7 +298,11 @@ proc pengm::predict::compare {predictions measured} {
         dict for {corner values} $measured {
             set value [dict get $values $bench $figure]
             set expected [predicted $predictions $row $corner]
-            set ratio [ratio $value $expected $complement]
+            if {$bench in {low top}} {
+                set ratio [signed_ratio $value $expected]
+            } else {
+                set ratio [ratio $value $expected $complement]
+            }
             lappend rows [list $name $corner $expected $value $ratio [verdict $ratio]]
         }
     }

@@ -36,6 +36,7 @@ namespace eval pengm::corners {
         ss_cold {process ss vdd 3.0 temp -40 passive high}
         ff_hot  {process ff vdd 3.6 temp 125 passive low}
         ff_cold {process ff vdd 3.6 temp -40 passive low}
+        fs_hot_low {process fs vdd 3.0 temp 125 passive typical}
     }
 }
 

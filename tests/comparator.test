@@ -222,9 +222,41 @@ test comparator-latch-1 {the latch's integration time and gain from its per-side
 
 # limits and targets
 
+test comparator-ends-1 {the first stage's ends: 0.1 mV short at one point is listed, none short lists nothing, in both orders} -body {
+    set a {{fs 3.0 125} {pair_low -0.0001 tail_top 0.2} {ss 3.0 -40} {pair_low 0.05 tail_top 0.0001}}
+    set b {{ss 3.0 -40} {pair_low 0.05 tail_top 0.0001} {fs 3.0 125} {pair_low -0.0001 tail_top 0.2}}
+    set c {{fs 3.0 125} {pair_low 0.0001 tail_top 0.2} {ss 3.0 -40} {pair_low 0.05 tail_top -0.0001}}
+    list [lmap row [pengm::comparator::ends_binding $a] {dict get $row text}] \
+        [lmap row [pengm::comparator::ends_binding $b] {dict get $row text}] \
+        [lmap row [pengm::comparator::ends_binding $c] {dict get $row text}] \
+        [pengm::comparator::ends_binding {{tt 3.0 125} {pair_low 0.0001 tail_top 0.0001}}] \
+        [pengm::comparator::ends_binding {}]
+} -result {{{headroom of the first pair at 0.3 V: 0.1 mV short of saturation plus margin at fs_3.0_125}} {{headroom of the first pair at 0.3 V: 0.1 mV short of saturation plus margin at fs_3.0_125}} {{headroom of the first tail at 1.5 V: 0.1 mV short of saturation plus margin at ss_3.0_-40}} {} {}}
+
 test comparator-limits-1 {the locked rows: noise, supply and decision} -body {
     list [dict get $limits noise max] [dict get $limits supply max] [dict get $limits decision max]
 } -result {300 8.0 100}
+
+test comparator-corners-1 {the equation set's corners are the lock's, with their process, supply, temperature and passives} -body {
+    set lock [pengm::comparator::lock_corners [file join $root signoff comparator.limits.toml]]
+    set ours $pengm::corners::comparator
+    set differences {}
+    foreach name [lsort -unique [concat [dict keys $lock] [dict keys $ours]]] {
+        foreach key {process vdd temp passive} {
+            set a [expr {[dict exists $lock $name $key] ? [dict get $lock $name $key] : "none"}]
+            set b [expr {[dict exists $ours $name $key] ? [dict get $ours $name $key] : "none"}]
+            if {$a ne $b && !([string is double -strict $a] && [string is double -strict $b] && $a == $b)} {
+                lappend differences "$name $key: lock $a, ours $b"
+            }
+        }
+    }
+    set differences
+} -result {}
+
+test comparator-corners-2 {a corner's key before its name and a missing limits file are refused} -body {
+    list [refused {pengm::comparator::lock_corners [file join $here cases limits_corner_before_name.toml]}] \
+        [refused {pengm::comparator::lock_corners [file join $root build nothing.toml]}]
+} -result {{limits_corner_before_name.toml:4: process comes before the corner's name} {nothing.toml: cannot read the limits file}}
 
 test comparator-limits-2 {a garbled line, a limit before its row's name, a missing file} -body {
     set garbled [write_case garbled.toml "\[\[spec\]\]\nname = \"noise\"\nmax 300\n"]

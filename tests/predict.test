@@ -51,13 +51,25 @@ test predict-compare-1 {every figure at every corner with its ratio and verdict}
         gain {corners {tt 8}} noise_uv {corners {tt 300}} settled_balanced {corners {tt 0.98}}
         decision_fast_ns {corners {tt 70}} decision_slow_ns {corners {tt 85}} offset_residual_mv {corners {tt 0.2}}
         gain_pl {corners {tt 2.5}} divisor_latch {corners {tt 30}} divisor_prelatch {corners {tt 40}}
+        vsd_pair1_low_mv {corners {tt -12}} vsd_tail1_top_mv {corners {tt 300}}
     }
     set measured {tt {noise {gain 6 noise_uv 330 gain_pl 2.8} settled {settled 0.99} decision {fast_ns 72 slow_ns 90}
-        planted {shift_mv 1.0} latch {divisor 40} prelatch {divisor 20}}}
+        planted {shift_mv 1.0} latch {divisor 40} prelatch {divisor 20} low {vsd_pair1_mv 15} top {vsd_tail1_mv 330}}}
     lmap row [pengm::predict::compare $predictions $measured] {
-        list [lindex $row 0] [format %.3f [lindex $row 4]] [lindex $row 5]
+        set ratio [lindex $row 4]
+        if {$ratio ne "none"} {
+            set ratio [format %.3f $ratio]
+        }
+        list [lindex $row 0] $ratio [lindex $row 5]
     }
-} -result {{gain 0.750 ok} {noise 1.100 ok} {settled 0.500 miss} {decision 1.029 ok} {decision36 1.059 ok} {residual 5.000 miss} {gain_pl 1.120 ok} {divisor_latch 1.333 miss} {divisor_prelatch 0.500 miss}}
+} -result {{gain 0.750 ok} {noise 1.100 ok} {settled 0.500 miss} {decision 1.029 ok} {decision36 1.059 ok} {residual 5.000 miss} {gain_pl 1.120 ok} {divisor_latch 1.333 miss} {divisor_prelatch 0.500 miss} {vsd_pair1_low none miss} {vsd_tail1_top 1.100 ok}}
+
+test predict-signed-1 {a voltage at or below zero on either side has no ratio and is a miss; the furthest corner is then that one} -body {
+    list [pengm::predict::signed_ratio 20 25] [pengm::predict::signed_ratio -5 20] [pengm::predict::signed_ratio 20 -5] \
+        [pengm::predict::signed_ratio 0 20] [pengm::predict::verdict none] \
+        [pengm::predict::worst {a 1.5 b none}] [pengm::predict::worst {a none b 1.5}] \
+        [refused {pengm::predict::signed_ratio 20 x}]
+} -result {0.8 none none none miss {b none} {a none} {ratio: 'x' is not a number}}
 
 # made-up bench outputs of one corner, each run's text replaced where given
 proc outputs {corner changes} {
@@ -70,6 +82,8 @@ proc outputs {corner changes} {
         planted "offset_mv = 0.305\n"
         latch "offset_mv = -0.895\n"
         prelatch "offset_mv = -0.195\n"
+        low "vsd_pair1_mv = 120\nvsd_tail1_mv = 900\n"
+        top "vsd_pair1_mv = 1100\nvsd_tail1_mv = 350\n"
     } {
         if {[dict exists $changes $name]} {
             set text [dict get $changes $name]
@@ -128,7 +142,7 @@ test predict-runs-1 {the planted runs read a copy of the netlist in their own fo
             [expr {[file exists $copy] && [regexp -line "^vplanted_$device ${device}_planted \\S+ 0.03\$" [file_text $copy]]}]
     }
     set result
-} -result {35 1 1 0 1 1 0 1 0 1 0}
+} -result {54 1 1 0 1 1 0 1 0 1 0}
 
 test predict-divisor-1 {measured divisors from made-up outputs, unequal in both orders and of both orders of magnitude} -body {
     list [new_figures [pengm::predict::measured [outputs tt {}] tt]] \

@@ -1,0 +1,5 @@
+kind = "analog"
+
+[[corner]]
+process = "tt"
+name = "tt"
