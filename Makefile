@@ -31,7 +31,7 @@ STUDY_BENCHES = benches/study/settle.spice benches/study/kickback.spice benches/
 $(COMPARATOR)/preamp.spice $(COMPARATOR)/preamp_probe.spice $(COMPARATOR)/bench.param $(SIGNOFF_DECKS) &: $(SIZES) $(PENGM) $(STUDY_BENCHES)
 	tclsh bin/pengm netlist preamp -design $(SIZES) -out $(COMPARATOR)
 
-$(COMPARATOR)/comparator.spice $(COMPARATOR)/sequencer.spice $(COMPARATOR)/search.spice $(COMPARATOR)/search_end.spice &: $(SIZES) $(COMPARATOR)/bench.tcl $(PENGM) signoff/comparator.limits.toml
+$(COMPARATOR)/comparator.spice $(COMPARATOR)/sequencer.spice $(COMPARATOR)/sequencer_end.spice $(COMPARATOR)/search.spice $(COMPARATOR)/search_end.spice &: $(SIZES) $(COMPARATOR)/bench.tcl $(PENGM) signoff/comparator.limits.toml
 	tclsh bin/pengm netlist comparator -design $(SIZES) -out $(COMPARATOR)
 
 layout: $(COMPARATOR)/preamp.gds

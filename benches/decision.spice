@@ -50,7 +50,7 @@ foreach run 1 2
   set period = "$&period"
   alterparam tclk = $period
   reset
-  tran 0.2n $stop 0 0.5n
+  tran 0.2n $stop 0 1n
   let strobe = nstrobe * $period
   let lat = v(xdut.lat_p) - v(xdut.lat_n)
 

@@ -1,7 +1,11 @@
 comparator residual offset after auto-zero, found at the end of the conversion
 .param vcm=0.9 tclk={1/44e6}
 .include "$ROOT/build/comparator/bench.param"
-.include "$ROOT/build/comparator/sequencer.spice"
+* eq and clk rest from auto-zero until the search starts, because only
+* leakage moves the charge on the floating plates in between: at tt the 40
+* samples read within one step of the search of a conversion that strobes
+* in every step, at half the cost
+.include "$ROOT/build/comparator/sequencer_end.spice"
 .include "$ROOT/build/comparator/search_end.spice"
 
 xdut vdd 0 inp inn vbp az eq clk out comparator
@@ -29,7 +33,7 @@ cinp inpsrc 0 10f
 set num_threads=1
 let stop = search_end + 150n
 set stop = "$&stop"
-tran 1n $stop 0 2n
+tran 1n $stop 0 10n
 
 * what auto-zero stored, just before az falls
 let stored = taz - 2n

@@ -38,9 +38,9 @@ proc pengm::bench::read {path} {
 
 # times of the sequencer's pwl points for one signal, as expressions of the
 # bench's parameters; the sampling step has neither eq nor a strobe
-proc pengm::bench::pulses {bench rise fall} {
+proc pengm::bench::pulses {bench rise fall {first 0}} {
     set points [list "0 0"]
-    for {set index 0} {$index < [dict get $bench steps]} {incr index} {
+    for {set index $first} {$index < [dict get $bench steps]} {incr index} {
         if {$index + 1 == [dict get $bench sample_step]} {
             continue
         }
@@ -64,16 +64,17 @@ proc pengm::bench::pwl {name node points} {
 # the column sequencer: auto-zero, then every step with eq for part of a
 # clock from the input's edge and clk rising n clocks after it; the bench
 # sets tclk, so the same include runs at both edges of the clock band;
-# switching = 0 holds az, eq and clk low, strobing = 0 holds clk alone
-proc pengm::bench::sequencer {bench generator} {
+# switching = 0 holds az, eq and clk low, strobing = 0 holds clk alone. From
+# a later first step, eq and clk rest until that step.
+proc pengm::bench::sequencer {bench generator {first 0}} {
     set text "* $generator\n"
     append text [format ".param taz=%s tstep=%s nstrobe=%d eqclocks=%s tfall=%s tedge=1n switching=1 strobing=1\n" \
         [dict get $bench autozero] [dict get $bench step] [dict get $bench strobe_clocks] \
         [dict get $bench eq_clocks] [dict get $bench clock_fall]]
     append text ".csparam taz={taz} tstep={tstep} nstrobe={nstrobe}\n"
     append text "vaz az 0 pwl(0 {vdd*switching} {taz-tedge} {vdd*switching} {taz} 0)\n"
-    append text [pwl eq eq [pulses $bench 0 eqclocks*tclk]]\n
-    append text [string map {vdd*switching vdd*switching*strobing} [pwl clk clk [pulses $bench nstrobe*tclk tfall]]]\n
+    append text [pwl eq eq [pulses $bench 0 eqclocks*tclk $first]]\n
+    append text [string map {vdd*switching vdd*switching*strobing} [pwl clk clk [pulses $bench nstrobe*tclk tfall $first]]]\n
     return $text
 }
 
