@@ -16,41 +16,44 @@ vdsp sp dp 1.65
 egp sp gp master 0 1
 
 * a device with its own gate offset and a drain current sense of 1 V/A
-.subckt nstage d g s out length=1
+.subckt nstage d g s out width=10 length=1
 voff gate g dc 0 ac 1
 vsense d drain 0
 hsense out 0 vsense 1
-xm drain gate s 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l={length} mult=1e12
+xm drain gate s 0 sky130_fd_pr__nfet_g5v0d10v5 w={width} l={length} mult=1e12
 .ends nstage
 
-.subckt pstage d g s out length=1
+.subckt pstage d g s out width=10 length=1
 voff g gate dc 0 ac 1
 vsense drain d 0
 hsense out 0 vsense 1
-xm drain gate s 0 sky130_fd_pr__pfet_g5v0d10v5 w=10 l={length} mult=1e12
+xm drain gate s 0 sky130_fd_pr__pfet_g5v0d10v5 w={width} l={length} mult=1e12
 .ends pstage
 
-xn500 dn gn sn on500 nstage length=0.5
-xn600 dn gn sn on600 nstage length=0.6
-xn800 dn gn sn on800 nstage length=0.8
-xn1000   dn gn sn on1000   nstage length=1
-xn1500 dn gn sn on1500 nstage length=1.5
-xn2000   dn gn sn on2000   nstage length=2
-xn3000   dn gn sn on3000   nstage length=3
-xn4000   dn gn sn on4000   nstage length=4
-xn6000   dn gn sn on6000   nstage length=6
-xn8000   dn gn sn on8000   nstage length=8
+* one device of each finger width and length, named xn<width>_<length> in nm;
+* the 10 um devices first and the narrow ones after the pairs, so that the
+* pairs draw the same mismatch samples as when the deck held 10 um devices alone
+xn10000_500 dn gn sn on10000_500 nstage width=10 length=0.5
+xn10000_600 dn gn sn on10000_600 nstage width=10 length=0.6
+xn10000_800 dn gn sn on10000_800 nstage width=10 length=0.8
+xn10000_1000 dn gn sn on10000_1000 nstage width=10 length=1
+xn10000_1500 dn gn sn on10000_1500 nstage width=10 length=1.5
+xn10000_2000 dn gn sn on10000_2000 nstage width=10 length=2
+xn10000_3000 dn gn sn on10000_3000 nstage width=10 length=3
+xn10000_4000 dn gn sn on10000_4000 nstage width=10 length=4
+xn10000_6000 dn gn sn on10000_6000 nstage width=10 length=6
+xn10000_8000 dn gn sn on10000_8000 nstage width=10 length=8
 
-xp500 dp gp sp op500 pstage length=0.5
-xp600 dp gp sp op600 pstage length=0.6
-xp800 dp gp sp op800 pstage length=0.8
-xp1000   dp gp sp op1000   pstage length=1
-xp1500 dp gp sp op1500 pstage length=1.5
-xp2000   dp gp sp op2000   pstage length=2
-xp3000   dp gp sp op3000   pstage length=3
-xp4000   dp gp sp op4000   pstage length=4
-xp6000   dp gp sp op6000   pstage length=6
-xp8000   dp gp sp op8000   pstage length=8
+xp10000_500 dp gp sp op10000_500 pstage width=10 length=0.5
+xp10000_600 dp gp sp op10000_600 pstage width=10 length=0.6
+xp10000_800 dp gp sp op10000_800 pstage width=10 length=0.8
+xp10000_1000 dp gp sp op10000_1000 pstage width=10 length=1
+xp10000_1500 dp gp sp op10000_1500 pstage width=10 length=1.5
+xp10000_2000 dp gp sp op10000_2000 pstage width=10 length=2
+xp10000_3000 dp gp sp op10000_3000 pstage width=10 length=3
+xp10000_4000 dp gp sp op10000_4000 pstage width=10 length=4
+xp10000_6000 dp gp sp op10000_6000 pstage width=10 length=6
+xp10000_8000 dp gp sp op10000_8000 pstage width=10 length=8
 
 * forty mismatch pairs of each device, 10/1 um, ten to a block
 .subckt npairs d g s
@@ -108,6 +111,51 @@ xppairs2 dp gp sp ppairs
 xppairs3 dp gp sp ppairs
 xppairs4 dp gp sp ppairs
 
+* the narrow devices
+xn420_500 dn gn sn on420_500 nstage width=0.42 length=0.5
+xn420_600 dn gn sn on420_600 nstage width=0.42 length=0.6
+xn420_800 dn gn sn on420_800 nstage width=0.42 length=0.8
+xn420_1000 dn gn sn on420_1000 nstage width=0.42 length=1
+xn420_1500 dn gn sn on420_1500 nstage width=0.42 length=1.5
+xn420_2000 dn gn sn on420_2000 nstage width=0.42 length=2
+xn420_3000 dn gn sn on420_3000 nstage width=0.42 length=3
+xn420_4000 dn gn sn on420_4000 nstage width=0.42 length=4
+xn420_6000 dn gn sn on420_6000 nstage width=0.42 length=6
+xn420_8000 dn gn sn on420_8000 nstage width=0.42 length=8
+
+xn1000_500 dn gn sn on1000_500 nstage width=1 length=0.5
+xn1000_600 dn gn sn on1000_600 nstage width=1 length=0.6
+xn1000_800 dn gn sn on1000_800 nstage width=1 length=0.8
+xn1000_1000 dn gn sn on1000_1000 nstage width=1 length=1
+xn1000_1500 dn gn sn on1000_1500 nstage width=1 length=1.5
+xn1000_2000 dn gn sn on1000_2000 nstage width=1 length=2
+xn1000_3000 dn gn sn on1000_3000 nstage width=1 length=3
+xn1000_4000 dn gn sn on1000_4000 nstage width=1 length=4
+xn1000_6000 dn gn sn on1000_6000 nstage width=1 length=6
+xn1000_8000 dn gn sn on1000_8000 nstage width=1 length=8
+
+xp420_500 dp gp sp op420_500 pstage width=0.42 length=0.5
+xp420_600 dp gp sp op420_600 pstage width=0.42 length=0.6
+xp420_800 dp gp sp op420_800 pstage width=0.42 length=0.8
+xp420_1000 dp gp sp op420_1000 pstage width=0.42 length=1
+xp420_1500 dp gp sp op420_1500 pstage width=0.42 length=1.5
+xp420_2000 dp gp sp op420_2000 pstage width=0.42 length=2
+xp420_3000 dp gp sp op420_3000 pstage width=0.42 length=3
+xp420_4000 dp gp sp op420_4000 pstage width=0.42 length=4
+xp420_6000 dp gp sp op420_6000 pstage width=0.42 length=6
+xp420_8000 dp gp sp op420_8000 pstage width=0.42 length=8
+
+xp1000_500 dp gp sp op1000_500 pstage width=1 length=0.5
+xp1000_600 dp gp sp op1000_600 pstage width=1 length=0.6
+xp1000_800 dp gp sp op1000_800 pstage width=1 length=0.8
+xp1000_1000 dp gp sp op1000_1000 pstage width=1 length=1
+xp1000_1500 dp gp sp op1000_1500 pstage width=1 length=1.5
+xp1000_2000 dp gp sp op1000_2000 pstage width=1 length=2
+xp1000_3000 dp gp sp op1000_3000 pstage width=1 length=3
+xp1000_4000 dp gp sp op1000_4000 pstage width=1 length=4
+xp1000_6000 dp gp sp op1000_6000 pstage width=1 length=6
+xp1000_8000 dp gp sp op1000_8000 pstage width=1 length=8
+
 * xhigh_po at two widths and two lengths, 0.1 V across, substrate at the low end
 vres rtop 0 0.1
 xr1 r1 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=10 mult=1e12
@@ -129,47 +177,57 @@ xc2 c2 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=1e12
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set sweep_widths = ( 420 1000 10000 )
 set sweep_lengths = ( 500 600 800 1000 1500 2000 3000 4000 6000 8000 )
 
 save v(master) onoise_spectrum i(vr1) i(vr2) i(vr3) i(vr4) i(vc1) i(vc2)
 save @m.xna.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xnb.msky130_fd_pr__nfet_g5v0d10v5[vth]
 save @m.xpa.msky130_fd_pr__pfet_g5v0d10v5[vth] @m.xpb.msky130_fd_pr__pfet_g5v0d10v5[vth]
-foreach length $sweep_lengths
-  foreach column id gm gds cgg vth
-    save @m.xn{$length}.xm.msky130_fd_pr__nfet_g5v0d10v5[{$column}]
-    save @m.xp{$length}.xm.msky130_fd_pr__pfet_g5v0d10v5[{$column}]
+foreach width $sweep_widths
+  foreach length $sweep_lengths
+    foreach column id gm gds cgg vth
+      save @m.xn{$width}_{$length}.xm.msky130_fd_pr__nfet_g5v0d10v5[{$column}]
+      save @m.xp{$width}_{$length}.xm.msky130_fd_pr__pfet_g5v0d10v5[{$column}]
+    end
   end
 end
 
-* device sweeps: one file per device, temperature, supply, source-bulk voltage and length
+* device sweeps: one file per device, temperature and supply, which holds a
+* block for each source-bulk voltage, width and length after a line that names them
+set appendwrite
 foreach celsius -40 27 125
   option temp=$celsius
   foreach vdd 3.0 3.3 3.6
     let vds = $vdd / 2
     alter vdsn dc = $&vds
     alter vdsp dc = $&vds
-    foreach vsb 0 0.5 1.0 1.5
+    foreach vsb 0 0.5 1.0 1.5 2.0 2.5
       alter vsbn dc = $vsb
       alter vsbp dc = $vsb
       dc vmaster 0 $vdd 0.01
-      foreach length $sweep_lengths
-        let id = @m.xn{$length}.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
-        let gm = @m.xn{$length}.xm.msky130_fd_pr__nfet_g5v0d10v5[gm]
-        let gds = @m.xn{$length}.xm.msky130_fd_pr__nfet_g5v0d10v5[gds]
-        let cgg = @m.xn{$length}.xm.msky130_fd_pr__nfet_g5v0d10v5[cgg]
-        let vth = @m.xn{$length}.xm.msky130_fd_pr__nfet_g5v0d10v5[vth]
-        wrdata nfet_{$celsius}_{$vdd}_{$vsb}_{$length}.dat v(master) id gm gds cgg vth
-        let id = @m.xp{$length}.xm.msky130_fd_pr__pfet_g5v0d10v5[id]
-        let gm = @m.xp{$length}.xm.msky130_fd_pr__pfet_g5v0d10v5[gm]
-        let gds = @m.xp{$length}.xm.msky130_fd_pr__pfet_g5v0d10v5[gds]
-        let cgg = @m.xp{$length}.xm.msky130_fd_pr__pfet_g5v0d10v5[cgg]
-        let vth = @m.xp{$length}.xm.msky130_fd_pr__pfet_g5v0d10v5[vth]
-        wrdata pfet_{$celsius}_{$vdd}_{$vsb}_{$length}.dat v(master) id gm gds cgg vth
+      foreach width $sweep_widths
+        foreach length $sweep_lengths
+          let id = @m.xn{$width}_{$length}.xm.msky130_fd_pr__nfet_g5v0d10v5[id]
+          let gm = @m.xn{$width}_{$length}.xm.msky130_fd_pr__nfet_g5v0d10v5[gm]
+          let gds = @m.xn{$width}_{$length}.xm.msky130_fd_pr__nfet_g5v0d10v5[gds]
+          let cgg = @m.xn{$width}_{$length}.xm.msky130_fd_pr__nfet_g5v0d10v5[cgg]
+          let vth = @m.xn{$width}_{$length}.xm.msky130_fd_pr__nfet_g5v0d10v5[vth]
+          echo "sweep $vsb $width $length" >> nfet_{$celsius}_{$vdd}.dat
+          wrdata nfet_{$celsius}_{$vdd}.dat id gm gds cgg vth
+          let id = @m.xp{$width}_{$length}.xm.msky130_fd_pr__pfet_g5v0d10v5[id]
+          let gm = @m.xp{$width}_{$length}.xm.msky130_fd_pr__pfet_g5v0d10v5[gm]
+          let gds = @m.xp{$width}_{$length}.xm.msky130_fd_pr__pfet_g5v0d10v5[gds]
+          let cgg = @m.xp{$width}_{$length}.xm.msky130_fd_pr__pfet_g5v0d10v5[cgg]
+          let vth = @m.xp{$width}_{$length}.xm.msky130_fd_pr__pfet_g5v0d10v5[vth]
+          echo "sweep $vsb $width $length" >> pfet_{$celsius}_{$vdd}.dat
+          wrdata pfet_{$celsius}_{$vdd}.dat id gm gds cgg vth
+        end
       end
       destroy all
     end
   end
 end
+unset appendwrite
 
 * drain-current noise at 3.3 V and zero source-bulk voltage; the gate is set
 * where gm/ID last falls through each target, above 10 pA, where the tables
@@ -185,8 +243,8 @@ foreach celsius -40 27 125
   set sweep = $curplot
   let step = vector(length(v(master)))
   foreach length $sweep_lengths
-    let id = abs(@m.xn{$length}.xm.msky130_fd_pr__nfet_g5v0d10v5[id])
-    let gmid = (@m.xn{$length}.xm.msky130_fd_pr__nfet_g5v0d10v5[gm] / id) * (id gt floor)
+    let id = abs(@m.xn10000_{$length}.xm.msky130_fd_pr__nfet_g5v0d10v5[id])
+    let gmid = (@m.xn10000_{$length}.xm.msky130_fd_pr__nfet_g5v0d10v5[gm] / id) * (id gt floor)
     foreach target 2 3 5 10 15 16 20 25
       let above = (gmid gt $target) * step
       let last = vecmax(above)
@@ -199,22 +257,22 @@ foreach celsius -40 27 125
         let current = id[$last] + fraction * (id[$next] - id[$last])
         set gate = "$&gate"
         set current = "$&current"
-        alter v.xn{$length}.voff dc = $gate
-        noise v(on{$length}) v.xn{$length}.voff dec 1 10k 10meg
+        alter v.xn10000_{$length}.voff dc = $gate
+        noise v(on10000_{$length}) v.xn10000_{$length}.voff dec 1 10k 10meg
         set total = $curplot
         setplot previous
         let low = onoise_spectrum[0] * onoise_spectrum[0]
         let high = onoise_spectrum[3] * onoise_spectrum[3]
         echo "nfet $celsius $length $target $gate $current $&low $&high" >> noise.dat
-        alter v.xn{$length}.voff dc = 0
+        alter v.xn10000_{$length}.voff dc = 0
         destroy $curplot $total
         setplot $sweep
       end
     end
   end
   foreach length $sweep_lengths
-    let id = abs(@m.xp{$length}.xm.msky130_fd_pr__pfet_g5v0d10v5[id])
-    let gmid = (@m.xp{$length}.xm.msky130_fd_pr__pfet_g5v0d10v5[gm] / id) * (id gt floor)
+    let id = abs(@m.xp10000_{$length}.xm.msky130_fd_pr__pfet_g5v0d10v5[id])
+    let gmid = (@m.xp10000_{$length}.xm.msky130_fd_pr__pfet_g5v0d10v5[gm] / id) * (id gt floor)
     foreach target 2 3 5 10 15 16 20 25
       let above = (gmid gt $target) * step
       let last = vecmax(above)
@@ -227,14 +285,14 @@ foreach celsius -40 27 125
         let current = id[$last] + fraction * (id[$next] - id[$last])
         set gate = "$&gate"
         set current = "$&current"
-        alter v.xp{$length}.voff dc = $gate
-        noise v(op{$length}) v.xp{$length}.voff dec 1 10k 10meg
+        alter v.xp10000_{$length}.voff dc = $gate
+        noise v(op10000_{$length}) v.xp10000_{$length}.voff dec 1 10k 10meg
         set total = $curplot
         setplot previous
         let low = onoise_spectrum[0] * onoise_spectrum[0]
         let high = onoise_spectrum[3] * onoise_spectrum[3]
         echo "pfet $celsius $length $target $gate $current $&low $&high" >> noise.dat
-        alter v.xp{$length}.voff dc = 0
+        alter v.xp10000_{$length}.voff dc = 0
         destroy $curplot $total
         setplot $sweep
       end

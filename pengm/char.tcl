@@ -2,13 +2,17 @@ namespace eval pengm::char {
     variable corners {tt ss ff sf fs}
     variable temperatures {-40 27 125}
     variable supplies {3.0 3.3 3.6}
-    variable source_bulk {0 0.5 1.0 1.5}
+    variable source_bulk {0 0.5 1.0 1.5 2.0 2.5}
     variable lengths {0.5 0.6 0.8 1 1.5 2 3 4 6 8}
+    variable widths {0.42 1 10}
+
+    # the noise and mismatch tables come from the 10 um devices alone
     variable width 10
     variable devices {nfet nfet_g5v0d10v5 pfet pfet_g5v0d10v5}
     variable samples 40
 
-    # rows below 10 pA in the 10 um device are numerical noise and are dropped
+    # rows below 10 pA of device current are numerical noise and are dropped,
+    # at every width
     variable floor 1e-11
 
     # res and cap settings paired with each process, as the comparator's corners pair them
@@ -103,96 +107,133 @@ proc pengm::char::check_log {path} {
     return ""
 }
 
-proc pengm::char::length_name {length} {
-    return [expr {round($length * 1000)}]
-}
-
-# one wrdata file: a line of names, then rows of numbers
-proc pengm::char::raw {path} {
-    if {![file readable $path]} {
-        error "$path: missing from the run"
-    }
-    set channel [open $path r]
-    set lines [split [::read $channel] \n]
-    close $channel
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $names]} {
-            error "$path:$number: [llength $fields] fields where the names line has [llength $names]"
-        }
-        foreach field $fields {
-            if {![pengm::table::number $field]} {
-                error "$path:$number: '$field' is not a number"
-            }
-        }
-        lappend rows $fields
-    }
-    if {![llength $rows]} {
-        error "$path: no rows"
-    }
-    return [list $names $rows]
-}
-
 proc pengm::char::format {value} {
     return [::format %.6g $value]
 }
 
-# the device tables of one corner, from the op values of each sweep
+# widths and lengths in nm, as the deck names its devices
+proc pengm::char::nm {value} {
+    return [expr {round($value * 1000)}]
+}
+
+# the blocks that a sweep file must hold, each by its line's words with the
+# first columns of its rows
+proc pengm::char::sweep_grid {} {
+    variable source_bulk
+    variable widths
+    variable lengths
+    set grid [dict create]
+    foreach vsb $source_bulk {
+        foreach w $widths {
+            foreach l $lengths {
+                dict set grid [list $vsb [nm $w] [nm $l]] [list $w "$vsb\t$l\t$w"]
+            }
+        }
+    }
+    return $grid
+}
+
+# one sweep file of the deck as table rows: a line 'sweep VSB WIDTH LENGTH'
+# (nm), the names line of wrdata, then vgs and the op values. The rows are
+# returned as text, because formatting each row once is most of the cost.
+proc pengm::char::sweeps {path grid} {
+    variable floor
+    if {![file readable $path]} {
+        error "$path: missing from the run"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    if {[regexp -nocase -indices {(?:^|[\s+-])(?:inf|nan)} $text where]} {
+        set number [expr {[regexp -all \n [string range $text 0 [lindex $where 0]]] + 1}]
+        error "$path:$number: a value that is not a finite number"
+    }
+
+    set pi [expr {acos(-1)}]
+    set body ""
+    set seen [dict create]
+    set block ""
+    set names ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string match sweep* $line]} {
+            if {$block ne "" && ![dict get $seen $block]} {
+                error "$path:$opened: block '$block' has no rows above the floor"
+            }
+            set block [lrange $line 1 end]
+            set opened $number
+            if {![dict exists $grid $block]} {
+                error "$path:$number: '$line' is not a block of the grid"
+            }
+            if {[dict exists $seen $block]} {
+                error "$path:$number: block '$block' appears twice"
+            }
+            dict set seen $block 0
+            lassign [dict get $grid $block] width prefix
+            set names ""
+            continue
+        }
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {$block eq ""} {
+            error "$path:$number: a line before the first sweep line"
+        }
+        if {$names eq ""} {
+            set names [regexp -all -inline {\S+} $line]
+            if {$names ne {v-sweep id gm gds cgg vth}} {
+                error "$path:$number: unexpected columns '$names'"
+            }
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 6} {
+            error "$path:$number: six numbers are expected"
+        }
+        lassign $line vgs id gm gds cgg vth
+        if {[catch {expr {$vgs + $id + $gm + $gds + $cgg + $vth}}]} {
+            error "$path:$number: a field is not a number"
+        }
+        set current [expr {abs($id)}]
+        if {$current < $floor} {
+            continue
+        }
+        if {$gds <= 0 || $cgg <= 0 || $gm <= 0} {
+            error "$path:$number: id, gm, gds and cgg must be above zero"
+        }
+        append body [::format "%.4g\t%s\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\n" $vgs $prefix \
+            [expr {$current / $width}] [expr {$gm / $current}] [expr {$gm / $gds}] \
+            [expr {$gm / (2 * $pi * $cgg)}] [expr {$cgg / $width}] [expr {abs($vth)}]]
+        dict set seen $block 1
+    }
+    if {$block ne "" && ![dict get $seen $block]} {
+        error "$path:$opened: block '$block' has no rows above the floor"
+    }
+    dict for {key value} $grid {
+        if {![dict exists $seen $key]} {
+            error "$path: block '$key' is missing"
+        }
+    }
+    return $body
+}
+
+# the device tables of one corner, one per device, temperature and supply
 proc pengm::char::device_tables {folder out kit corner} {
     variable devices
     variable temperatures
     variable supplies
-    variable source_bulk
-    variable lengths
-    variable width
-    variable floor
     variable generator
-    set pi [expr {acos(-1)}]
+    set grid [sweep_grid]
     set used {}
     foreach {prefix device} $devices {
         foreach temp $temperatures {
             foreach vdd $supplies {
-                set rows {}
-                foreach vsb $source_bulk {
-                    foreach length $lengths {
-                        set path [file join $folder ${prefix}_${temp}_${vdd}_${vsb}_[length_name $length].dat]
-                        lassign [raw $path] names data
-                        lappend used $path
-                        if {$names ne {v-sweep v(master) id gm gds cgg vth}} {
-                            error "$path: unexpected columns '$names'"
-                        }
-                        set number 1
-                        foreach fields $data {
-                            incr number
-                            lassign $fields sweep vgs id gm gds cgg vth
-                            set id [expr {abs($id)}]
-                            if {$id < $floor} {
-                                continue
-                            }
-                            if {$gds <= 0 || $cgg <= 0 || $gm <= 0} {
-                                error "$path:$number: id, gm, gds and cgg must be above zero"
-                            }
-                            lappend rows [list [::format %.4g $vgs] $vsb $length \
-                                [format [expr {$id / $width}]] \
-                                [format [expr {$gm / $id}]] \
-                                [format [expr {$gm / $gds}]] \
-                                [format [expr {$gm / (2 * $pi * $cgg)}]] \
-                                [format [expr {$cgg / $width}]] \
-                                [format [expr {abs($vth)}]]]
-                        }
-                    }
-                }
+                set path [file join $folder ${prefix}_${temp}_${vdd}.dat]
+                set body [sweeps $path $grid]
+                lappend used $path
                 set header [list kit $kit device $device corner $corner temp $temp vdd $vdd]
-                pengm::table::write [file join $out ${device}_${temp}C_${vdd}V.tsv] \
-                    $generator $header \
-                    $pengm::table::device_columns $rows
+                pengm::table::write_text [file join $out ${device}_${temp}C_${vdd}V.tsv] \
+                    $generator $header $pengm::table::device_columns $body
             }
         }
     }
@@ -421,7 +462,7 @@ proc pengm::char::finish {corner output failure} {
     }
 }
 
-# gm/ID curves of both devices at tt, 27 C, 3.3 V and zero source-bulk voltage
+# gm/ID curves of both 10 um devices at tt, 27 C, 3.3 V and zero source-bulk voltage
 proc pengm::char::plot {root out kit} {
     variable devices
     if {[auto_execok gnuplot] eq ""} {
@@ -433,8 +474,8 @@ proc pengm::char::plot {root out kit} {
         set table [pengm::table::device [file join $out tt ${device}_27C_3.3V.tsv] $kit $device tt]
         set blocks [dict create]
         foreach row [dict get $table rows] {
-            lassign $row vgs vsb l id_w gm_id gm_gds ft
-            if {$vsb == 0 && $l in {0.5 1 2 4 8} && $gm_id >= 1 && $id_w >= 1e-11} {
+            lassign $row vgs vsb l w id_w gm_id gm_gds ft
+            if {$vsb == 0 && $w == 10 && $l in {0.5 1 2 4 8} && $gm_id >= 1 && $id_w >= 1e-11} {
                 dict append blocks $l "$gm_id\t$id_w\t$gm_gds\t$ft\n"
             }
         }

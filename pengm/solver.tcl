@@ -2,7 +2,7 @@ namespace eval pengm::solver {
     variable folder build/char
     variable tables {}
     variable columns {vgs id_w gm_gds ft cgg_w vth}
-    variable defaults {-gm_id "" -l "" -vsb 0 -corner tt -temp 27 -vdd 3.3}
+    variable defaults {-gm_id "" -l "" -vsb 0 -w 10 -corner tt -temp 27 -vdd 3.3}
 
     # widest unit device that size hands out; wider requests become more units
     variable unit_width 5.0
@@ -11,10 +11,8 @@ namespace eval pengm::solver {
 proc pengm::solver::configure {char} {
     variable folder
     variable tables
-    variable curves
     set folder $char
     set tables {}
-    set curves {}
 }
 
 proc pengm::solver::device_name {device} {
@@ -52,7 +50,7 @@ proc pengm::solver::options {request arguments} {
         }
         dict set options $key $value
     }
-    foreach key {-gm_id -l -vsb -temp -vdd} {
+    foreach key {-gm_id -l -vsb -w -temp -vdd} {
         set value [dict get $options $key]
         if {$value ne "" && ![pengm::table::number $value]} {
             error "$request: $key '$value' is not a number"
@@ -61,9 +59,14 @@ proc pengm::solver::options {request arguments} {
     return $options
 }
 
-# the gm/ID branch of every (vsb, l) curve: from the highest vgs down to the
+proc pengm::solver::column {name} {
+    return [lsearch -exact $pengm::table::device_columns $name]
+}
+
+# the curves of one table by (vsb, w, l), read once: each one whole and
+# ascending in vgs, and its gm/ID branch, from the highest vgs down to the
 # first peak of gm/ID, ascending in gm/ID; the long devices' second rise at
-# very low currents is left out
+# very low currents is left out of the branch
 proc pengm::solver::table {device corner temp vdd} {
     variable folder
     variable tables
@@ -75,16 +78,19 @@ proc pengm::solver::table {device corner temp vdd} {
     set table [pengm::table::device $path sky130A $device $corner]
     set curves [dict create]
     foreach row [dict get $table rows] {
-        lassign $row vgs vsb l
-        dict lappend curves [list [expr {double($vsb)}] [expr {double($l)}]] $row
+        lassign $row vgs vsb l w
+        dict lappend curves [list [expr {double($vsb)}] [expr {double($w)}] [expr {double($l)}]] $row
     }
+    set index [column gm_id]
+    set whole [dict create]
     set branches [dict create]
     dict for {curve rows} $curves {
         set rows [lsort -real -decreasing -index 0 $rows]
+        dict set whole $curve [lreverse $rows]
         set branch {}
         set previous -1
         foreach row $rows {
-            set gm_id [lindex $row 4]
+            set gm_id [lindex $row $index]
             if {$gm_id <= $previous} {
                 break
             }
@@ -93,14 +99,16 @@ proc pengm::solver::table {device corner temp vdd} {
         }
         dict set branches $curve $branch
     }
-    dict set tables $key $branches
-    return $branches
+    set result [dict create path $path whole $whole branches $branches]
+    dict set tables $key $result
+    return $result
 }
 
 # a column at a gm/ID on one curve, linear between the neighbouring points
 proc pengm::solver::on_curve {branch index gm_id request} {
-    set first [lindex $branch 0 4]
-    set last [lindex $branch end 4]
+    set at [column gm_id]
+    set first [lindex $branch 0 $at]
+    set last [lindex $branch end $at]
     if {$gm_id > $last + 1e-12} {
         error "$request: gm/ID $gm_id is above the largest of the table ([format %.3g $last])"
     }
@@ -111,22 +119,23 @@ proc pengm::solver::on_curve {branch index gm_id request} {
     set high [expr {[llength $branch] - 1}]
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
-        if {[lindex $branch $middle 4] <= $gm_id} {
+        if {[lindex $branch $middle $at] <= $gm_id} {
             set low $middle
         } else {
             set high $middle
         }
     }
-    set a [lindex $branch $low 4]
-    set b [lindex $branch $high 4]
+    set a [lindex $branch $low $at]
+    set b [lindex $branch $high $at]
     set fraction [expr {$b == $a ? 0.0 : ($gm_id - $a) / ($b - $a)}]
     set fraction [expr {min(1.0, max(0.0, $fraction))}]
     set x [lindex $branch $low $index]
     return [expr {$x + $fraction * ([lindex $branch $high $index] - $x)}]
 }
 
-# the grid points around a value and the weight of the upper one
-proc pengm::solver::bracket {value grid name request} {
+# the grid points around a value and the weight of the upper one, linear in
+# the value or, for widths, in its reciprocal
+proc pengm::solver::bracket {value grid name request {reciprocal 0}} {
     set grid [lsort -real $grid]
     if {$value < [lindex $grid 0] - 1e-9 || $value > [lindex $grid end] + 1e-9} {
         error "$request: $name $value is outside the grid ([lindex $grid 0] to [lindex $grid end])"
@@ -136,26 +145,51 @@ proc pengm::solver::bracket {value grid name request} {
             return [list $low $low 0.0]
         }
         if {$value > $low && $value < $high - 1e-9} {
+            if {$reciprocal} {
+                return [list $low $high [expr {(1.0 / $low - 1.0 / $value) / (1.0 / $low - 1.0 / $high)}]]
+            }
             return [list $low $high [expr {($value - $low) / ($high - $low)}]]
         }
     }
     return [list [lindex $grid end] [lindex $grid end] 0.0]
 }
 
-# the four curves around a point of length and vsb, with their weights
+# grid points of vsb and finger width around a request, and their weights
+proc pengm::solver::points {options request} {
+    dict with options {}
+    lassign [bracket ${-vsb} $pengm::char::source_bulk vsb $request] v1 v2 wv
+    lassign [bracket ${-w} $pengm::char::widths w $request 1] w1 w2 ww
+    set points {}
+    foreach vsb [list $v1 $v2] weight_vsb [list [expr {1 - $wv}] $wv] {
+        foreach w [list $w1 $w2] weight_w [list [expr {1 - $ww}] $ww] {
+            lappend points [list [expr {double($vsb)}] [expr {double($w)}]] [expr {$weight_vsb * $weight_w}]
+        }
+    }
+    return $points
+}
+
+# the eight branches around a point of vsb, width and length, with their weights
 proc pengm::solver::neighbours {name options request} {
     dict with options {}
-    set branches [table $name ${-corner} ${-temp} ${-vdd}]
+    set table [table $name ${-corner} ${-temp} ${-vdd}]
     lassign [bracket ${-l} $pengm::char::lengths l $request] l1 l2 wl
-    lassign [bracket ${-vsb} $pengm::char::source_bulk vsb $request] v1 v2 wv
     set curves {}
-    foreach vsb [list $v1 $v2] weight_vsb [list [expr {1 - $wv}] $wv] {
+    foreach {point weight} [points $options $request] {
         foreach l [list $l1 $l2] weight_l [list [expr {1 - $wl}] $wl] {
-            lappend curves [dict get $branches [list [expr {double($vsb)}] [expr {double($l)}]]] \
-                [expr {$weight_vsb * $weight_l}]
+            lappend curves [curve $table branches [list {*}$point $l] $request] [expr {$weight * $weight_l}]
         }
     }
     return $curves
+}
+
+# one curve of a table by vsb, w and l
+proc pengm::solver::curve {table kind point request} {
+    set key [lmap value $point {expr {double($value)}}]
+    if {![dict exists $table $kind $key]} {
+        lassign $point vsb w l
+        error "$request: [dict get $table path] has no rows at vsb $vsb, w $w, l $l"
+    }
+    return [dict get $table $kind $key]
 }
 
 proc pengm::solver::blend {curves index gm_id request} {
@@ -183,25 +217,45 @@ proc pengm::lookup {device column args} {
     return [pengm::solver::blend $curves $index [dict get $options -gm_id] $request]
 }
 
-# width and unit count for a current at a gm/ID, with what those sizes give
+# width and unit count for a current at a gm/ID, with what those sizes give.
+# id_w depends on the finger width, so the width is found again at the finger
+# width of each pass, starting at 10 um, until it moves by no more than the
+# sizing grid; the passes close in from both sides, one grid step apart at last
 proc pengm::size {device args} {
     set request "size $device $args"
     lassign [pengm::solver::take $args -id] current rest
     if {![pengm::table::number $current] || $current <= 0} {
         error "$request: -id '$current' is not a positive current"
     }
-    set kit sky130A
-    set l [pengm::kit::snap $kit [dict get [pengm::solver::options $request $rest] -l]]
-    set gm_id [dict get [pengm::solver::options $request $rest] -gm_id]
-    dict set rest -l $l
-    set id_w [pengm::lookup $device id_w {*}$rest]
-    set width [expr {$current / $id_w}]
-    set units [expr {max(1, int(ceil($width / $pengm::solver::unit_width - 1e-9)))}]
-    set w [pengm::kit::snap $kit [expr {$width / $units}]]
-    set minimum [pengm::kit::get $kit min_w]
-    if {$w < $minimum} {
-        set w $minimum
+    set options [pengm::solver::options $request $rest]
+    if {[lindex [pengm::solver::take $rest -w] 0] ne ""} {
+        error "$request: size finds the width, so -w is not an option of it"
     }
+    set kit sky130A
+    set l [pengm::kit::snap $kit [dict get $options -l]]
+    set gm_id [dict get $options -gm_id]
+    dict set rest -l $l
+    set minimum [pengm::kit::get $kit min_w]
+    set grid [pengm::kit::get $kit grid]
+    set w 10
+    set widths {}
+    while {1} {
+        dict set rest -w $w
+        set id_w [pengm::lookup $device id_w {*}$rest]
+        set width [expr {$current / $id_w}]
+        set units [expr {max(1, int(ceil($width / $pengm::solver::unit_width - 1e-9)))}]
+        set found [expr {max($minimum, [pengm::kit::snap $kit [expr {$width / $units}]])}]
+        lappend widths $found
+        set step [expr {abs($found - $w)}]
+        set w $found
+        if {$step < $grid + 1e-9} {
+            break
+        }
+        if {[llength $widths] == 8} {
+            error "$request: the finger width does not settle in eight passes ([join $widths {, }] um)"
+        }
+    }
+    dict set rest -w $w
     set total [expr {$w * $units}]
     set gm [expr {$gm_id * $current}]
     return [dict create w $w l $l m $units gm $gm \
@@ -259,7 +313,7 @@ proc pengm::operate {device args} {
         dict set sizes $key $value
     }
     set name [pengm::solver::device_name $device]
-    set options [pengm::solver::options $request [concat $args -gm_id 1]]
+    set options [pengm::solver::options $request [concat $args -gm_id 1 -w [dict get $sizes -w]]]
     if {[dict get $options -l] eq ""} {
         error "$request: -l is missing"
     }
@@ -269,9 +323,10 @@ proc pengm::operate {device args} {
     set id_w [expr {$current / $width}]
 
     # id_w falls as gm/ID rises along every branch
-    set low [tcl::mathfunc::max {*}[lmap {branch weight} $curves {lindex $branch 0 4}]]
-    set high [tcl::mathfunc::min {*}[lmap {branch weight} $curves {lindex $branch end 4}]]
-    set column [lsearch -exact $pengm::table::device_columns id_w]
+    set at [pengm::solver::column gm_id]
+    set low [tcl::mathfunc::max {*}[lmap {branch weight} $curves {lindex $branch 0 $at}]]
+    set high [tcl::mathfunc::min {*}[lmap {branch weight} $curves {lindex $branch end $at}]]
+    set column [pengm::solver::column id_w]
     set at_low [pengm::solver::blend $curves $column $low $request]
     set at_high [pengm::solver::blend $curves $column $high $request]
     if {$id_w > $at_low || $id_w < $at_high} {
@@ -305,14 +360,18 @@ proc pengm::at_vgs {device column args} {
     if {![pengm::table::number $vgs]} {
         error "$request: -vgs '$vgs' is not a number"
     }
-    set options [pengm::solver::options $request [concat $rest -gm_id 1]]
-    dict with options {}
-    set index [lsearch -exact $pengm::table::device_columns $column]
+    set index [pengm::solver::column $column]
     if {$index < 0} {
         error "$request: unknown column '$column'"
     }
-    set name [pengm::solver::device_name $device]
-    set rows [pengm::solver::full_curve $name ${-corner} ${-temp} ${-vdd} ${-l} $request]
+    set value 0.0
+    foreach {rows weight} [pengm::solver::full_curves $device $rest $request] {
+        set value [expr {$value + $weight * [pengm::solver::at_vgs_on $rows $index $vgs $request]}]
+    }
+    return $value
+}
+
+proc pengm::solver::at_vgs_on {rows index vgs request} {
     set first [lindex $rows 0 0]
     set last [lindex $rows end 0]
     if {$vgs < $first - 1e-9 || $vgs > $last + 1e-9} {
@@ -330,26 +389,22 @@ proc pengm::at_vgs {device column args} {
     return [lindex $rows end $index]
 }
 
-# every row of one length at vsb 0, ascending in vgs; a length between grid
-# points takes the nearer shorter one, which errs toward the stronger device
-proc pengm::solver::full_curve {device corner temp vdd l request} {
-    variable folder
-    variable curves
-    lassign [bracket $l $pengm::char::lengths l $request] l1
-    set key [list $device $corner $temp $vdd $l1]
-    if {[info exists curves] && [dict exists $curves $key]} {
-        return [dict get $curves $key]
+# the whole curves around a request of vsb and width, each ascending in vgs,
+# with their weights; a length between grid points takes the nearer shorter
+# one, which errs toward the stronger device
+proc pengm::solver::full_curves {device arguments request} {
+    set options [options $request [concat $arguments -gm_id 1]]
+    dict with options {}
+    if {${-l} eq ""} {
+        error "$request: -l is missing"
     }
-    set path [file join $folder $corner ${device}_${temp}C_${vdd}V.tsv]
-    set rows {}
-    foreach row [dict get [pengm::table::device $path sky130A $device $corner] rows] {
-        if {[lindex $row 1] == 0 && abs([lindex $row 2] - $l1) < 1e-9} {
-            lappend rows $row
-        }
+    set table [table [device_name $device] ${-corner} ${-temp} ${-vdd}]
+    lassign [bracket ${-l} $pengm::char::lengths l $request] l1
+    set curves {}
+    foreach {point weight} [points $options $request] {
+        lappend curves [curve $table whole [list {*}$point $l1] $request] $weight
     }
-    set rows [lsort -real -index 0 $rows]
-    dict set curves $key $rows
-    return $rows
+    return $curves
 }
 
 # drain-current noise per ampere of drain current: the white density (A2/Hz)
@@ -365,6 +420,9 @@ proc pengm::noise {device args} {
         if {[dict get $options $key] eq ""} {
             error "$request: $key is missing"
         }
+    }
+    if {${-vsb} != 0 || ${-w} != $pengm::char::width} {
+        error "$request: the noise table holds $pengm::char::width um devices at vsb 0 only"
     }
     set path [file join $folder ${-corner} ${name}_noise.tsv]
     set table [pengm::table::noise $path sky130A $name ${-corner}]
@@ -405,19 +463,24 @@ proc pengm::noise {device args} {
 # its floor, the first kept row bounds it from above
 proc pengm::leakage {device args} {
     set request "leakage $device $args"
-    set options [pengm::solver::options $request [concat $args -gm_id 1]]
-    dict with options {}
-    set name [pengm::solver::device_name $device]
-    set rows [pengm::solver::full_curve $name ${-corner} ${-temp} ${-vdd} ${-l} $request]
-    if {[lindex $rows 0 0] > 1e-9} {
-        return [lindex $rows 0 3]
+    set index [pengm::solver::column id_w]
+    set value 0.0
+    foreach {rows weight} [pengm::solver::full_curves $device $args $request] {
+        if {[lindex $rows 0 0] > 1e-9} {
+            set leak [lindex $rows 0 $index]
+        } else {
+            set leak [pengm::solver::at_vgs_on $rows $index 0 $request]
+        }
+        set value [expr {$value + $weight * $leak}]
     }
-    return [pengm::at_vgs $device id_w -vgs 0 {*}$args]
+    return $value
 }
 
 # the lowest gate voltage that the sweep kept at a length, the device just on
 proc pengm::solver::first_vgs {device l options} {
-    set options [options "first_vgs $device" [concat $options -gm_id 1]]
-    dict with options {}
-    return [lindex [full_curve [device_name $device] ${-corner} ${-temp} ${-vdd} $l "first_vgs $device"] 0 0]
+    set value 0.0
+    foreach {rows weight} [full_curves $device [concat $options -l $l] "first_vgs $device"] {
+        set value [expr {$value + $weight * [lindex $rows 0 0]}]
+    }
+    return $value
 }

@@ -1,5 +1,5 @@
 namespace eval pengm::table {
-    variable device_columns {vgs vsb l id_w gm_id gm_gds ft cgg_w vth}
+    variable device_columns {vgs vsb l w id_w gm_id gm_gds ft cgg_w vth}
     variable noise_columns {temp l gm_id vgs id_w sid_10k sid_10m}
     variable mismatch_columns {w l samples mean_dvth sigma_dvth avt}
     variable passive_columns {temp rs_xhigh_po dw_xhigh_po ca_mim dw_mim}
@@ -57,6 +57,9 @@ proc pengm::table::read {path expect columns} {
         lappend order $index
     }
 
+    # a row whose fields add up holds numbers, unless one is inf or nan,
+    # which hold an i or an n; only then is each field looked at
+    set count [llength $names]
     set rows {}
     foreach line [lrange $lines $names_line end] {
         incr number
@@ -64,16 +67,16 @@ proc pengm::table::read {path expect columns} {
             continue
         }
         set fields [split $line \t]
-        if {[llength $fields] != [llength $names]} {
-            error "$path:$number: [llength $fields] fields where the header has [llength $names]"
+        if {[llength $fields] != $count} {
+            error "$path:$number: [llength $fields] fields where the header has $count"
         }
-        set row {}
-        foreach index $order {
-            set field [lindex $fields $index]
-            if {![number $field]} {
-                error "$path:$number: [lindex $names $index] '$field' is not a number"
+        set row [lmap index $order {lindex $fields $index}]
+        if {[catch {::tcl::mathop::+ {*}$row}] || [string match -nocase {*[in]*} $line]} {
+            foreach field $row index $order {
+                if {![number $field]} {
+                    error "$path:$number: [lindex $names $index] '$field' is not a number"
+                }
             }
-            lappend row $field
         }
         lappend rows $row $number
     }
@@ -94,7 +97,7 @@ proc pengm::table::header_number {table key allowed} {
     error "$path: the header's $key '$value' is not one of the grid's: [join $allowed {, }]"
 }
 
-# a device table of the characterisation grid, rows in the order vgs vsb l ...
+# a device table of the characterisation grid, rows in the order vgs vsb l w ...
 proc pengm::table::device {path kit device corner} {
     variable device_columns
     set table [read $path [list kit $kit device $device corner $corner] $device_columns]
@@ -106,21 +109,27 @@ proc pengm::table::device {path kit device corner} {
     set temp [header_number $table temp $pengm::char::temperatures]
     set vdd [header_number $table vdd $pengm::char::supplies]
 
+    # grid values already passed, so that each is checked once
+    set grids [list vsb $pengm::char::source_bulk l $pengm::char::lengths w $pengm::char::widths]
+    set passed [dict create vsb {} l {} w {}]
     set rows {}
     foreach {row number} [dict get $table rows] {
-        lassign $row vgs vsb l
+        lassign $row vgs vsb l w
         if {$vgs < -1e-9 || $vgs > $vdd + 1e-9} {
             error "$path:$number: vgs $vgs is outside the sweep of 0 to $vdd V"
         }
-        foreach {name value grid} [list vsb $vsb $pengm::char::source_bulk l $l $pengm::char::lengths] {
-            set found 0
-            foreach point $grid {
-                if {abs($value - $point) < 1e-9} {
-                    set found 1
+        if {![dict exists $passed vsb $vsb] || ![dict exists $passed l $l] || ![dict exists $passed w $w]} {
+            foreach {name grid} $grids value [list $vsb $l $w] {
+                set found 0
+                foreach point $grid {
+                    if {abs($value - $point) < 1e-9} {
+                        set found 1
+                    }
                 }
-            }
-            if {!$found} {
-                error "$path:$number: $name $value is not on the grid ([join $grid {, }])"
+                if {!$found} {
+                    error "$path:$number: $name $value is not on the grid ([join $grid {, }])"
+                }
+                dict set passed $name $value 1
             }
         }
         lappend rows $row
@@ -157,15 +166,22 @@ proc pengm::table::passive {path kit corner} {
 
 # write to a neighbour and rename, so a table is never left half written
 proc pengm::table::write {path generator header columns rows} {
+    set body ""
+    foreach row $rows {
+        append body [join $row \t]\n
+    }
+    write_text $path $generator $header $columns $body
+}
+
+# the same with the rows already as tab-separated lines
+proc pengm::table::write_text {path generator header columns body} {
     file mkdir [file dirname $path]
     set text "# $generator\n"
     foreach {key value} $header {
         append text "# $key $value\n"
     }
     append text [join $columns \t]\n
-    foreach row $rows {
-        append text [join $row \t]\n
-    }
+    append text $body
     set partial $path.partial
     set channel [open $partial w]
     puts -nonewline $channel $text

@@ -14,14 +14,15 @@ proc device_table {corner device temp vdd} {
         sky130A $device $corner]
 }
 
-proc row {table vgs vsb l} {
+proc row {table vgs vsb l {w 10}} {
     foreach row [dict get $table rows] {
-        lassign $row row_vgs row_vsb row_l
-        if {abs($row_vgs - $vgs) < 1e-6 && abs($row_vsb - $vsb) < 1e-6 && abs($row_l - $l) < 1e-6} {
-            return [lrange $row 3 end]
+        lassign $row row_vgs row_vsb row_l row_w
+        if {abs($row_vgs - $vgs) < 1e-6 && abs($row_vsb - $vsb) < 1e-6 && abs($row_l - $l) < 1e-6
+                && abs($row_w - $w) < 1e-6} {
+            return [lrange $row 4 end]
         }
     }
-    error "no row at vgs $vgs, vsb $vsb, l $l"
+    error "no row at vgs $vgs, vsb $vsb, l $l, w $w"
 }
 
 proc within {measured expected tolerance} {
@@ -59,17 +60,17 @@ proc kit_parameter {file name} {
 test char-reader-1 {a table is read with its header} -body {
     set table [pengm::table::device [table_case table_good] sky130A nfet_g5v0d10v5 tt]
     list [dict get $table temp] [dict get $table vdd] [llength [dict get $table rows]] \
-        [lindex [dict get $table rows] 0 4]
+        [lindex [dict get $table rows] 0 5]
 } -result {27 3.3 2 4.54325}
 
 test char-reader-2 {columns in another order are read into the usual order} -body {
     set table [pengm::table::device [table_case table_reordered] sky130A nfet_g5v0d10v5 tt]
     lindex [dict get $table rows] 0
-} -result {1.2 0 1 9.53761e-06 4.54325 171.105 3.53139e+09 1.95288e-15 0.815317}
+} -result {1.2 0 1 10 9.53761e-06 4.54325 171.105 3.53139e+09 1.95288e-15 0.815317}
 
 test char-reader-3 {a row with a field too few} -body {
     pengm::table::device [table_case table_short_row] sky130A nfet_g5v0d10v5 tt
-} -returnCodes error -match glob -result {*table_short_row.tsv:9: 8 fields where the header has 9}
+} -returnCodes error -match glob -result {*table_short_row.tsv:9: 9 fields where the header has 10}
 
 test char-reader-4 {a field that is nan} -body {
     pengm::table::device [table_case table_not_number] sky130A nfet_g5v0d10v5 tt
@@ -103,10 +104,10 @@ test char-reader-11 {a temperature that is not on the grid} -body {
     pengm::table::device [table_case table_off_grid_temp] sky130A nfet_g5v0d10v5 tt
 } -returnCodes error -match glob -result {*table_off_grid_temp.tsv: the header's temp '30' is not one of the grid's: -40, 27, 125}
 
-test char-reader-12 {a row on the grid's far edges} -body {
+test char-reader-12 {rows on the grid's far edges} -body {
     set table [pengm::table::device [table_case table_edge_inside] sky130A nfet_g5v0d10v5 tt]
-    lrange [lindex [dict get $table rows] 0] 0 2
-} -result {3.3 1.5 8}
+    lmap row [dict get $table rows] {lrange $row 0 3}
+} -result {{3.3 2.5 8 10} {0.5 0 0.5 0.42}}
 
 test char-reader-13 {a gate voltage just past the sweep} -body {
     pengm::table::device [table_case table_past_vgs] sky130A nfet_g5v0d10v5 tt
@@ -114,7 +115,7 @@ test char-reader-13 {a gate voltage just past the sweep} -body {
 
 test char-reader-14 {a source-bulk voltage just past the grid} -body {
     pengm::table::device [table_case table_past_vsb] sky130A nfet_g5v0d10v5 tt
-} -returnCodes error -match glob -result {*table_past_vsb.tsv:8: vsb 1.51 is not on the grid (0, 0.5, 1.0, 1.5)}
+} -returnCodes error -match glob -result {*table_past_vsb.tsv:8: vsb 2.51 is not on the grid (0, 0.5, 1.0, 1.5, 2.0, 2.5)}
 
 test char-reader-15 {a length just past the grid} -body {
     pengm::table::device [table_case table_past_l] sky130A nfet_g5v0d10v5 tt
@@ -123,6 +124,52 @@ test char-reader-15 {a length just past the grid} -body {
 test char-reader-16 {a table with no rows} -body {
     pengm::table::device [table_case table_no_rows] sky130A nfet_g5v0d10v5 tt
 } -returnCodes error -match glob -result {*table_no_rows.tsv: the table has no rows}
+
+test char-reader-17 {a finger width just past the grid} -body {
+    pengm::table::device [table_case table_past_w] sky130A nfet_g5v0d10v5 tt
+} -returnCodes error -match glob -result {*table_past_w.tsv:8: w 10.01 is not on the grid (0.42, 1, 10)}
+
+test char-reader-18 {a finger width between grid points} -body {
+    pengm::table::device [table_case table_off_grid_w] sky130A nfet_g5v0d10v5 tt
+} -returnCodes error -match glob -result {*table_off_grid_w.tsv:8: w 0.43 is not on the grid (0.42, 1, 10)}
+
+test char-reader-19 {a table of the earlier format, without the width column} -body {
+    pengm::table::device [table_case table_no_w] sky130A nfet_g5v0d10v5 tt
+} -returnCodes error -match glob -result {*table_no_w.tsv:7: column 'w' is missing}
+
+# conversion of the deck's sweep files, on a grid of two blocks
+set sweep_grid [dict create {0 420 4000} [list 0.42 "0\t4\t0.42"] {2.5 10000 4000} [list 10 "2.5\t4\t10"]]
+
+proc sweep_case {name} {
+    return [file join $::here cases $name.dat]
+}
+
+test char-sweep-1 {a sweep file becomes rows of its blocks, without the rows below 10 pA} -body {
+    split [string trim [pengm::char::sweeps [sweep_case sweep_good] $sweep_grid]] \n
+} -result [list "1\t0\t4\t0.42\t4.7619e-06\t5\t300\t1.8947e+09\t2e-15\t0.8" \
+    "1.01\t0\t4\t0.42\t4.88095e-06\t4.87805\t292.683\t1.8947e+09\t2e-15\t0.8" \
+    "1.5\t2.5\t4\t10\t2e-07\t5\t250\t7.95775e+07\t2e-15\t1.1"]
+
+test char-sweep-2 {a block of the grid that the file lacks} -body {
+    pengm::char::sweeps [sweep_case sweep_missing_block] $sweep_grid
+} -returnCodes error -match glob -result {*sweep_missing_block.dat: block '2.5 10000 4000' is missing}
+
+test char-sweep-3 {a block off the grid and a block twice} -body {
+    list [catch {pengm::char::sweeps [sweep_case sweep_off_grid] $sweep_grid} message] $message \
+        [catch {pengm::char::sweeps [sweep_case sweep_twice] $sweep_grid} message] $message
+} -match glob -result {1 {*sweep_off_grid.dat:6: 'sweep 2.5 1000 4000' is not a block of the grid} 1 {*sweep_twice.dat:6: block '0 420 4000' appears twice}}
+
+test char-sweep-4 {a garbled field, a nan and a short row} -body {
+    lmap name {sweep_garbled sweep_nan sweep_short_row} {
+        catch {pengm::char::sweeps [sweep_case $name] $sweep_grid} message
+        file tail $message
+    }
+} -result {{sweep_garbled.dat:4: a field is not a number} {sweep_nan.dat:4: a value that is not a finite number} {sweep_short_row.dat:4: six numbers are expected}}
+
+test char-sweep-5 {a block whose rows all lie below 10 pA, and a missing file} -body {
+    list [catch {pengm::char::sweeps [sweep_case sweep_below_floor] $sweep_grid} message] [file tail $message] \
+        [catch {pengm::char::sweeps [sweep_case no_such_sweep] $sweep_grid} message] [file tail $message]
+} -result {1 {sweep_below_floor.dat:1: block '0 420 4000' has no rows above the floor} 1 {no_such_sweep.dat: missing from the run}}
 
 # the tables of the last pengm char
 
@@ -151,26 +198,37 @@ test char-grid-1 {every device table of the grid is written and reads} -body {
     join $missing \n
 } -result {}
 
-test char-grid-2 {every length and source-bulk voltage is in a table} -body {
+test char-grid-2 {every length, width and source-bulk voltage is in a table} -body {
     set table [device_table ss pfet_g5v0d10v5 125 3.6]
-    set pairs {}
+    set points {}
     foreach row [dict get $table rows] {
-        dict set pairs [lindex $row 1]/[lindex $row 2] 1
+        dict set points [lindex $row 1]/[lindex $row 2]/[lindex $row 3] 1
     }
-    dict size $pairs
-} -result 40
+    dict size $points
+} -result 180
 
-test char-deck-1 {the deck holds one device of each grid length} -body {
+test char-deck-1 {the deck holds one device of each grid width and length, named by both} -body {
     set channel [open [file join $root char sweep.spice] r]
     set text [read $channel]
     close $channel
     set found {}
-    foreach {match kind length} [regexp -all -inline -line {^x([np])\d+\s.*length=(\S+)$} $text] {
-        dict lappend found $kind $length
+    set misnamed 0
+    foreach {match kind w_name l_name w l} [regexp -all -inline -line \
+            {^x([np])(\d+)_(\d+)\s.*width=(\S+) length=(\S+)$} $text] {
+        dict lappend found $kind [list $w $l]
+        if {$w_name != round($w * 1000) || $l_name != round($l * 1000)} {
+            incr misnamed
+        }
     }
-    list [expr {[dict get $found n] eq $pengm::char::lengths}] \
-        [expr {[dict get $found p] eq $pengm::char::lengths}]
-} -result {1 1}
+    set grid {}
+    foreach w $pengm::char::widths {
+        foreach l $pengm::char::lengths {
+            lappend grid [list $w $l]
+        }
+    }
+    set grid [lsort $grid]
+    list [expr {[lsort [dict get $found n]] eq $grid}] [expr {[lsort [dict get $found p]] eq $grid}] $misnamed
+} -result {1 1 0}
 
 # second simulation: single devices in a deck of their own
 

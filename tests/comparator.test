@@ -279,7 +279,7 @@ test comparator-solve-4 {headroom: a margin 5 mV too large is refused, 5 mV less
 
 test comparator-solve-5 {a gm/ID beyond the tables is refused with the target and the request} -body {
     refused {solve_case comparator_out_of_table}
-} -result {preamp.stage1.in: lookup pfet id_w -gm_id 40 -l 0.50 -vsb 0.0: gm/ID 40 is above the largest of the table (21.7)}
+} -result {preamp.stage1.in: lookup pfet id_w -gm_id 40 -l 0.50 -vsb 0.0 -w 10: gm/ID 40 is above the largest of the table (21.7)}
 
 # the kit's drain capacitances against the admittance of a second simulation
 test comparator-kit-1 {overlap and junction capacitance per um within 10 percent of ngspice} -body {
