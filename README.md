@@ -2,7 +2,7 @@
 
 pengm sizes the column read-out of a 3.3 V image sensor on SKY130. It turns gm/ID tables and design equations into SPICE netlists and Magic layouts of two blocks, the column comparator of a two-step single-slope/SAR converter and the ring oscillator that clocks the column sequencer. Only nfet_g5v0d10v5 and pfet_g5v0d10v5 of sky130A are used as transistors, and every block must hold its figures from 3.0 to 3.6 V and from -40 to 125 C after extraction.
 
-The device tables that the sizing reads are written by `bin/pengm char` from ngspice sweeps of both devices at every process corner, temperature and supply (doc/characterisation.rst). The first cell built is the comparator's preamplifier, whose topology was chosen by a study of five candidates (doc/preamp_topology.rst). The comparator's equation set turns the targets in design/comparator.tcl into sizes, bench values and predictions (`bin/pengm size comparator`, doc/comparator_sizing.rst, doc/offset_budget.rst). The preamplifier's netlist is written from those sizes by `bin/pengm netlist preamp`, and its layout is drawn from them by layout/preamp.tcl in Magic. The whole comparator (preamplifier, coupling and plate capacitors, an always-on pre-latch and a double-tail latch) is written by `bin/pengm netlist comparator` and is held on its schematic until its layout exists (doc/comparator.rst, with the design study in doc/comparator_design.rst). The manual is in doc/ (reStructuredText).
+The device tables that the sizing reads are written by `bin/pengm char` from ngspice sweeps of both devices at finger widths of 0.42, 1 and 10 um and at every process corner, temperature and supply (doc/characterisation.rst). The first cell built is the comparator's preamplifier, whose topology was chosen by a study of five candidates (doc/preamp_topology.rst). The comparator's equation set turns the targets in design/comparator.tcl into sizes, bench values and predictions (`bin/pengm size comparator`, doc/comparator_sizing.rst, doc/offset_budget.rst). The preamplifier's netlist is written from those sizes by `bin/pengm netlist preamp`, and its layout is drawn from them by layout/preamp.tcl in Magic. The whole comparator (preamplifier, coupling and plate capacitors, an always-on pre-latch and a double-tail latch) is written by `bin/pengm netlist comparator` and is held on its schematic until its layout exists (doc/comparator.rst, with the design study in doc/comparator_design.rst). The manual is in doc/ (reStructuredText).
 
 ## Commands
 
@@ -48,12 +48,12 @@ Measured on this machine (8 cores):
 
 | Run | Commit | Time |
 |---|---|---|
-| `bin/pengm char -reference 1`, five corners side by side | f2e6439 | 27 s |
-| the same pinned to 2 cores (`taskset -c 0,1 bin/pengm char -jobs 2`) | f2e6439 | 60 s |
-| tt alone in that run, expanded section against `.lib` | f2e6439 | 18.4 s against 22.3 s (1.21 times) |
+| `bin/pengm char -jobs 3`, three corners at a time, widths of 0.42, 1 and 10 um | a7596f0 | 203 s (92 s at 2178769 with 10 um alone) |
+| the same pinned to 2 cores (`taskset -c 0,1 bin/pengm char -jobs 2`) | a7596f0 | 284 s (128 s at 2178769) |
+| tt alone in a `bin/pengm char -reference 1` run, expanded section against `.lib` | f2e6439 | 18.4 s against 22.3 s (1.21 times) |
 | a deck that only loads the tt models, expanded section against `.lib` | f2e6439 | 0.21 s against 5.1 s |
 | `bin/pengm study -jobs 6`, five candidates, 200 runs | 97472d6 | 226 s |
-| `bin/pengm size comparator` | 340bf0b | 8 to 13 s |
+| `bin/pengm size comparator` | a7596f0 | 18.5 to 18.7 s (19.4 s at 2178769) |
 | `.ci/run` on a clean clone with an empty HOME | 274f181 | 704 s (tests and prediction check 202 s, sign-off spec 391 s, faults 109 s) |
 | the same pinned to 2 cores (`taskset -c 0,1`) | 0debef0 | 1935 s (tests and prediction check 283 s, sign-off spec 1374 s, faults 276 s) |
 
@@ -70,4 +70,4 @@ CI must end within 60 minutes on a machine of 2 cores. The offset transient (aut
 | settled (prediction check) | 5.2 s | 5 | 26 s |
 | noise | 0.7 s | 5 (noise), 5 (prediction check) | 7 s |
 
-With the core times above and the preamplifier's own benches, a whole `.ci/run` took 1935 s pinned to 2 cores (run times above), within the 60 minutes. The supply bench went back to its 0.2 ns step after that run (about 100 core seconds more). The searches were shortened in cost rather than in bits: the offset bench takes at most 2 ns a time step at a relative tolerance of 1e-4 (5.7 s against 25 to 30 s at 0.1 ns), and the decision and kickback benches at most 0.5 ns (10.4 and 8.6 s against about 40 s). The sample counts and corners are those of the specification.
+With the core times above and the preamplifier's own benches, a whole `.ci/run` took 1935 s pinned to 2 cores (run times above), within the 60 minutes. The characterisation's narrow widths and source-bulk grid to 2.5 V add about 156 s to it (284 s against 128 s pinned to 2 cores). The supply bench went back to its 0.2 ns step after that run (about 100 core seconds more). The searches were shortened in cost rather than in bits: the offset bench takes at most 2 ns a time step at a relative tolerance of 1e-4 (5.7 s against 25 to 30 s at 0.1 ns), and the decision and kickback benches at most 0.5 ns (10.4 and 8.6 s against about 40 s). The sample counts and corners are those of the specification.
