@@ -404,7 +404,7 @@ proc pengm::comparator::pair_size {device gm_id current l {well source} {gate 0.
         if {$well ne "vdd"} {
             break
         }
-        set vsb [expr {min(1.5, max(0.0, 3.3 - $gate - [dict get $size vgs]))}]
+        set vsb [expr {max(0.0, 3.3 - $gate - [dict get $size vgs])}]
     }
     set total [expr {[dict get $size w] * [dict get $size m]}]
     set units [expr {2 * int(ceil([dict get $size m] / 2.0))}]
@@ -569,9 +569,18 @@ proc pengm::comparator::size {targets avt gain} {
 proc pengm::comparator::latch_tail {sizes targets drain vth} {
     set current [expr {2 * $drain * (3.3 - $vth) / [dict get $targets latch integration]}]
     set l [snap [dict get $targets latch tail l]]
-    set total [expr {max(4 * [pengm::kit::get sky130A min_w], $current / [pengm::at_vgs nfet id_w -vgs 3.3 -l $l])}]
-    set units [expr {max(1, int(ceil($total / $pengm::solver::unit_width - 1e-9)))}]
-    set w [snap [expr {$total / $units}]]
+
+    # the current per um depends on the finger width, which depends on it
+    set w $pengm::solver::unit_width
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set total [expr {max(4 * [pengm::kit::get sky130A min_w], $current / [pengm::at_vgs nfet id_w -vgs 3.3 -w $w -l $l])}]
+        set units [expr {max(1, int(ceil($total / $pengm::solver::unit_width - 1e-9)))}]
+        set next [snap [expr {$total / $units}]]
+        if {$next == $w} {
+            break
+        }
+        set w $next
+    }
     dict set sizes latch tail [dict create w $w l $l m $units]
     return $sizes
 }
@@ -587,7 +596,7 @@ proc pengm::comparator::pair_source {size current gate well vdd options} {
         if {$well ne "vdd"} {
             break
         }
-        set next [expr {min(1.5, max(0.0, $vdd - $source))}]
+        set next [expr {max(0.0, $vdd - $source)}]
         if {abs($next - $vsb) < 1e-4} {
             break
         }
@@ -728,7 +737,8 @@ proc pengm::comparator::evaluate {sizes targets avt corner} {
     set latch [dict get $sizes latch]
     set input [dict get $latch input]
     set input_capacitance [expr {[width $input] * [pengm::at_vgs nfet cgg_w \
-        -vgs [pengm::solver::first_vgs nfet [dict get $input l] $options] -l [dict get $input l] {*}$options]}]
+        -vgs [pengm::solver::first_vgs nfet [dict get $input l] [concat $options -w [dict get $input w]]] \
+        -w [dict get $input w] -l [dict get $input l] {*}$options]}]
     set pl_node [expr {$input_capacitance + [dict get $load_point cgg] + [width $pl_load] * $junction_n \
         + [width $pl_in] * ($overlap_p + $junction_p) + [dict get $targets wiring pl]}]
     if {[dict exists $prelatch eq]} {
@@ -785,7 +795,7 @@ proc pengm::comparator::evaluate {sizes targets avt corner} {
     if {[dict exists $preamp cap1]} {
         set cap [dict get $preamp cap1]
         set mid [expr {$mid + [width $cap] * [pengm::at_vgs nfet cgg_w -vgs [dict get $figures level1] \
-            -l [dict get $cap l] {*}$options]}]
+            -w [dict get $cap w] -l [dict get $cap l] {*}$options]}]
     }
     set neutral 0.0
     if {[dict exists $preamp neutral1]} {
@@ -807,9 +817,9 @@ proc pengm::comparator::evaluate {sizes targets avt corner} {
         set eq [dict get $preamp eq2]
         set level [dict get $figures level2]
         set overdrive [expr {$vdd - $level - [pengm::at_vgs nfet vth -vgs [expr {$vdd - $level}] \
-            -l [dict get $eq l] {*}$options]}]
+            -w [dict get $eq w] -l [dict get $eq l] {*}$options]}]
         set saturated [expr {[width $eq] * [pengm::at_vgs nfet id_w -vgs [expr {$vdd - $level}] \
-            -l [dict get $eq l] {*}$options]}]
+            -w [dict get $eq w] -l [dict get $eq l] {*}$options]}]
         set switch [expr {2 * $saturated / $overdrive}]
         set hold [expr {[dict get $figures conductance2] / ([dict get $figures conductance2] + 2 * $switch)}]
     }
@@ -882,17 +892,17 @@ proc pengm::comparator::evaluate {sizes targets avt corner} {
     # outputs, the pair's gain over that time, then the output stage regenerates
     set precharge [dict get $latch precharge]
     set reset [dict get $latch reset]
-    set vth [pengm::at_vgs nfet vth -vgs [expr {$vdd / 2}] -l [dict get $reset l] {*}$options]
-    set reset_gate [expr {[width $reset] * [pengm::at_vgs nfet cgg_w -vgs $vdd -l [dict get $reset l] {*}$options]}]
+    set vth [pengm::at_vgs nfet vth -vgs [expr {$vdd / 2}] -w [dict get $reset w] -l [dict get $reset l] {*}$options]
+    set reset_gate [expr {[width $reset] * [pengm::at_vgs nfet cgg_w -vgs $vdd -w [dict get $reset w] -l [dict get $reset l] {*}$options]}]
     set drain [expr {[width $input] * ($overlap_n + $junction_n) + [width $precharge] * ($overlap_p + $junction_p) \
         + $reset_gate + [dict get $targets wiring latch]}]
     dict set figures drain $drain
     dict set figures vth_latch $vth
     if {[dict exists $latch tail]} {
         set tail [dict get $latch tail]
-        set tail_current [expr {[width $tail] * [pengm::at_vgs nfet id_w -vgs $vdd -l [dict get $tail l] {*}$options]}]
+        set tail_current [expr {[width $tail] * [pengm::at_vgs nfet id_w -vgs $vdd -w [dict get $tail w] -l [dict get $tail l] {*}$options]}]
         set pair_current [expr {2 * [width $input] * [pengm::at_vgs nfet id_w \
-            -vgs $plate_level -l [dict get $input l] {*}$options]}]
+            -vgs $plate_level -w [dict get $input w] -l [dict get $input l] {*}$options]}]
         set latch_current [expr {min($tail_current, $pair_current)}]
         set integration [expr {$drain * ($vdd - $vth) / ($latch_current / 2)}]
         set li [pengm::operate nfet -w [dict get $input w] -l [dict get $input l] -m [dict get $input m] \
@@ -908,20 +918,20 @@ proc pengm::comparator::evaluate {sizes targets avt corner} {
         set gates 0.0
         foreach {device size} [list nfet $outn pfet $outp] {
             set l [dict get $size l]
-            set gm_l [expr {$gm_l + [width $size] * [pengm::at_vgs $device gm_id -vgs $half -l $l {*}$options] \
-                * [pengm::at_vgs $device id_w -vgs $half -l $l {*}$options]}]
-            set gates [expr {$gates + [width $size] * [pengm::at_vgs $device cgg_w -vgs $half -l $l {*}$options]}]
+            set gm_l [expr {$gm_l + [width $size] * [pengm::at_vgs $device gm_id -vgs $half -w [dict get $size w] -l $l {*}$options] \
+                * [pengm::at_vgs $device id_w -vgs $half -w [dict get $size w] -l $l {*}$options]}]
+            set gates [expr {$gates + [width $size] * [pengm::at_vgs $device cgg_w -vgs $half -w [dict get $size w] -l $l {*}$options]}]
         }
-        set logic_gate [expr {[width $logic_n] * [pengm::at_vgs nfet cgg_w -vgs $half -l [dict get $logic_n l] {*}$options] \
-            + [width $logic_p] * [pengm::at_vgs pfet cgg_w -vgs $half -l [dict get $logic_p l] {*}$options]}]
+        set logic_gate [expr {[width $logic_n] * [pengm::at_vgs nfet cgg_w -vgs $half -w [dict get $logic_n w] -l [dict get $logic_n l] {*}$options] \
+            + [width $logic_p] * [pengm::at_vgs pfet cgg_w -vgs $half -w [dict get $logic_p w] -l [dict get $logic_p l] {*}$options]}]
         set output [expr {$gates + $logic_gate + [width $outn] * ($overlap_n + $junction_n) \
             + [width $outp] * ($overlap_p + $junction_p) + [width $reset] * ($overlap_n + $junction_n) \
             + [dict get $targets wiring out]}]
         set tau_l [expr {$output / $gm_l}]
 
         # set-reset latch of two nor gates and the output inverter into the load
-        set on_n [expr {[width $logic_n] * [pengm::at_vgs nfet id_w -vgs $vdd -l [dict get $logic_n l] {*}$options]}]
-        set on_p [expr {[width $logic_p] * [pengm::at_vgs pfet id_w -vgs $vdd -l [dict get $logic_p l] {*}$options]}]
+        set on_n [expr {[width $logic_n] * [pengm::at_vgs nfet id_w -vgs $vdd -w [dict get $logic_n w] -l [dict get $logic_n l] {*}$options]}]
+        set on_p [expr {[width $logic_p] * [pengm::at_vgs pfet id_w -vgs $vdd -w [dict get $logic_p w] -l [dict get $logic_p l] {*}$options]}]
         set node [expr {2 * $logic_gate + [width $logic_n] * 2 * ($overlap_n + $junction_n) \
             + [width $logic_p] * ($overlap_p + $junction_p) + [dict get $targets wiring out]}]
         set out_node [expr {[dict get $column load] + [width $logic_n] * ($overlap_n + $junction_n) \
@@ -948,19 +958,19 @@ proc pengm::comparator::evaluate {sizes targets avt corner} {
 
         # charge injection: threshold mismatch of the auto-zero switches onto
         # the plates, and of the eq switch's halves onto the preamplifier outputs
-        set az_gate [expr {[width $az] * [pengm::at_vgs nfet cgg_w -vgs $vdd -l [dict get $az l] {*}$options]}]
+        set az_gate [expr {[width $az] * [pengm::at_vgs nfet cgg_w -vgs $vdd -w [dict get $az w] -l [dict get $az l] {*}$options]}]
         set az_sigma [sigma [dict get $avt nfet] $az]
         dict set figures injection_az [expr {$az_gate * $az_sigma / (2 * $plate_total)}]
         set eq_error 0.0
         if {[dict exists $preamp eq2]} {
             set eq [dict get $preamp eq2]
-            set eq_gate [expr {[width $eq] * [pengm::at_vgs nfet cgg_w -vgs $vdd -l [dict get $eq l] {*}$options]}]
+            set eq_gate [expr {[width $eq] * [pengm::at_vgs nfet cgg_w -vgs $vdd -w [dict get $eq w] -l [dict get $eq l] {*}$options]}]
             set eq_error [expr {$eq_gate * [sigma [dict get $avt nfet] $eq] / (2 * $pre)}]
         }
         dict set figures injection_eq $eq_error
 
         # droop: subthreshold leakage of one auto-zero switch over the conversion
-        set leak [expr {[width $az] * [pengm::leakage nfet -l [dict get $az l] {*}$options]}]
+        set leak [expr {[width $az] * [pengm::leakage nfet -w [dict get $az w] -l [dict get $az l] {*}$options]}]
         set conversion [expr {[dict get $column steps] * [dict get $column step]}]
         dict set figures leakage $leak
         dict set figures droop_plate [expr {2 * $leak * $conversion / $plate_total}]

@@ -476,11 +476,12 @@ proc pengm::leakage {device args} {
     return $value
 }
 
-# the lowest gate voltage that the sweep kept at a length, the device just on
+# the lowest gate voltage that the sweep kept at a length on every curve
+# around the request, the device just on
 proc pengm::solver::first_vgs {device l options} {
     set value 0.0
     foreach {rows weight} [full_curves $device [concat $options -l $l] "first_vgs $device"] {
-        set value [expr {$value + $weight * [lindex $rows 0 0]}]
+        set value [expr {max($value, [lindex $rows 0 0])}]
     }
     return $value
 }
