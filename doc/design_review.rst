@@ -407,3 +407,33 @@ Cases measured on the pre-latch design
      - medium
      - f is taken from the eq release with stage 1 holding its level, as the plan defines it, through the pre-latch's lag. The memory of a 75 mV step is the separate figure settled_balanced, compared with the settled bench by the prediction check, and the decision bench shows that the decision after such a step is right and in time.
      - prediction check (settled); decision row
+
+Ninth round: the search span, the solver's headroom and the fs_hot_low corner
+-----------------------------------------------------------------------------
+
+The offset search, the tables that the solver reads and the corners of the headroom check were found short when the pre-latch comparator was run at the bottom of the input range (DR-47). The figures below come from ``signoff run signoff/comparator.toml`` on the netlists of commit f4a444e, whose searches already had the span of DR-51, and from the characterisation of the device tables at the devices' own widths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-51
+     - The offset search had 11 bits of 10 uV, so it could print only -10.235 to +10.235 mV and printed an end code as a measurement. Forty such values give at most about 32.7 mV of \|mean\| + 3 sigma, so offset_ss (limit 37.5 mV) could never fail.
+     - high
+     - Both searches take 10 uV steps at the SAR common mode (a span of 10.23 mV, twice the offset row's 3 mV) and 100 uV at every other level (102.3 mV, twice offset_ss's 37.5 mV). The netlist stage refuses a search whose span falls short of twice its row's limit. A search that ends on its first or last code reads 1000 mV of its own sign in the offset bench and 500 ns in the decision bench. With that span the pre-latch comparator ended on an end code for 36 of 40 samples at fs_hot_low and 0.3 V, 29 at ss_hot and 7 at ff_hot, and offset_ss read 2883 mV.
+     - tests bench-span-1 to 4; offset_ss at every corner and level
+   * - DR-52
+     - The solver read 0.42/4 um loads from 10 um tables and clamped the first pair's source-bulk voltage at 1.5 V, so its headroom at the bottom of the range was about 100 mV too high at ss and it named ff_hot the worst corner.
+     - high
+     - Device tables at finger widths of 0.42, 1 and 10 um, read linearly in 1/W, and a source-bulk grid to 2.5 V; a lookup outside a grid fails with the request. The V_GS of a 0.42/4 um nfet at 2 uA and 125 C from the tables matches ngspice within 0.05 mV at every process (the 10 um rows were 101 mV low at ss). Every device of the equation set is read at its own finger width. With these tables the design of commit 2178769 is refused at ss_hot (f = 0.941 at three clocks of 44 MHz), because its narrow loads and switches are slower than the 10 um rows said.
+     - tests solver-operate-5, solver-vsb-1 and 2, solver-width-1 to 4; prediction check (vsd_pair1_low, vsd_tail1_top)
+   * - DR-53
+     - The bottom of the input range is worst at fs, 3.0 V and 125 C, a corner outside every check.
+     - high
+     - The lock adds fs_hot_low, at which every comparator row without a corner list runs. The equation set checks the first pair at 0.3 V and its tail at 1.5 V at every process section, both supply ends and both temperature ends, and ``bin/pengm size`` prints both at each of the twenty points. The check lists a shortfall until stage 1 is re-sized. On the pre-latch comparator the noise row read 24,938 uV at fs_hot_low and 0.3 V.
+     - rows at fs_hot_low; tests comparator-ends-1 and comparator-corners-1; the headroom table of the sizing page
