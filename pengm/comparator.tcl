@@ -609,151 +609,174 @@ proc pengm::comparator::kit_capacitance {device key} {
     return [pengm::kit::get sky130A ${device}_$key]
 }
 
-# every figure of one corner at a strobe count n and the two clock edges
-proc pengm::comparator::evaluate {sizes targets avt corner} {
-    variable column
-    variable boltzmann
-    set options [corner_options $corner]
+proc pengm::comparator::noise_options {corner} {
     set values [dict get $pengm::corners::comparator $corner]
-    set vdd [dict get $values vdd]
-    set kelvin [expr {[dict get $values temp] + 273.15}]
+    return [list -corner [dict get $values process] -temp [dict get $values temp]]
+}
+
+proc pengm::comparator::corner_vdd {corner} {
+    return [dict get $pengm::corners::comparator $corner vdd]
+}
+
+# one preamplifier stage with its pair's gate at the given level: operating
+# points, gain, output capacitance, noise densities and headroom, each
+# figure named with the stage's number
+proc pengm::comparator::stage {sizes targets corner stage gate} {
+    variable column
+    set options [corner_options $corner]
+    set vdd [corner_vdd $corner]
     set margin [dict get $targets preamp margin]
     set preamp [dict get $sizes preamp]
-    set unit_current [dict get $sizes bench iref]
     set overlap_n [kit_capacitance nfet overlap]
     set overlap_p [kit_capacitance pfet overlap]
     set junction_n [kit_capacitance nfet junction]
     set junction_p [kit_capacitance pfet junction]
+
+    # operating points
+    set r [dict get $targets preamp stage$stage r]
+    set tail [dict get $preamp tail$stage]
+    set current [expr {[dict get $tail m] * [dict get $sizes bench iref]}]
+    set in [dict get $preamp in$stage]
+    set load [dict get $preamp load$stage]
+    set well [dict get $preamp well$stage]
+    set diode_current [expr {$current / (2 * (1 + $r))}]
+    set d [pengm::operate nfet -w [dict get $load w] -l [dict get $load l] -m [dict get $load m] \
+        -id $diode_current {*}$options]
+    set gds_cross 0.0
+    set cross_capacitance 0.0
+    if {$r > 0} {
+        set cross [dict get $preamp cross$stage]
+        set c [pengm::operate nfet -w [dict get $cross w] -l [dict get $cross l] -m [dict get $cross m] \
+            -id [expr {$r * $diode_current}] {*}$options]
+        set gds_cross [dict get $c gds]
+        set cross_capacitance [expr {[dict get $c cgg] + [width $cross] * ($overlap_n + $junction_n)}]
+    }
+    lassign [pair_source $in [expr {$current / 2}] $gate $well $vdd $options] source p
+    set t [pengm::operate pfet -w [dict get $tail w] -l [dict get $tail l] -m [dict get $tail m] \
+        -id $current {*}$options]
     set figures [dict create]
 
-    # stage operating points at the middle of the input range
-    set gate [dict get $column vcm]
-    set headroom {}
-    set noise_options [list -corner [dict get $values process] -temp [dict get $values temp]]
-    for {set stage 1} {$stage <= 2} {incr stage} {
-        set target [dict get $targets preamp stage$stage]
-        set r [dict get $target r]
-        set tail [dict get $preamp tail$stage]
-        set current [expr {[dict get $tail m] * $unit_current}]
-        set in [dict get $preamp in$stage]
-        set load [dict get $preamp load$stage]
-        set well [dict get $preamp well$stage]
-        set diode_current [expr {$current / (2 * (1 + $r))}]
-        set d [pengm::operate nfet -w [dict get $load w] -l [dict get $load l] -m [dict get $load m] \
-            -id $diode_current {*}$options]
-        set gds_cross 0.0
-        set cross_capacitance 0.0
-        if {$r > 0} {
-            set cross [dict get $preamp cross$stage]
-            set c [pengm::operate nfet -w [dict get $cross w] -l [dict get $cross l] -m [dict get $cross m] \
-                -id [expr {$r * $diode_current}] {*}$options]
-            set gds_cross [dict get $c gds]
-            set cross_capacitance [expr {[dict get $c cgg] + [width $cross] * ($overlap_n + $junction_n)}]
-        }
-        lassign [pair_source $in [expr {$current / 2}] $gate $well $vdd $options] source p
-        set t [pengm::operate pfet -w [dict get $tail w] -l [dict get $tail l] -m [dict get $tail m] \
-            -id $current {*}$options]
-
-        # headroom: the tail at the top of the input range, the pair at the
-        # middle, where the offset and noise rows are held. The first pair at
-        # the bottom of the range runs in triode on long loads, which only
-        # lowers its gain there, so that figure is reported and the benches
-        # hold the decision, kickback and offset_ss rows at 0.3 V
-        set top [expr {$stage == 1 ? [dict get $column high] : $gate}]
-        lassign [pair_source $in [expr {$current / 2}] $top $well $vdd $options] top_source
-        lassign [pair_source $in [expr {$current / 2}] $gate $well $vdd $options] middle_source middle_point
-        set tail_margin [headroom $vdd $top_source [dict get $t gm_id] $margin]
-        set pair_margin [headroom $middle_source [dict get $d vgs] [dict get $middle_point gm_id] $margin]
-        dict set figures headroom_tail$stage $tail_margin
-        dict set figures headroom_pair$stage $pair_margin
-        if {$stage == 1} {
-            lassign [pair_source $in [expr {$current / 2}] [dict get $column low] $well $vdd $options] low_source low_point
-            dict set figures headroom_pair1_low [headroom $low_source [dict get $d vgs] [dict get $low_point gm_id] $margin]
-            dict set figures vsd_pair1_low [expr {$low_source - [dict get $d vgs]}]
-            dict set figures vsd_tail1_top [expr {$vdd - $top_source}]
-        }
-
-        set gds [expr {[dict get $p gds] + [dict get $d gds] + $gds_cross}]
-        dict set figures gain$stage [stage_gain [dict get $p gm] [dict get $d gm] $r $gds]
-        dict set figures conductance$stage [expr {[dict get $d gm] * (1 - $r) + $gds}]
-        dict set figures r$stage $r
-        dict set figures gds$stage $gds
-        dict set figures gm_in$stage [dict get $p gm]
-        dict set figures gds_in$stage [dict get $p gds]
-        dict set figures gm_d$stage [dict get $d gm]
-        dict set figures gm_id_in$stage [dict get $p gm_id]
-        dict set figures cgg_in$stage [dict get $p cgg]
-        dict set figures current$stage $current
-
-        # own capacitance of the stage's output node, one side
-        dict set figures own$stage [expr {[dict get $d cgg] + [width $load] * $junction_n \
-            + [width $in] * ($overlap_p + $junction_p) + $cross_capacitance}]
-
-        # white and flicker noise of one side, per input device, referred to the pair's gate
-        set white 0.0
-        set flicker 0.0
-        foreach {device size gm_id id gm} [list \
-            pfet $in [dict get $p gm_id] [expr {$current / 2}] [dict get $p gm] \
-            nfet $load [dict get $d gm_id] $diode_current [dict get $d gm]] {
-            set density [pengm::noise $device -gm_id $gm_id -l [dict get $size l] {*}$noise_options]
-            set white [expr {$white + [dict get $density white] * $id}]
-            set flicker [expr {$flicker + [dict get $density flicker] * $id}]
-        }
-        set gm_in [dict get $p gm]
-        dict set figures white$stage [expr {2 * $white / ($gm_in * $gm_in)}]
-        dict set figures flicker$stage [expr {2 * $flicker / ($gm_in * $gm_in)}]
-
-        set gate [dict get $d vgs]
-        dict set figures level$stage $gate
+    # headroom: the tail at the top of the input range, the pair at the
+    # middle, where the offset and noise rows are held. The first pair at
+    # the bottom of the range runs in triode on long loads, which only
+    # lowers its gain there, so that figure is reported and the benches
+    # hold the decision, kickback and offset_ss rows at 0.3 V
+    set top [expr {$stage == 1 ? [dict get $column high] : $gate}]
+    lassign [pair_source $in [expr {$current / 2}] $top $well $vdd $options] top_source
+    dict set figures headroom_tail$stage [headroom $vdd $top_source [dict get $t gm_id] $margin]
+    dict set figures headroom_pair$stage [headroom $source [dict get $d vgs] [dict get $p gm_id] $margin]
+    if {$stage == 1} {
+        lassign [pair_source $in [expr {$current / 2}] [dict get $column low] $well $vdd $options] low_source low_point
+        dict set figures headroom_pair1_low [headroom $low_source [dict get $d vgs] [dict get $low_point gm_id] $margin]
+        dict set figures vsd_pair1_low [expr {$low_source - [dict get $d vgs]}]
+        dict set figures vsd_tail1_top [expr {$vdd - $top_source}]
     }
-    set gain1 [dict get $figures gain1]
-    set gain2 [dict get $figures gain2]
-    set gain [expr {$gain1 * $gain2}]
-    dict set figures gain $gain
 
-    # pre-latch at the plates' auto-zero level: each side is its pfet, gate
-    # on drain through the auto-zero switch, on an nfet diode
+    # gain
+    set gds [expr {[dict get $p gds] + [dict get $d gds] + $gds_cross}]
+    dict set figures gain$stage [stage_gain [dict get $p gm] [dict get $d gm] $r $gds]
+    dict set figures conductance$stage [expr {[dict get $d gm] * (1 - $r) + $gds}]
+    dict set figures r$stage $r
+    dict set figures gds$stage $gds
+    dict set figures gm_in$stage [dict get $p gm]
+    dict set figures gds_in$stage [dict get $p gds]
+    dict set figures gm_d$stage [dict get $d gm]
+    dict set figures gm_id_in$stage [dict get $p gm_id]
+    dict set figures cgg_in$stage [dict get $p cgg]
+    dict set figures current$stage $current
+
+    # own capacitance of the output node, one side
+    dict set figures own$stage [expr {[dict get $d cgg] + [width $load] * $junction_n \
+        + [width $in] * ($overlap_p + $junction_p) + $cross_capacitance}]
+
+    # white and flicker noise of one side, per input device, referred to the pair's gate
+    set white 0.0
+    set flicker 0.0
+    foreach {device size gm_id id gm} [list \
+        pfet $in [dict get $p gm_id] [expr {$current / 2}] [dict get $p gm] \
+        nfet $load [dict get $d gm_id] $diode_current [dict get $d gm]] {
+        set density [pengm::noise $device -gm_id $gm_id -l [dict get $size l] {*}[noise_options $corner]]
+        set white [expr {$white + [dict get $density white] * $id}]
+        set flicker [expr {$flicker + [dict get $density flicker] * $id}]
+    }
+    set gm_in [dict get $p gm]
+    dict set figures white$stage [expr {2 * $white / ($gm_in * $gm_in)}]
+    dict set figures flicker$stage [expr {2 * $flicker / ($gm_in * $gm_in)}]
+
+    # output level, the next stage's gate
+    dict set figures level$stage [dict get $d vgs]
+    return $figures
+}
+
+# the pre-latch at the plates' auto-zero level: each side is its pfet, gate
+# on drain through the auto-zero switch, on an nfet diode
+proc pengm::comparator::prelatch_points {sizes corner} {
+    set options [corner_options $corner]
     set prelatch [dict get $sizes prelatch]
-    set pl_current [expr {[dict get $prelatch tail m] * $unit_current}]
-    set pl_in [dict get $prelatch in]
-    set pl_load [dict get $prelatch load]
-    set load_point [pengm::operate nfet -w [dict get $pl_load w] -l [dict get $pl_load l] -m [dict get $pl_load m] \
-        -id [expr {$pl_current / 2}] {*}$options]
-    set in_point [pengm::operate pfet -w [dict get $pl_in w] -l [dict get $pl_in l] -m [dict get $pl_in m] \
-        -id [expr {$pl_current / 2}] {*}$options]
-    set tail_point [pengm::operate pfet -w [dict get $prelatch tail w] -l [dict get $prelatch tail l] \
-        -m [dict get $prelatch tail m] -id $pl_current {*}$options]
-    set plate_level [dict get $load_point vgs]
-    set pl_source [expr {$plate_level + [dict get $in_point vgs]}]
-    dict set figures plate_level $plate_level
-    dict set figures headroom_prelatch [headroom $vdd $pl_source [dict get $tail_point gm_id] $margin]
-    set pl_conductance [expr {[dict get $load_point gm] + [dict get $load_point gds] + [dict get $in_point gds]}]
-    set gain_pl [expr {[dict get $in_point gm] / $pl_conductance}]
-    dict set figures gain_pl $gain_pl
-    dict set figures current_pl $pl_current
+    set current [expr {[dict get $prelatch tail m] * [dict get $sizes bench iref]}]
+    set load [dict get $prelatch load]
+    set in [dict get $prelatch in]
+    set tail [dict get $prelatch tail]
+    return [dict create \
+        load [pengm::operate nfet -w [dict get $load w] -l [dict get $load l] -m [dict get $load m] \
+            -id [expr {$current / 2}] {*}$options] \
+        in [pengm::operate pfet -w [dict get $in w] -l [dict get $in l] -m [dict get $in m] \
+            -id [expr {$current / 2}] {*}$options] \
+        tail [pengm::operate pfet -w [dict get $tail w] -l [dict get $tail l] -m [dict get $tail m] \
+            -id $current {*}$options]]
+}
+
+# the pre-latch's level, headroom, gain, output node and pole
+proc pengm::comparator::prelatch {sizes targets corner points} {
+    set options [corner_options $corner]
+    set overlap_n [kit_capacitance nfet overlap]
+    set overlap_p [kit_capacitance pfet overlap]
+    set junction_n [kit_capacitance nfet junction]
+    set junction_p [kit_capacitance pfet junction]
+    set prelatch [dict get $sizes prelatch]
+    set in [dict get $prelatch in]
+    set load [dict get $prelatch load]
+    set load_point [dict get $points load]
+    set in_point [dict get $points in]
+
+    set level [dict get $load_point vgs]
+    set source [expr {$level + [dict get $in_point vgs]}]
+    set figures [dict create plate_level $level]
+    dict set figures headroom_prelatch [headroom [corner_vdd $corner] $source \
+        [dict get $points tail gm_id] [dict get $targets preamp margin]]
+    set conductance [expr {[dict get $load_point gm] + [dict get $load_point gds] + [dict get $in_point gds]}]
+    dict set figures gain_pl [expr {[dict get $in_point gm] / $conductance}]
+    dict set figures current_pl [expr {[dict get $prelatch tail m] * [dict get $sizes bench iref]}]
 
     # the latch input pair is off while clk is low, so its gate capacitance is
     # taken where the sweep starts, just above the floor
-    set latch [dict get $sizes latch]
-    set input [dict get $latch input]
+    set input [dict get $sizes latch input]
     set input_capacitance [expr {[width $input] * [pengm::at_vgs nfet cgg_w \
         -vgs [pengm::solver::first_vgs nfet [dict get $input l] [concat $options -w [dict get $input w]]] \
         -w [dict get $input w] -l [dict get $input l] {*}$options]}]
-    set pl_node [expr {$input_capacitance + [dict get $load_point cgg] + [width $pl_load] * $junction_n \
-        + [width $pl_in] * ($overlap_p + $junction_p) + [dict get $targets wiring pl]}]
+    set node [expr {$input_capacitance + [dict get $load_point cgg] + [width $load] * $junction_n \
+        + [width $in] * ($overlap_p + $junction_p) + [dict get $targets wiring pl]}]
     if {[dict exists $prelatch eq]} {
-        set pl_node [expr {$pl_node + [width [dict get $prelatch eq]] * ($overlap_n + $junction_n)}]
+        set node [expr {$node + [width [dict get $prelatch eq]] * ($overlap_n + $junction_n)}]
     }
-    set az [dict get $sizes autozero]
-    set pl_node [expr {$pl_node + [width $az] * ($overlap_n + $junction_n)}]
-    set tau_pl [expr {$pl_node / $pl_conductance}]
-    dict set figures pl_node $pl_node
-    dict set figures tau_pl $tau_pl
+    set node [expr {$node + [width [dict get $sizes autozero]] * ($overlap_n + $junction_n)}]
+    dict set figures pl_node $node
+    dict set figures tau_pl [expr {$node / $conductance}]
+    return $figures
+}
 
-    # plates: the coupling capacitor against the plate capacitor, the
-    # pre-latch's gates with their Miller part, the switches and the wiring
-    set passive [pengm::table::passive [file join $pengm::solver::folder [dict get $values process] passive.tsv] \
-        sky130A [dict get $values process]]
+# plates: the coupling capacitor against the plate capacitor, the
+# pre-latch's gates with their Miller part, the switches and the wiring;
+# latch_side, everything on the plates but the coupling capacitor, loads pre
+# through it and is not one of the corner's figures
+proc pengm::comparator::plates {sizes targets corner pair gain_pl} {
+    set values [dict get $pengm::corners::comparator $corner]
+    set process [dict get $values process]
+    set overlap_n [kit_capacitance nfet overlap]
+    set overlap_p [kit_capacitance pfet overlap]
+    set junction_n [kit_capacitance nfet junction]
+
+    set passive [pengm::table::passive [file join $pengm::solver::folder $process passive.tsv] sky130A $process]
     set row [lsearch -inline -index 0 -real [dict get $passive rows] [dict get $values temp]]
     lassign $row temp rs dw_r ca dw_c
     set capacitor [dict get $sizes coupling]
@@ -763,46 +786,63 @@ proc pengm::comparator::evaluate {sizes targets avt corner} {
         set capacitor [dict get $sizes plate]
         set plate_capacitor [expr {$ca * ([dict get $capacitor w] + $dw_c) * ([dict get $capacitor l] + $dw_c)}]
     }
-    set pl_gate [expr {[dict get $in_point cgg] + [width $pl_in] * $overlap_p * $gain_pl}]
-    set lat_parasitic [expr {[dict get $targets wiring lat] + [width $az] * ($overlap_n + $junction_n) + $plate_capacitor}]
-    set alpha [division $coupling $pl_gate $lat_parasitic]
-    set latch_side [expr {$pl_gate + $lat_parasitic}]
-    set plate_total [expr {$coupling + $latch_side}]
-    dict set figures coupling $coupling
-    dict set figures plate_capacitor $plate_capacitor
-    dict set figures alpha $alpha
-    dict set figures plate $plate_total
 
-    # pre-latch noise over its own pole, referred to its gates: white and
-    # flicker of the pair and the loads, both sides
+    set gate [expr {[dict get $pair cgg] + [width [dict get $sizes prelatch in]] * $overlap_p * $gain_pl}]
+    set parasitic [expr {[dict get $targets wiring lat] + [width [dict get $sizes autozero]] * ($overlap_n + $junction_n) \
+        + $plate_capacitor}]
+    set latch_side [expr {$gate + $parasitic}]
+    return [dict create coupling $coupling plate_capacitor $plate_capacitor \
+        alpha [division $coupling $gate $parasitic] plate [expr {$coupling + $latch_side}] latch_side $latch_side]
+}
+
+# the pre-latch's own noise over its pole, referred to its gates: white and
+# flicker of the pair and the loads, both sides
+proc pengm::comparator::prelatch_noise {sizes corner points tau} {
+    set current [expr {[dict get $sizes prelatch tail m] * [dict get $sizes bench iref]}]
     set white 0.0
     set flicker 0.0
-    foreach {device size point} [list pfet $pl_in $in_point nfet $pl_load $load_point] {
-        set density [pengm::noise $device -gm_id [dict get $point gm_id] -l [dict get $size l] {*}$noise_options]
-        set white [expr {$white + [dict get $density white] * $pl_current / 2}]
-        set flicker [expr {$flicker + [dict get $density flicker] * $pl_current / 2}]
+    foreach {device size point} [list pfet [dict get $sizes prelatch in] [dict get $points in] \
+            nfet [dict get $sizes prelatch load] [dict get $points load]] {
+        set density [pengm::noise $device -gm_id [dict get $point gm_id] -l [dict get $size l] {*}[noise_options $corner]]
+        set white [expr {$white + [dict get $density white] * $current / 2}]
+        set flicker [expr {$flicker + [dict get $density flicker] * $current / 2}]
     }
-    set gm_pl [dict get $in_point gm]
-    set pl_white [expr {2 * $white / ($gm_pl * $gm_pl)}]
-    set pl_flicker [expr {2 * $flicker / ($gm_pl * $gm_pl)}]
-    dict set figures prelatch_noise [expr {sqrt($pl_white / (4 * $tau_pl) \
-        + $pl_flicker * log(1 / (2 * acos(-1) * $tau_pl * 1e4)))}]
+    set gm [dict get $points in gm]
+    set white [expr {2 * $white / ($gm * $gm)}]
+    set flicker [expr {2 * $flicker / ($gm * $gm)}]
+    return [dict create prelatch_noise [expr {sqrt($white / (4 * $tau) \
+        + $flicker * log(1 / (2 * acos(-1) * $tau * 1e4)))}]]
+}
 
-    # node capacitances and poles
-    set in2 [dict get $preamp in2]
+proc pengm::comparator::neutral_capacitance {preamp} {
+    if {![dict exists $preamp neutral1]} {
+        return 0.0
+    }
+    return [expr {2 * [width [dict get $preamp neutral1]] * [kit_capacitance nfet overlap]}]
+}
+
+# the first stage's output node (mid) and the second's (pre) with their
+# poles, and the part of stage 2's output that eq leaves across it
+proc pengm::comparator::poles {sizes targets corner figures latch_side} {
+    set options [corner_options $corner]
+    set vdd [corner_vdd $corner]
+    set preamp [dict get $sizes preamp]
+    set overlap_n [kit_capacitance nfet overlap]
+    set overlap_p [kit_capacitance pfet overlap]
+    set junction_n [kit_capacitance nfet junction]
+
+    # mid
     set mid [expr {[dict get $figures own1] + [dict get $figures cgg_in2] \
-        + [width $in2] * $overlap_p * $gain2 + [dict get $targets wiring mid]}]
+        + [width [dict get $preamp in2]] * $overlap_p * [dict get $figures gain2] + [dict get $targets wiring mid]}]
     if {[dict exists $preamp cap1]} {
         set cap [dict get $preamp cap1]
         set mid [expr {$mid + [width $cap] * [pengm::at_vgs nfet cgg_w -vgs [dict get $figures level1] \
             -w [dict get $cap w] -l [dict get $cap l] {*}$options]}]
     }
-    set neutral 0.0
-    if {[dict exists $preamp neutral1]} {
-        set neutral [expr {2 * [width [dict get $preamp neutral1]] * $overlap_n}]
-        set mid [expr {$mid + $neutral}]
-    }
-    set pre [expr {[dict get $figures own2] + $coupling * $latch_side / $plate_total \
+    set mid [expr {$mid + [neutral_capacitance $preamp]}]
+
+    # pre, loaded by the plates through the coupling capacitor
+    set pre [expr {[dict get $figures own2] + [dict get $figures coupling] * $latch_side / [dict get $figures plate] \
         + [dict get $targets wiring pre]}]
     if {[dict exists $preamp eq2]} {
         set pre [expr {$pre + [width [dict get $preamp eq2]] * ($overlap_n + $junction_n)}]
@@ -810,6 +850,7 @@ proc pengm::comparator::evaluate {sizes targets avt corner} {
             set pre [expr {$pre + 2 * [width [dict get $preamp dummy2]] * ($overlap_n + $junction_n)}]
         }
     }
+
     # eq leaves the fraction hold of stage 2's free output across its outputs,
     # by the switch's triode conductance beside the diodes
     set hold 0.0
@@ -823,158 +864,246 @@ proc pengm::comparator::evaluate {sizes targets avt corner} {
         set switch [expr {2 * $saturated / $overdrive}]
         set hold [expr {[dict get $figures conductance2] / ([dict get $figures conductance2] + 2 * $switch)}]
     }
-    dict set figures hold $hold
-    set tau1 [pole $mid [dict get $figures gm_d1] [dict get $figures r1] [dict get $figures gds1]]
-    set tau2 [pole $pre [dict get $figures gm_d2] [dict get $figures r2] [dict get $figures gds2]]
-    dict set figures mid $mid
-    dict set figures pre $pre
-    dict set figures tau1 $tau1
-    dict set figures tau2 $tau2
 
-    # offsets before auto-zero and the stage-2 range
+    return [dict create hold $hold mid $mid pre $pre \
+        tau1 [pole $mid [dict get $figures gm_d1] [dict get $figures r1] [dict get $figures gds1]] \
+        tau2 [pole $pre [dict get $figures gm_d2] [dict get $figures r2] [dict get $figures gds2]]]
+}
+
+# offsets before auto-zero, the stage-2 range, and stage 2's poles at the
+# stored offset
+proc pengm::comparator::stored_offset {sizes targets avt corner figures} {
+    set preamp [dict get $sizes preamp]
+    set r2 [dict get $targets preamp stage2 r]
+    set gain1 [dict get $figures gain1]
     set s_in1 [sigma [dict get $avt pfet] [dict get $preamp in1]]
     set s_load1 [sigma [dict get $avt nfet] [dict get $preamp load1]]
-    set s_in2 [sigma [dict get $avt pfet] $in2]
+    set s_in2 [sigma [dict get $avt pfet] [dict get $preamp in2]]
     set s_load2 [sigma [dict get $avt nfet] [dict get $preamp load2]]
     set ratio1 [expr {[dict get $figures gm_d1] / [dict get $figures gm_in1]}]
     set ratio2 [expr {[dict get $figures gm_d2] / [dict get $figures gm_in2]}]
     set vos1 [expr {hypot($s_in1, $ratio1 * $s_load1)}]
     set vos2 [expr {hypot($s_in2, $ratio2 * $s_load2)}]
     set stored [expr {3 * hypot($gain1 * $vos1, $vos2)}]
-    set collapse [collapse [dict get $figures gm_id_in2] [dict get $targets preamp stage2 r]]
-    dict set figures stored_mv [expr {1e3 * $stored}]
-    if {[dict get $targets preamp stage2 r] > 0} {
-        dict set figures range_mv [expr {1e3 * $collapse / 2}]
+    set collapse [collapse [dict get $figures gm_id_in2] $r2]
+    set result [dict create stored_mv [expr {1e3 * $stored}]]
+    if {$r2 > 0} {
+        dict set result range_mv [expr {1e3 * $collapse / 2}]
     } else {
-        dict set figures range_mv [expr {1e3 * $collapse}]
+        dict set result range_mv [expr {1e3 * $collapse}]
     }
-    dict set figures preamp_offset_mv [expr {3e3 * hypot($vos1, $vos2 / $gain1)}]
+    dict set result preamp_offset_mv [expr {3e3 * hypot($vos1, $vos2 / $gain1)}]
 
-    # stage 2 at the stored offset: with diode loads each side settles with
-    # its own diode at its own current, weighted by its gain; cross-coupled
-    # loads slow down toward collapse as a whole
-    if {[dict get $targets preamp stage2 r] > 0} {
-        set slow [slowdown $stored $collapse]
-        dict set figures sides [list $tau2 [expr {$tau2 * $slow}] 1.0]
-    } else {
-        set steer [expr {tanh($stored * [dict get $figures gm_id_in2] / 2)}]
-        set load2 [dict get $preamp load2]
-        set sides {}
-        foreach sign {1 -1} {
-            set current [expr {[dict get $figures current2] / 2 * (1 + $sign * $steer)}]
-            set side [pengm::operate nfet -w [dict get $load2 w] -l [dict get $load2 l] -m [dict get $load2 m] \
-                -id $current {*}$options]
-            set conductance [expr {[dict get $side gm] + [dict get $side gds] + [dict get $figures gds_in2]}]
-            lappend sides [expr {$pre / $conductance}] [expr {1 / $conductance}]
-        }
-        dict set figures sides $sides
+    # with diode loads each side settles with its own diode at its own
+    # current, weighted by its gain; cross-coupled loads slow down toward
+    # collapse as a whole
+    set tau2 [dict get $figures tau2]
+    if {$r2 > 0} {
+        dict set result sides [list $tau2 [expr {$tau2 * [slowdown $stored $collapse]}] 1.0]
+        return $result
     }
+    set steer [expr {tanh($stored * [dict get $figures gm_id_in2] / 2)}]
+    set load2 [dict get $preamp load2]
+    set sides {}
+    foreach sign {1 -1} {
+        set current [expr {[dict get $figures current2] / 2 * (1 + $sign * $steer)}]
+        set side [pengm::operate nfet -w [dict get $load2 w] -l [dict get $load2 l] -m [dict get $load2 m] \
+            -id $current {*}[corner_options $corner]]
+        set conductance [expr {[dict get $side gm] + [dict get $side gds] + [dict get $figures gds_in2]}]
+        lappend sides [expr {[dict get $figures pre] / $conductance}] [expr {1 / $conductance}]
+    }
+    dict set result sides $sides
+    return $result
+}
 
-    # noise: white over the two poles' bandwidth, flicker from 10 kHz,
-    # both counted twice, and the plates' kT/C
+# input-referred noise: white over the two poles' bandwidth, flicker from
+# 10 kHz, both counted twice, the plates' kT/C, and the pre-latch's own
+# noise through A alpha
+proc pengm::comparator::noise {corner figures} {
+    set kelvin [expr {[dict get $pengm::corners::comparator $corner temp] + 273.15}]
+    set referred [expr {[dict get $figures gain] * [dict get $figures alpha]}]
     set noise [input_noise [dict get $figures white1] [dict get $figures flicker1] \
-        [dict get $figures white2] [dict get $figures flicker2] $gain1 $tau1 $tau2 \
-        $kelvin $plate_total [expr {$gain * $alpha}]]
-    set prelatch_uv [expr {1e6 * [dict get $figures prelatch_noise] / ($gain * $alpha)}]
+        [dict get $figures white2] [dict get $figures flicker2] [dict get $figures gain1] \
+        [dict get $figures tau1] [dict get $figures tau2] $kelvin [dict get $figures plate] $referred]
+    set prelatch_uv [expr {1e6 * [dict get $figures prelatch_noise] / $referred}]
     dict set noise prelatch_uv $prelatch_uv
     dict set noise noise_uv [expr {hypot([dict get $noise noise_uv], $prelatch_uv)}]
-    set figures [dict merge $figures $noise]
+    return $noise
+}
 
-    # linear kickback onto a still input: the common source and the first
-    # stage's output move through the pair's gate capacitances during the edge
-    set in1 [dict get $preamp in1]
+# linear kickback onto a still input: the common source and the first
+# stage's output move through the pair's gate capacitances during the edge
+proc pengm::comparator::kickback {sizes figures} {
+    variable column
+    set preamp [dict get $sizes preamp]
     set step [dict get $column ramp]
+    set miller [expr {[width [dict get $preamp in1]] * [kit_capacitance pfet overlap] - [neutral_capacitance $preamp]}]
     set kick [expr {abs([dict get $column source] / [dict get $column edge] \
-        * ([dict get $figures cgg_in1] * $step / 2 + ([width $in1] * $overlap_p - $neutral) * $gain1 * $step / 2))}]
-    dict set figures kickback_mv [expr {1e3 * $kick}]
+        * ([dict get $figures cgg_in1] * $step / 2 + $miller * [dict get $figures gain1] * $step / 2))}]
+    return [dict create kickback_mv [expr {1e3 * $kick}]]
+}
 
-    # latch: the drains discharge from vdd until the reset nfets let go of the
-    # outputs, the pair's gain over that time, then the output stage regenerates
-    set precharge [dict get $latch precharge]
+# the latch's precharged drains and the reset nfets' threshold, down to
+# which they discharge before the output stage is let go
+proc pengm::comparator::latch_drain {sizes targets corner} {
+    set options [corner_options $corner]
+    set latch [dict get $sizes latch]
     set reset [dict get $latch reset]
-    set vth [pengm::at_vgs nfet vth -vgs [expr {$vdd / 2}] -w [dict get $reset w] -l [dict get $reset l] {*}$options]
-    set reset_gate [expr {[width $reset] * [pengm::at_vgs nfet cgg_w -vgs $vdd -w [dict get $reset w] -l [dict get $reset l] {*}$options]}]
-    set drain [expr {[width $input] * ($overlap_n + $junction_n) + [width $precharge] * ($overlap_p + $junction_p) \
+    set vth [pengm::at_vgs nfet vth -vgs [expr {[corner_vdd $corner] / 2}] \
+        -w [dict get $reset w] -l [dict get $reset l] {*}$options]
+    set reset_gate [expr {[width $reset] * [pengm::at_vgs nfet cgg_w -vgs [corner_vdd $corner] \
+        -w [dict get $reset w] -l [dict get $reset l] {*}$options]}]
+    set drain [expr {[width [dict get $latch input]] * ([kit_capacitance nfet overlap] + [kit_capacitance nfet junction]) \
+        + [width [dict get $latch precharge]] * ([kit_capacitance pfet overlap] + [kit_capacitance pfet junction]) \
         + $reset_gate + [dict get $targets wiring latch]}]
-    dict set figures drain $drain
-    dict set figures vth_latch $vth
-    if {[dict exists $latch tail]} {
-        set tail [dict get $latch tail]
-        set tail_current [expr {[width $tail] * [pengm::at_vgs nfet id_w -vgs $vdd -w [dict get $tail w] -l [dict get $tail l] {*}$options]}]
-        set pair_current [expr {2 * [width $input] * [pengm::at_vgs nfet id_w \
-            -vgs $plate_level -w [dict get $input w] -l [dict get $input l] {*}$options]}]
-        set latch_current [expr {min($tail_current, $pair_current)}]
-        set integration [expr {$drain * ($vdd - $vth) / ($latch_current / 2)}]
-        set li [pengm::operate nfet -w [dict get $input w] -l [dict get $input l] -m [dict get $input m] \
-            -id [expr {$latch_current / 2}] {*}$options]
-        set g_int [expr {[dict get $li gm] * $integration / $drain}]
+    return [dict create drain $drain vth_latch $vth]
+}
 
-        set outn [dict get $latch outputn]
-        set outp [dict get $latch outputp]
-        set logic_n [dict get $sizes logic n]
-        set logic_p [dict get $sizes logic p]
-        set half [expr {$vdd / 2}]
-        set gm_l 0.0
-        set gates 0.0
-        foreach {device size} [list nfet $outn pfet $outp] {
-            set l [dict get $size l]
-            set gm_l [expr {$gm_l + [width $size] * [pengm::at_vgs $device gm_id -vgs $half -w [dict get $size w] -l $l {*}$options] \
-                * [pengm::at_vgs $device id_w -vgs $half -w [dict get $size w] -l $l {*}$options]}]
-            set gates [expr {$gates + [width $size] * [pengm::at_vgs $device cgg_w -vgs $half -w [dict get $size w] -l $l {*}$options]}]
-        }
-        set logic_gate [expr {[width $logic_n] * [pengm::at_vgs nfet cgg_w -vgs $half -w [dict get $logic_n w] -l [dict get $logic_n l] {*}$options] \
-            + [width $logic_p] * [pengm::at_vgs pfet cgg_w -vgs $half -w [dict get $logic_p w] -l [dict get $logic_p l] {*}$options]}]
-        set output [expr {$gates + $logic_gate + [width $outn] * ($overlap_n + $junction_n) \
-            + [width $outp] * ($overlap_p + $junction_p) + [width $reset] * ($overlap_n + $junction_n) \
-            + [dict get $targets wiring out]}]
-        set tau_l [expr {$output / $gm_l}]
+# latch: the drains discharge from vdd until the reset nfets let go of the
+# outputs, the pair's gain over that time, then the output stage
+# regenerates and the set-reset latch and inverter drive out
+proc pengm::comparator::latch {sizes targets avt corner figures} {
+    set options [corner_options $corner]
+    set vdd [corner_vdd $corner]
+    set overlap_n [kit_capacitance nfet overlap]
+    set overlap_p [kit_capacitance pfet overlap]
+    set junction_n [kit_capacitance nfet junction]
+    set junction_p [kit_capacitance pfet junction]
+    set latch [dict get $sizes latch]
+    set input [dict get $latch input]
+    set drain [dict get $figures drain]
 
-        # set-reset latch of two nor gates and the output inverter into the load
-        set on_n [expr {[width $logic_n] * [pengm::at_vgs nfet id_w -vgs $vdd -w [dict get $logic_n w] -l [dict get $logic_n l] {*}$options]}]
-        set on_p [expr {[width $logic_p] * [pengm::at_vgs pfet id_w -vgs $vdd -w [dict get $logic_p w] -l [dict get $logic_p l] {*}$options]}]
-        set node [expr {2 * $logic_gate + [width $logic_n] * 2 * ($overlap_n + $junction_n) \
-            + [width $logic_p] * ($overlap_p + $junction_p) + [dict get $targets wiring out]}]
-        set out_node [expr {[dict get $column load] + [width $logic_n] * ($overlap_n + $junction_n) \
-            + [width $logic_p] * ($overlap_p + $junction_p)}]
-        set buffer [expr {$node * $half / $on_n + $node * $half / ($on_p / 2) \
-            + $out_node * $half / min($on_n, $on_p)}]
+    # integration
+    set tail [dict get $latch tail]
+    set tail_current [expr {[width $tail] * [pengm::at_vgs nfet id_w -vgs $vdd -w [dict get $tail w] -l [dict get $tail l] {*}$options]}]
+    set pair_current [expr {2 * [width $input] * [pengm::at_vgs nfet id_w \
+        -vgs [dict get $figures plate_level] -w [dict get $input w] -l [dict get $input l] {*}$options]}]
+    set latch_current [expr {min($tail_current, $pair_current)}]
+    set integration [expr {$drain * ($vdd - [dict get $figures vth_latch]) / ($latch_current / 2)}]
+    set point [pengm::operate nfet -w [dict get $input w] -l [dict get $input l] -m [dict get $input m] \
+        -id [expr {$latch_current / 2}] {*}$options]
+    set g_int [expr {[dict get $point gm] * $integration / $drain}]
 
-        dict set figures latch_current $latch_current
-        dict set figures integration $integration
-        dict set figures g_int $g_int
-        dict set figures latch_output $output
-        dict set figures tau_latch $tau_l
-        dict set figures buffer $buffer
-        dict set figures sigma_latch_input [sigma [dict get $avt nfet] $input]
-        dict set figures sigma_prelatch [sigma [dict get $avt pfet] $pl_in]
-        dict set figures sigma_latch_output [expr {hypot([sigma [dict get $avt nfet] $outn], [sigma [dict get $avt pfet] $outp])}]
-
-        # switched charge per decision: both drains, one output, the clock
-        # inverter and the logic, which toggles every step in the supply bench
-        set switched [expr {2 * $drain + $output + 2 * $logic_gate + 2 * $node + $out_node}]
-        dict set figures switched $switched
-        dict set figures supply_ua [expr {1e6 * ([dict get $figures current1] + [dict get $figures current2] \
-            + $pl_current + $switched * $vdd / [dict get $column step])}]
-
-        # charge injection: threshold mismatch of the auto-zero switches onto
-        # the plates, and of the eq switch's halves onto the preamplifier outputs
-        set az_gate [expr {[width $az] * [pengm::at_vgs nfet cgg_w -vgs $vdd -w [dict get $az w] -l [dict get $az l] {*}$options]}]
-        set az_sigma [sigma [dict get $avt nfet] $az]
-        dict set figures injection_az [expr {$az_gate * $az_sigma / (2 * $plate_total)}]
-        set eq_error 0.0
-        if {[dict exists $preamp eq2]} {
-            set eq [dict get $preamp eq2]
-            set eq_gate [expr {[width $eq] * [pengm::at_vgs nfet cgg_w -vgs $vdd -w [dict get $eq w] -l [dict get $eq l] {*}$options]}]
-            set eq_error [expr {$eq_gate * [sigma [dict get $avt nfet] $eq] / (2 * $pre)}]
-        }
-        dict set figures injection_eq $eq_error
-
-        # droop: subthreshold leakage of one auto-zero switch over the conversion
-        set leak [expr {[width $az] * [pengm::leakage nfet -w [dict get $az w] -l [dict get $az l] {*}$options]}]
-        set conversion [expr {[dict get $column steps] * [dict get $column step]}]
-        dict set figures leakage $leak
-        dict set figures droop_plate [expr {2 * $leak * $conversion / $plate_total}]
+    # output stage
+    set outn [dict get $latch outputn]
+    set outp [dict get $latch outputp]
+    set logic_n [dict get $sizes logic n]
+    set logic_p [dict get $sizes logic p]
+    set half [expr {$vdd / 2}]
+    set gm_l 0.0
+    set gates 0.0
+    foreach {device size} [list nfet $outn pfet $outp] {
+        set l [dict get $size l]
+        set gm_l [expr {$gm_l + [width $size] * [pengm::at_vgs $device gm_id -vgs $half -w [dict get $size w] -l $l {*}$options] \
+            * [pengm::at_vgs $device id_w -vgs $half -w [dict get $size w] -l $l {*}$options]}]
+        set gates [expr {$gates + [width $size] * [pengm::at_vgs $device cgg_w -vgs $half -w [dict get $size w] -l $l {*}$options]}]
     }
+    set logic_gate [expr {[width $logic_n] * [pengm::at_vgs nfet cgg_w -vgs $half -w [dict get $logic_n w] -l [dict get $logic_n l] {*}$options] \
+        + [width $logic_p] * [pengm::at_vgs pfet cgg_w -vgs $half -w [dict get $logic_p w] -l [dict get $logic_p l] {*}$options]}]
+    set output [expr {$gates + $logic_gate + [width $outn] * ($overlap_n + $junction_n) \
+        + [width $outp] * ($overlap_p + $junction_p) + [width [dict get $latch reset]] * ($overlap_n + $junction_n) \
+        + [dict get $targets wiring out]}]
+
+    # set-reset latch of two nor gates and the output inverter into the load
+    set on_n [expr {[width $logic_n] * [pengm::at_vgs nfet id_w -vgs $vdd -w [dict get $logic_n w] -l [dict get $logic_n l] {*}$options]}]
+    set on_p [expr {[width $logic_p] * [pengm::at_vgs pfet id_w -vgs $vdd -w [dict get $logic_p w] -l [dict get $logic_p l] {*}$options]}]
+    set node [expr {2 * $logic_gate + [width $logic_n] * 2 * ($overlap_n + $junction_n) \
+        + [width $logic_p] * ($overlap_p + $junction_p) + [dict get $targets wiring out]}]
+    set out_node [expr {[dict get $pengm::comparator::column load] + [width $logic_n] * ($overlap_n + $junction_n) \
+        + [width $logic_p] * ($overlap_p + $junction_p)}]
+
+    set result [dict create latch_current $latch_current integration $integration g_int $g_int \
+        latch_output $output tau_latch [expr {$output / $gm_l}] buffer [buffer $node $out_node $half $on_n $on_p]]
+
+    # mismatch of the latch side's pairs
+    dict set result sigma_latch_input [sigma [dict get $avt nfet] $input]
+    dict set result sigma_prelatch [sigma [dict get $avt pfet] [dict get $sizes prelatch in]]
+    dict set result sigma_latch_output [expr {hypot([sigma [dict get $avt nfet] $outn], [sigma [dict get $avt pfet] $outp])}]
+
+    # switched charge per decision: both drains, one output, the clock
+    # inverter and the logic, which toggles every step in the supply bench
+    dict set result switched [expr {2 * $drain + $output + 2 * $logic_gate + 2 * $node + $out_node}]
+    return $result
+}
+
+# time from the latch's decision to out at vdd/2: the first nor gate's node
+# falls on its nfet, the second's rises on two pfets in series, and the
+# inverter drives the load. A decision goes either way, so the inverter is
+# timed on its weaker device
+proc pengm::comparator::buffer {node load swing on_n on_p} {
+    return [expr {$node * $swing / $on_n + $node * $swing / ($on_p / 2) \
+        + $load * $swing / min($on_n, $on_p)}]
+}
+
+proc pengm::comparator::supply {corner figures} {
+    variable column
+    return [dict create supply_ua [expr {1e6 * ([dict get $figures current1] + [dict get $figures current2] \
+        + [dict get $figures current_pl] + [dict get $figures switched] * [corner_vdd $corner] / [dict get $column step])}]]
+}
+
+# charge injection: threshold mismatch of the auto-zero switches onto the
+# plates, and of the eq switch's halves onto the preamplifier outputs
+proc pengm::comparator::injection {sizes avt corner figures} {
+    set options [corner_options $corner]
+    set vdd [corner_vdd $corner]
+    set az [dict get $sizes autozero]
+    set az_gate [expr {[width $az] * [pengm::at_vgs nfet cgg_w -vgs $vdd -w [dict get $az w] -l [dict get $az l] {*}$options]}]
+    set result [dict create injection_az [expr {$az_gate * [sigma [dict get $avt nfet] $az] / (2 * [dict get $figures plate])}]]
+    set eq_error 0.0
+    if {[dict exists $sizes preamp eq2]} {
+        set eq [dict get $sizes preamp eq2]
+        set eq_gate [expr {[width $eq] * [pengm::at_vgs nfet cgg_w -vgs $vdd -w [dict get $eq w] -l [dict get $eq l] {*}$options]}]
+        set eq_error [expr {$eq_gate * [sigma [dict get $avt nfet] $eq] / (2 * [dict get $figures pre])}]
+    }
+    dict set result injection_eq $eq_error
+    return $result
+}
+
+# droop: subthreshold leakage of one auto-zero switch over the conversion
+proc pengm::comparator::droop {sizes corner figures} {
+    variable column
+    set az [dict get $sizes autozero]
+    set leak [expr {[width $az] * [pengm::leakage nfet -w [dict get $az w] -l [dict get $az l] {*}[corner_options $corner]]}]
+    set conversion [expr {[dict get $column steps] * [dict get $column step]}]
+    return [dict create leakage $leak droop_plate [expr {2 * $leak * $conversion / [dict get $figures plate]}]]
+}
+
+# every figure of one corner, row by row of the equation set
+proc pengm::comparator::evaluate {sizes targets avt corner} {
+    variable column
+
+    # preamplifier stages, each at the level of the one before
+    set figures [dict create]
+    set gate [dict get $column vcm]
+    for {set stage 1} {$stage <= 2} {incr stage} {
+        set figures [dict merge $figures [stage $sizes $targets $corner $stage $gate]]
+        set gate [dict get $figures level$stage]
+    }
+    dict set figures gain [expr {[dict get $figures gain1] * [dict get $figures gain2]}]
+
+    # pre-latch and plates
+    set points [prelatch_points $sizes $corner]
+    set figures [dict merge $figures [prelatch $sizes $targets $corner $points]]
+    set plates [plates $sizes $targets $corner [dict get $points in] [dict get $figures gain_pl]]
+    set figures [dict merge $figures [dict remove $plates latch_side]]
+    set figures [dict merge $figures [prelatch_noise $sizes $corner $points [dict get $figures tau_pl]]]
+
+    # preamplifier
+    set figures [dict merge $figures [poles $sizes $targets $corner $figures [dict get $plates latch_side]]]
+    set figures [dict merge $figures [stored_offset $sizes $targets $avt $corner $figures]]
+    set figures [dict merge $figures [noise $corner $figures]]
+    set figures [dict merge $figures [kickback $sizes $figures]]
+
+    # the solver sizes the latch's tail from these two figures at tt, so its
+    # first pass has no tail yet and stops here
+    set figures [dict merge $figures [latch_drain $sizes $targets $corner]]
+    if {![dict exists $sizes latch tail]} {
+        return $figures
+    }
+    set figures [dict merge $figures [latch $sizes $targets $avt $corner $figures]]
+    set figures [dict merge $figures [supply $corner $figures]]
+    set figures [dict merge $figures [injection $sizes $avt $corner $figures]]
+    set figures [dict merge $figures [droop $sizes $corner $figures]]
     return $figures
 }
 

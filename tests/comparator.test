@@ -95,6 +95,16 @@ test comparator-regeneration-1 {1 ns of integration, then 0.2 ns ln(1.65 / (3 mV
     format %.4f [expr {1e9 * [pengm::comparator::regeneration 1e-9 0.2e-9 1.65 3e-3 10]}]
 } -result 1.8015
 
+# 2 fF on each nor gate's node and 20 fF of load at a swing of 1.65 V: with
+# 100 uA in the nfet and 50 uA in the pfet, 2 fF 1.65 / 100 uA + 2 fF 1.65 /
+# 25 uA + 20 fF 1.65 / 50 uA = 0.033 + 0.132 + 0.660 = 0.825 ns; swapped,
+# 0.066 + 0.066 + 0.660 = 0.792 ns
+test comparator-buffer-1 {the inverter drives the load on its weaker device, for unequal on-currents in both orders} -body {
+    list [format %.4f [expr {1e9 * [pengm::comparator::buffer 2e-15 20e-15 1.65 100e-6 50e-6]}]] \
+        [format %.4f [expr {1e9 * [pengm::comparator::buffer 2e-15 20e-15 1.65 50e-6 100e-6]}]] \
+        [catch {pengm::comparator::buffer 2e-15 20e-15 1.65 50uA 100e-6}]
+} -result {0.8250 0.7920 1}
+
 # white 1e-16 V2/Hz over 1 / (4 (2 + 10) ns) = 20.83 MHz and 4e-16 / 2.5^2 over
 # 25 MHz, no flicker: thermal 2.0833e-9 + 1.6e-9 = 3.6833e-9 V2, doubled
 # 85.83 uV; kT/C of 250 fF at 398.15 K: sqrt(2 k T / C) = 209.71 uV, over 7.2
@@ -199,6 +209,24 @@ test comparator-predictions-2 {each offset term is held against its own allotmen
         dict get $predictions offset_${term}_mv limit
     }
 } -result {1.2 1.2 0.5 0.5 0.3 0.4 3.0}
+
+test comparator-predictions-3 {the least headroom of each tail and the greatest pre-latch noise, in both orders} -body {
+    set result {rows {}}
+    foreach {name unit sense limit} $pengm::comparator::predictions {
+        dict set result rows $name {tt 1 ss_cold 1}
+    }
+    set picked {}
+    foreach {headroom noise} {{tt 99.8 ss_cold 470.7} {tt 50.3 ss_cold 46.6} {tt 470.7 ss_cold 99.8} {tt 46.6 ss_cold 50.3}} {
+        dict set result rows headroom_tail1_mv $headroom
+        dict set result rows headroom_tail2_mv $headroom
+        dict set result rows prelatch_uv $noise
+        set predictions [pengm::comparator::prediction_dict $result $limits]
+        foreach name {headroom_tail1_mv headroom_tail2_mv prelatch_uv} {
+            lappend picked "[dict get $predictions $name worst] [dict get $predictions $name value]"
+        }
+    }
+    set picked
+} -result {{tt 99.8} {tt 99.8} {tt 50.3} {ss_cold 99.8} {ss_cold 99.8} {ss_cold 50.3}}
 
 # the latch's input stage at tt: each side discharges its drain from vdd to
 # the reset nfets' threshold on half the stage's current, and its gain is
