@@ -2,11 +2,13 @@ namespace eval pengm::design {
     # every stage of the preamplifier has a tail, a pair and diode loads; a
     # cross-coupled load, an equalising switch, dummies on it, an nfet
     # capacitor on the pair's common source, nfet capacitors from the outputs
-    # to vss and neutralising nfet capacitors from each input to the far
-    # output are optional, and the pair's n-well is tied to its common source
-    # unless wellK says vdd
+    # to vss, neutralising capacitors from each input to the near output
+    # (nfets, or pfets in the vdd well where neutraltypeK says pfet) and
+    # bleed current sources beside the diode loads, with their reference
+    # diode and its pfet from vbp, are optional, and the pair's n-well is
+    # tied to its common source unless wellK says vdd
     variable stage_devices {tail in load}
-    variable stage_options {cross eq dummy tailcap cap neutral}
+    variable stage_options {cross eq dummy tailcap cap neutral bleed bleedref bleedsrc}
 }
 
 # read a design file: a Tcl dict with comment lines, never evaluated
@@ -163,6 +165,18 @@ proc pengm::design::sizes {path block} {
         if {[dict exists $sizes preamp dummy$stage] && ![dict exists $sizes preamp eq$stage]} {
             fail $source [list preamp dummy$stage] "dummy switches need eq$stage, the switch they sit beside"
         }
+        set bleed [lmap name {bleed bleedref bleedsrc} {dict exists $sizes preamp $name$stage}]
+        if {"1" in $bleed && "0" in $bleed} {
+            fail $source [list preamp bleed$stage] "bleed$stage, bleedref$stage and bleedsrc$stage come together"
+        }
+        dict set sizes preamp neutraltype$stage nfet
+        if {[has $source [list preamp neutraltype$stage]]} {
+            set type [value $source [list preamp neutraltype$stage]]
+            if {$type ni {nfet pfet}} {
+                fail $source [list preamp neutraltype$stage] "'$type' is not nfet or pfet"
+            }
+            dict set sizes preamp neutraltype$stage $type
+        }
 
         # a ratio above 0.5 lets mismatch push a load into hysteresis
         if {[dict exists $sizes preamp cross$stage]} {
@@ -176,7 +190,7 @@ proc pengm::design::sizes {path block} {
         }
     }
     foreach key [dict keys [value $source preamp]] {
-        if {$key ne "stages" && ![regexp {^(tail|in|load|cross|eq|dummy|tailcap|cap|neutral|well)([1-9])$} $key -> name stage]} {
+        if {$key ne "stages" && ![regexp {^(tail|in|load|cross|eq|dummy|tailcap|cap|neutral|neutraltype|bleed|bleedref|bleedsrc|well)([1-9])$} $key -> name stage]} {
             fail $source [list preamp $key] "not a device of the preamplifier"
         }
         if {$key ne "stages" && $stage > $stages} {

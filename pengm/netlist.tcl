@@ -85,10 +85,28 @@ proc pengm::netlist::preamp {sizes {generator ""} {variant ""}} {
         }
 
         # each input's own drain is the far output, so a capacitor from the
-        # input to the near output cancels the pair's drain overlap
+        # input to the near output cancels the pair's drain overlap. A pfet
+        # in the vdd well stays off over the whole input range, where an nfet
+        # turns on at the top of it once the output sits low
         if {[dict exists $devices neutral$stage]} {
-            lappend lines [device neutral${stage}p $outp $inp $outp vss $nfet [dict get $devices neutral$stage]]
-            lappend lines [device neutral${stage}n $outn $inn $outn vss $nfet [dict get $devices neutral$stage]]
+            set size [dict get $devices neutral$stage]
+            if {[dict exists $devices neutraltype$stage] && [dict get $devices neutraltype$stage] eq "pfet"} {
+                lappend lines [device neutral${stage}p $outp $inp $outp vdd $pfet $size]
+                lappend lines [device neutral${stage}n $outn $inn $outn vdd $pfet $size]
+            } else {
+                lappend lines [device neutral${stage}p $outp $inp $outp vss $nfet $size]
+                lappend lines [device neutral${stage}n $outn $inn $outn vss $nfet $size]
+            }
+        }
+
+        # bleed current sources beside the diode loads, mirrored from a
+        # reference diode fed from vbp
+        if {[dict exists $devices bleed$stage]} {
+            set bias vbn$stage
+            lappend lines [device bleedsrc$stage $bias vbp vdd vdd $pfet [dict get $devices bleedsrc$stage]]
+            lappend lines [device bleedref$stage $bias $bias vss vss $nfet [dict get $devices bleedref$stage]]
+            lappend lines [device bleed${stage}p $outp $bias vss vss $nfet [dict get $devices bleed$stage]]
+            lappend lines [device bleed${stage}n $outn $bias vss vss $nfet [dict get $devices bleed$stage]]
         }
         set inp $outp
         set inn $outn
