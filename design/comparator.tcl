@@ -17,16 +17,16 @@ preamp {
     stage1 {
         current 4e-6
         in      {gm_id 18.5 l 0.5 well vdd}
-        load    {gm_id 5.44 l 4}
-        bleed   {current 0.375e-6 reference 0.125e-6 w 0.42 l 8}
+        load    {gm_id 5.9 l 4}
+        bleed   {current 0.625e-6 reference 0.125e-6 w 0.42 l 8}
         r 0
         neutral {l 0.5 device pfet ratio 1}
-        cap     {w 1.5 l 2}
+        cap     {w 4.5 l 2}
     }
     stage2 {
         current 2e-6
-        in   {gm_id 14.2 l 0.7 well source}
-        load {gm_id 4 l 4}
+        in   {gm_id 13.5 l 0.7 well source}
+        load {gm_id 4 l 3}
         r 0
         eq   {w 0.42 l 1 dummies 0}
     }

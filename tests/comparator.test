@@ -161,17 +161,17 @@ test comparator-budget-1 {the allotment terms and the total by hand} -body {
 
 test comparator-budget-2 {the allotment of the plan's offset budget, written once} -body {
     list {*}$pengm::comparator::allotment
-} -result {latch_input 1.2 latch_output 1.2 injection 0.5 residual 0.5 droop 0.3 systematic 0.4}
+} -result {latch_input 1.6 latch_output 0.8 injection 0.5 residual 0.5 droop 0.3 systematic 0.4}
 
-# the pre-latch pair's term, 3 5 mV / 5 / 6.84 = 0.4386 mV of the 1.2 mV
-# allotment, leaves sqrt(1 - (0.4386 / 1.2)^2) = 0.9308 of it to the latch
-# pair, whose 3 sigma is divided by 6.84 4 0.9308 = 25.467; a pre-latch pair
-# that takes the whole allotment leaves nothing
+# the pre-latch pair's term, 3 5 mV / 5 / 6.84 = 0.4386 mV of the 1.6 mV
+# allotment, leaves sqrt(1 - (0.4386 / 1.6)^2) = 0.9617 of it to the latch
+# pair, whose 3 sigma is divided by 6.84 4 0.9617 = 26.312; a pre-latch pair
+# that takes the whole allotment (19 mV gives 1.667 mV) leaves nothing
 test comparator-budget-3 {what the latch pair's offset is divided by beside the pre-latch pair} -body {
     set figures {gain 8 alpha 0.9 gain_pl 4 sigma_prelatch 5e-3}
     list [format %.3f [pengm::comparator::latch_divisor $figures 0.95]] \
-        [pengm::comparator::latch_divisor [dict replace $figures sigma_prelatch 14e-3] 0.95]
-} -result {25.467 0.0}
+        [pengm::comparator::latch_divisor [dict replace $figures sigma_prelatch 19e-3] 0.95]
+} -result {26.312 0.0}
 
 # a settled response of one at release seen through tau3 = 10 ns, 50 ns later:
 # 1 - exp(-5) = 0.99326 less the first step's ramp, within 1 percent
@@ -208,7 +208,7 @@ test comparator-predictions-2 {each offset term is held against its own allotmen
     lmap term {latch_input latch_output injection residual droop systematic total} {
         dict get $predictions offset_${term}_mv limit
     }
-} -result {1.2 1.2 0.5 0.5 0.3 0.4 3.0}
+} -result {1.6 0.8 0.5 0.5 0.3 0.4 3.0}
 
 test comparator-predictions-3 {the least headroom of each tail and the greatest pre-latch noise, in both orders} -body {
     set result {rows {}}
@@ -324,9 +324,9 @@ test comparator-solve-1 {the chosen targets pass: three clocks, a band that hold
         [expr {[lindex [pengm::comparator::worst [dict get $result rows settled_fast] min] 1] >= 0.95}]
 } -result {3 1 1 1}
 
-test comparator-solve-2 {a first stage two bias units up, the first whole step past the supply limit, is refused} -body {
+test comparator-solve-2 {a first stage one bias unit up, the first whole step past the supply limit, is refused} -body {
     refused {solve_case comparator_supply_past}
-} -match glob -result {comparator refused:*supply: 8.42 at ff_cold against the limit of 8.0*}
+} -match glob -result {comparator refused:*supply: 8.04 at ff_cold against the limit of 8.0*}
 
 test comparator-solve-3 {a second stage just too slow: f just below 0.95 at ss_hot is refused} -body {
     refused {solve_case comparator_settled_below}
@@ -336,6 +336,45 @@ test comparator-solve-4 {headroom: a margin 5 mV too large is refused, 5 mV less
     list [refused {solve_case comparator_headroom_past}] \
         [dict get [solve_case comparator_headroom_inside] bench strobe_clocks]
 } -match glob -result {{comparator refused:*headroom tail1: 5 mV short of saturation plus margin at ss_cold*} 3}
+
+test comparator-bleed-1 {each diode carries its half of the tail less the bleed} -body {
+    set targets [pengm::comparator::targets [file join $root design comparator.tcl]]
+    set sizes [dict create preamp {tail1 {w 3.72 l 4 m 8} tail2 {w 3.72 l 4 m 4}} bench {iref 0.5e-6}]
+    list [lmap value [pengm::comparator::stage_currents $sizes $targets 1] {format %.4g $value}] \
+        [lmap value [pengm::comparator::stage_currents $sizes $targets 2] {format %.4g $value}]
+} -result {{4e-06 1.375e-06 6.25e-07} {2e-06 1e-06 0}}
+
+test comparator-bleed-2 {a bleed just past the starved side's allowed share is refused, one just inside passes} -body {
+    list [refused {solve_case comparator_bleed_past}] \
+        [dict get [solve_case comparator_bleed_inside] bench strobe_clocks]
+} -match glob -result {{comparator refused:*bleed: the starved side of a 75 mV step carries 0.94 times the bleed at ss_cold, below 0.9*} 3}
+
+test comparator-bleed-3 {the starved side: half the tail on no step, less on a larger one, none below the floor} -body {
+    set pair {w 2.76 l 0.5 m 4}
+    set options {-corner ss -temp -40 -vdd 3.0}
+    set none [pengm::comparator::starved $pair 4e-6 0 1.0 $options]
+    set small [pengm::comparator::starved $pair 4e-6 0.025 1.0 $options]
+    set large [pengm::comparator::starved $pair 4e-6 0.075 1.0 $options]
+    list [expr {abs($none - 2e-6) < 1e-9}] [expr {$small < 2e-6 && $large < $small && $large > 0}]
+} -result {1 1}
+
+# the unit's pfet of 3.72/4 um at 0.5 uA sets the gate; a 0.45/4 um pfet at
+# that gate, sized by the tables for 0.125 uA, carries that within 5 percent
+# in ngspice at tt, though its share of the width is 0.121, a current of 0.06 uA
+test comparator-mirror-1 {a narrow pfet mirrored from the bias unit against ngspice} -body {
+    set unit {w 3.72 l 4 m 1}
+    set width [pengm::comparator::mirror_width $unit 0.5e-6 0.125e-6]
+    set deck [file join $root build tests comparator mirror_narrow.spice]
+    file mkdir [file dirname $deck]
+    set text [string map [list "width=0.45" "width=$width"] [file_text [file join $here cases mirror_narrow.spice]]]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+    set output [exec tclsh [file join $root bin pengm] spice $deck 2>@1]
+    regexp -line {^current = (\S+)} $output -> current
+    list $width [expr {abs($current / 0.125e-6 - 1) < 0.05}] \
+        [refused {pengm::comparator::mirror_width $unit 0.5e-6 0.1e-6}]
+} -result {0.45 1 {a pfet of 0.42 um at the bias unit's gate voltage carries 1.18e-07 A, more than 1e-07 A}}
 
 test comparator-solve-5 {a gm/ID beyond the tables is refused with the target and the request} -body {
     refused {solve_case comparator_out_of_table}

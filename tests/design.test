@@ -94,4 +94,14 @@ test design-well-2 {the pair's well follows its common source unless told} -body
     list [dict get $sizes preamp well1] [dict get $sizes preamp well2]
 } -result {vdd source}
 
+
+test design-bleed-1 {a bleed without its reference diode, and a neutralising type that is neither nfet nor pfet, are refused} -body {
+    list [preamp_error preamp_bleed_alone] [preamp_error preamp_neutral_type]
+} -match glob -result {{*preamp_bleed_alone.tcl:*: preamp.bleed1: bleed1, bleedref1 and bleedsrc1 come together} {*preamp_neutral_type.tcl:*: preamp.neutraltype1: 'pmos' is not nfet or pfet}}
+
+test design-bleed-2 {neutralising capacitors are nfets unless told} -body {
+    list [dict get [pengm::design::sizes [case preamp_neutral] preamp] preamp neutraltype1] \
+        [dict get [pengm::design::sizes [case preamp_bleed] preamp] preamp neutraltype1]
+} -result {nfet pfet}
+
 cleanupTests
