@@ -1,9 +1,10 @@
 comparator decision time at 0.5 mV overdrive after a 75 mV step
-.param vcm=0.9 tclk={1/44e6}
+.param vcm=0.9
 .csparam vdd={vdd}
 .include "$ROOT/build/comparator/bench.param"
 .include "$ROOT/build/comparator/sequencer.spice"
 .include "$ROOT/build/comparator/search.spice"
+.param tclk={tclk_fast}
 
 xdut vdd_dut 0 inp inn vbp az eq clk out comparator
 cout out 0 20f
@@ -35,17 +36,17 @@ let least_lat = 1e9
 let half = vdd / 2
 let first = search_end + tstep
 let second = search_end + 3 * tstep
-let stop = search_end + 4 * tstep + 3 * 30n
+let stop = search_end + 4 * tstep + nstrobe * tclk_slow
 set stop = "$&stop"
 
 * fast edge of the clock band first, then the slow edge
 foreach run 1 2
   if $run = 1
     set edge = fast
-    let period = 2.2727e-8
+    let period = tclk_fast
   else
     set edge = slow
-    let period = 2.7778e-8
+    let period = tclk_slow
   end
   set period = "$&period"
   alterparam tclk = $period

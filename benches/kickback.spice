@@ -1,7 +1,8 @@
 comparator kickback into 20 kohm sources
-.param vcm=0.9 tclk={1/44e6}
+.param vcm=0.9
 .include "$ROOT/build/comparator/bench.param"
 .include "$ROOT/build/comparator/sequencer.spice"
+.param tclk={tclk_fast}
 
 xdut vdd 0 inp inn vbp az eq clk out comparator
 cout out 0 20f
@@ -46,13 +47,13 @@ let linear = 0
 * held low at the fast edge
 foreach run 1 2 3
   if $run = 1
-    alterparam tclk = 2.2727e-8
+    alterparam tclk = $&tclk_fast
   end
   if $run = 2
-    alterparam tclk = 2.7778e-8
+    alterparam tclk = $&tclk_slow
   end
   if $run = 3
-    alterparam tclk = 2.2727e-8
+    alterparam tclk = $&tclk_fast
     alterparam switching = 0
   end
   reset

@@ -1,5 +1,5 @@
 comparator residual offset after auto-zero, found at the end of the conversion
-.param vcm=0.9 tclk={1/44e6}
+.param vcm=0.9
 .include "$ROOT/build/comparator/bench.param"
 * eq and clk rest from auto-zero until the search starts, because only
 * leakage moves the charge on the floating plates in between: at tt the 40
@@ -7,6 +7,9 @@ comparator residual offset after auto-zero, found at the end of the conversion
 * in every step, at half the cost
 .include "$ROOT/build/comparator/sequencer_end.spice"
 .include "$ROOT/build/comparator/search_end.spice"
+
+* the fast edge of the clock band, where the equalisation residual is largest
+.param tclk={tclk_fast}
 
 xdut vdd 0 inp inn vbp az eq clk out comparator
 cout out 0 20f

@@ -1,8 +1,9 @@
 comparator settled fraction of the plates at the strobe, latch held off
-.param vcm=0.9 tclk={1/44e6}
-.csparam tclk={tclk}
+.param vcm=0.9
 .include "$ROOT/build/comparator/bench.param"
 .include "$ROOT/build/comparator/sequencer.spice"
+.param tclk={tclk_fast}
+.csparam tclk={tclk}
 
 xdut vdd 0 inp inn vbp az eq clk out comparator
 cout out 0 20f

@@ -1,7 +1,8 @@
 comparator supply current over a whole conversion
-.param vcm=0.9 tclk={1/44e6}
+.param vcm=0.9
 .include "$ROOT/build/comparator/bench.param"
 .include "$ROOT/build/comparator/sequencer.spice"
+.param tclk={tclk_fast}
 
 xdut vdd_dut 0 inp inn vbp az eq clk out comparator
 cout out 0 20f
@@ -22,10 +23,10 @@ let worst = 0
 foreach run 1 2
   if $run = 1
     set edge = fast
-    alterparam tclk = 2.2727e-8
+    alterparam tclk = $&tclk_fast
   else
     set edge = slow
-    alterparam tclk = 2.7778e-8
+    alterparam tclk = $&tclk_slow
   end
   reset
   tran 0.2n $stop

@@ -69,5 +69,10 @@ latch {
 # set-reset latch and output inverter
 logic {n {w 0.42 l 0.5} p {w 0.84 l 0.5}}
 
-# eq is held for this fraction of a clock from each input step
-clock {eq 0.5}
+# eq is held for this fraction of a clock from each input step. The band's
+# slow edge leaves the decision limit less the strobe-to-output time and a
+# margin: 8.04 ns is the largest decision time less three clocks that the
+# decision bench measured (ff_hot, both clock edges, signoff run on the
+# netlists of commit d41246d), because the equations' regeneration time
+# misses part of it
+clock {eq 0.5 strobe_output 8.04e-9 margin 3e-9}

@@ -135,3 +135,111 @@ Attempt 1 drew 2.6 uA of crowbar current in the latch's output stage, whose cloc
 Attempt 11 met every row with margin on the schematic, but its 40 fF plates leave the settled fraction that the equation set computes behind the wiring expected after extraction at 0.886 at ss_hot, under the 0.95 that the equation set holds, and its offset total at 4.2 mV. Smaller plate capacitors settle faster and let more of the edges' common mode through to the inputs, which the capacitors on mid take back, and a wider first pair lowers the stored offset and the noise at the cost of kickback. Attempt 16 is the point of that trade that the equation set accepts (f of 0.956 at ss_hot) with every row met on the schematic. Its margins are 12 percent on noise, 4 percent on supply, 9 percent on kickback, 8 percent on decision and 60 percent on offset. A pre-latch of one unit (attempt 15) has too little gain and current to drive the latch in time.
 
 Every attempt used MOS loads in the pre-latch, so the comparator holds no xhigh_po and the resistor-temperature check of the plan has nothing to check (design review DR-33).
+
+Stage 1 at the bottom of the input range
+----------------------------------------
+
+At a 0.3 V input and 125 C the first pair of attempt 16 runs in triode at every process, because its source-gate voltage at gm/ID 18.5 falls with temperature while the 0.42/4 um loads at gm/ID 3 hold their gate voltage near 1.5 V (design review DR-47). The attempts below start from its netlists (commit 2178769) and were simulated on hand-edited copies of them with ``signoff sim signoff/comparator.toml BENCH --schematic`` (``--samples 40`` for the offset rows), the last from the netlists that the design file of commit d41246d gives. A bleed is a set of nfet current sources from each first-stage output to vss beside the diode load, mirrored from a reference diode that a narrow pfet feeds from vbp; its current is the reference pfet's measured current times the number of copies. V_SD is the first pair's source-drain voltage at 0.3 V at fs, 3.0 V and 125 C (fs_hot_low). Noise is the worst over every corner at 0.9 V (and over 0.3, 0.9 and 1.5 V where marked), kickback the worst at 1.5 V of ff_cold, ss_cold and ff_hot (or of every corner and level where marked), and decision the worst at every corner and level with the strobe at three clocks of 36 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 8 8 10 8 10
+
+   * - No.
+     - Change against attempt 16, or against the line above
+     - V_SD (mV)
+     - Noise (uV)
+     - Supply (uA)
+     - Kickback (mV)
+     - Decision (ns)
+     - Offset (mV)
+   * - 17
+     - Attempt 16 as it stands
+     - 9.6
+     - 24,938 (0.3 V)
+     - 7.66
+     - 0.91 (all)
+     - 92.2
+     - 1.19, 2883 at 0.3 V
+   * - 18
+     - Three 0.84/8 um bleeds a side from a 1.83/4 um pfet, 1.2/4 um diodes (design review DR-57)
+     - 233
+     - 310 (all levels)
+     - 8.01
+     - 4.97 (all)
+     - 91.9
+     - not run
+   * - 19
+     - Four 0.84/8 um bleeds from a 0.91/4 um pfet (0.88 uA), 1.5/4 um diodes
+     - 263
+     - 332 (all levels)
+     - 7.91
+     - 4.05 (all)
+     - 91.9
+     - not run
+   * - 20
+     - Three 0.42/8 um bleeds (0.66 uA), 1.2/4 um diodes, pfet neutralising capacitors in the vdd well
+     - 183
+     - 314
+     - not run
+     - 0.77
+     - not run
+     - not run
+   * - 21
+     - The second pair at 1.2/0.7 um (two fingers a side)
+     - 183
+     - 292
+     - 7.91
+     - 0.78
+     - 91.9
+     - not run
+   * - 22
+     - The second stage's loads at 4 um length
+     - 183
+     - 273 (all levels)
+     - 7.90
+     - 0.85 (all)
+     - 91.9
+     - 0.93, 3.02 at 0.3 V
+   * - 23
+     - As 21, with nfet capacitors of 4.5/2 um on mid
+     - 183
+     - 279 (all levels)
+     - 7.90
+     - 0.74 (all)
+     - 91.9
+     - 1.01, 2.99 at 0.3 V
+   * - 24
+     - As 23, stage 1 at seven bias units
+     - 215
+     - 287 (all levels)
+     - 7.40
+     - 0.76 (all)
+     - 500 (ss_hot, 1.5 V)
+     - 1.06, 2.00 at 0.3 V
+   * - 25
+     - As 23, stage 2 at three bias units
+     - 183
+     - 277 (all levels)
+     - 7.39
+     - 0.75 (all)
+     - 500 (ss_hot, 1.5 V)
+     - 1.15, 3.17 at 0.3 V
+   * - 26
+     - The chosen point, from the design file: five 0.42/8 um bleeds of a 0.125 uA reference (0.45/4 um pfet), 1.2/4 um diodes, pfet neutralising capacitors, 4.5/2 um on mid, the second pair at gm/ID 13.5 (0.95/0.7 um), and the latch pair sized from a latch-input allotment of 1.6 mV (``signoff run`` on the netlists of commit d41246d)
+     - 179
+     - 287 (all levels)
+     - 7.80
+     - 0.72 (all)
+     - 91.4
+     - 1.31, 3.10 at 0.3 V
+
+The neutralising nfets of attempt 16 carry the first pair's drain overlap while they are off. With a bleed, mid sits near 1.0 V and its starved side falls further on a 75 mV step, so at a 1.5 V input each nfet's gate is 0.5 to 1 V above its source and drain, its channel forms, and its gate capacitance rather than its overlap couples the input to mid. That, and not the bleed's cut-off alone, made attempts 18 and 19 kick 4 to 5 mV at -40 C and 1.5 V: without neutralising devices attempt 20's bleed kicked 2.41 mV there, with the nfets 5.20 mV and with pfets 1.91 mV. A pfet in the vdd well has its bulk 2 to 2.6 V above mid, so its threshold with body effect stays above the 0.3 to 1.2 V that its gate can reach below mid, and it holds only its overlap over the whole input range.
+
+A bleed near the starved side's current on a 75 mV step leaves the diode nearly off, and the output then swings far and back on every step. At -40 C, where the pair steers hardest, the schematic's starved side carries 0.82 to 0.93 uA of the 4 uA tail. Bleeds of 0.66, 0.84, 0.88 and 0.94 uA read 0.70 to 0.78, 0.96, 1.58 and 1.91 mV of kickback there. The equation set's check of the starved side against the bleed is set from these runs (comparator sizing page).
+
+The reference pfet of attempts 19 to 25 was drawn at a quarter of the bias unit's width for a quarter of its current, but carried 0.22 uA instead of 0.125 uA, because a narrow pfet carries more current per micron. The equation set now sizes it from the tables at its own width (0.45 um for 0.125 uA, within 5 percent of ngspice).
+
+Noise binds throughout. A bleed lowers the diodes' current and so their gm, but its own thermal noise is large in the kit's models: at ff_hot the bleed of attempt 19 gave 23 percent of the output noise power, the diodes 20 percent, the first pair 34 percent and the second stage 23 percent (device contributions of ``.noise``). A wider second pair (attempt 21) and longer second-stage loads (attempt 22) cut the second stage's share. Attempt 22 was refused by the equation set, whose settled fraction at ss_hot fell to 0.925 with the slower second stage, so the chosen point keeps 3 um loads and takes the capacitance on mid of attempt 23 instead, which narrows the first stage's noise band and slows the swing of mid that reaches the inputs. Less current in either stage (attempts 24 and 25) saves half a microampere of supply, but a decision after a 75 mV step at ss_hot and 1.5 V is then wrong at the 44 MHz edge.
+
+The latch's input pair is sized from its share of the offset budget, which the equation set divides by f A alpha A_pl. The lower gain of the re-sized preamplifier (8.8 to 11.2 against 11.0 to 13.4 before) made that pair 3.99/1 um, whose switched charge took the supply to 7.98 uA and the decision to 94.3 ns. The prediction check reads the latch pair's divisor 27 to 49 percent above the equations' on the schematic, and the latch output stage's term takes only 0.11 to 0.19 of its 1.2 mV, so the latch side's allotment is split 1.6 and 0.8 mV (offset budget page), which gives a 1.68/1 um pair.

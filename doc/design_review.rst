@@ -437,3 +437,58 @@ The offset search, the tables that the solver reads and the corners of the headr
      - high
      - The lock adds fs_hot_low, at which every comparator row without a corner list runs. The equation set checks the first pair at 0.3 V and its tail at 1.5 V at every process section, both supply ends and both temperature ends, and ``bin/pengm size`` prints both at each of the twenty points. The check lists a shortfall until stage 1 is re-sized. On the pre-latch comparator the noise row read 24,938 uV at fs_hot_low and 0.3 V.
      - rows at fs_hot_low; tests comparator-ends-1 and comparator-corners-1; the headroom table of the sizing page
+
+Stage 1 re-sized for the bottom of the input range
+--------------------------------------------------
+
+The first stage was re-sized on the specification's rows, with the attempts of the comparator design study page. Every figure below comes from ``signoff sim`` or ``signoff run`` on the schematic, the last from ``signoff run signoff/comparator.toml`` on the netlists of commit d41246d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-47
+     - At 0.3 V and 125 C the first pair's source sat 10 to 23 mV above its drains, the gain to pre fell to 0.065 at fs_hot_low, and the noise row read 24,938 uV there.
+     - high
+     - A bleed of 0.625 uA a side beside 1.2/4 um diodes carrying 1.375 uA. The pair keeps 179 mV at fs_hot_low and 0.3 V (340 to 559 mV at the other corners), the gain to pre is 9.5 to 11.2 over the range, and noise reads 205 to 287 uV at every corner and level. The equation set checks the pair at 0.3 V and its tail at 1.5 V at twenty points of process, supply and temperature.
+     - noise and offset_ss rows at 0.3 V; the headroom table of the sizing page; prediction check (vsd_pair1_low)
+   * - DR-55
+     - The coupling-capacitor fault's catch depends on A alpha, which a bleed raises.
+     - medium
+     - Re-run at offset_ff on the re-sized schematic: 3.55 mV at ff_cold and 3.30 mV at ff_hot against 1.31 mV without it, caught.
+     - faults check
+   * - DR-56, DR-57
+     - A bleed larger than the starved side of a 75 mV step cuts its diode off; wider diodes alone cost A1.
+     - high
+     - A bleed of about three quarters of the starved side's current at -40 C, held there by the equation set's check (RC-27).
+     - decision and kickback rows at every corner and level
+   * - RC-25
+     - With a bleed, mid sits near 1.0 V, and at a 1.5 V input the neutralising nfets' channels form (gate 0.5 to 1 V above mid): 5.2 mV of kickback at ff_cold where pfets gave 1.9 mV and no neutralising devices 2.4 mV.
+     - high
+     - The neutralising capacitors are pfets in the vdd well, whose body effect keeps them off over the whole input range.
+     - kickback row at 1.5 V
+   * - RC-26
+     - A pfet of a quarter of the bias unit's width carried 0.22 uA instead of 0.125 uA, so the bleed was 75 percent above its nominal value.
+     - medium
+     - The equation set sizes the bleed's reference pfet from the tables at its own width (0.45 um for 0.125 uA).
+     - test comparator-mirror-1 against ngspice
+   * - RC-27
+     - The tables hold the pair at a drain voltage of vdd/2 and give the starved side of a 75 mV step 0.66 uA at ss_cold where the schematic's operating point reads 0.82 to 0.93 uA, so a check of twice the bleed would refuse a bleed that kicks 0.7 mV.
+     - medium
+     - The check holds the starved side at 0.95 of the bleed by the tables, set from the kickback of bleeds of 0.66, 0.84 and 0.88 uA (0.78, 0.96 and 1.58 mV at -40 C and 1.5 V).
+     - test comparator-bleed-2; kickback row
+   * - RC-28
+     - The plan allots 1.2 mV to the latch input and 1.2 mV to the latch output stage. With the re-sized preamplifier's lower gain the latch pair grew to 3.99/1 um, which took the supply to 7.98 uA, while the output stage's term is 0.11 to 0.19 mV.
+     - medium
+     - The latch side's allotment is split 1.6 and 0.8 mV; the total of the budget rises from 2.3 to 2.4 mV against the 3 mV limit.
+     - offset rows; test comparator-budget-2
+   * - RC-29
+     - DR-49 expects the first tail's quarter-width fault to survive, because stage 1's pole is far faster than the strobe.
+     - low
+     - With a bleed of 0.625 uA a side, a first tail of 1 uA leaves each diode nothing, stage 1 stops and the decision reads 500 ns at every corner and level: the fault is caught on the schematic.
+     - faults check (tail_quarter_width)

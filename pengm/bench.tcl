@@ -32,6 +32,10 @@ proc pengm::bench::read {path} {
         if {[llength [dict get $bench $key]] != 2} {
             error "$path: $key '[dict get $bench $key]' is not two clock frequencies"
         }
+        lassign [dict get $bench $key] low high
+        if {$low <= 0 || $high <= $low} {
+            error "$path: $key '[dict get $bench $key]' is not a slow and a faster clock frequency"
+        }
     }
     return $bench
 }
@@ -63,7 +67,7 @@ proc pengm::bench::pwl {name node points} {
 
 # the column sequencer: auto-zero, then every step with eq for part of a
 # clock from the input's edge and clk rising n clocks after it; the bench
-# sets tclk, so the same include runs at both edges of the clock band;
+# sets tclk to tclk_fast or tclk_slow, the edges of the clock band;
 # switching = 0 holds az, eq and clk low, strobing = 0 holds clk alone. From
 # a later first step, eq and clk rest until that step.
 proc pengm::bench::sequencer {bench generator {first 0}} {
@@ -71,7 +75,9 @@ proc pengm::bench::sequencer {bench generator {first 0}} {
     append text [format ".param taz=%s tstep=%s nstrobe=%d eqclocks=%s tfall=%s tedge=1n switching=1 strobing=1\n" \
         [dict get $bench autozero] [dict get $bench step] [dict get $bench strobe_clocks] \
         [dict get $bench eq_clocks] [dict get $bench clock_fall]]
-    append text ".csparam taz={taz} tstep={tstep} nstrobe={nstrobe}\n"
+    lassign [dict get $bench band] slow fast
+    append text [format ".param tclk_fast=%.6g tclk_slow=%.6g\n" [expr {1.0 / $fast}] [expr {1.0 / $slow}]]
+    append text ".csparam taz={taz} tstep={tstep} nstrobe={nstrobe} tclk_fast={tclk_fast} tclk_slow={tclk_slow}\n"
     append text "vaz az 0 pwl(0 {vdd*switching} {taz-tedge} {vdd*switching} {taz} 0)\n"
     append text [pwl eq eq [pulses $bench 0 eqclocks*tclk $first]]\n
     append text [string map {vdd*switching vdd*switching*strobing} [pwl clk clk [pulses $bench nstrobe*tclk tfall $first]]]\n

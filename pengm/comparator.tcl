@@ -144,7 +144,7 @@ proc pengm::comparator::targets {path} {
         {latch output tail w} {latch output tail l}
         {logic n w} {logic n l} {logic p w} {logic p l}
         {wiring mid} {wiring pre} {wiring lat} {wiring pl} {wiring latch} {wiring out}
-        {clock eq}
+        {clock eq} {clock strobe_output} {clock margin}
     }
     for {set stage 1} {$stage <= 2} {incr stage} {
         lappend numbers [list preamp stage$stage current] [list preamp stage$stage r] \
@@ -1452,16 +1452,52 @@ proc pengm::comparator::solve {targets limits} {
         }
     }
 
-    # predictions at every corner and at both edges of the assumed band
+    # the clock band that the comparator accepts: the fast edge from the
+    # settled fraction, the slow edge from the measured strobe-to-output
+    # time and its margin, because the predicted latency falls short of it
+    set f_hi [fast_edge [list pengm::comparator::fraction_all $by_corner $eq_fraction] $n]
+    set f_lo [slow_edge $n $decision_limit [expr {[dict get $targets clock strobe_output] + [dict get $targets clock margin]}]]
+
+    # figures at every corner and at both edges of the band, where the
+    # benches strobe: with the wiring of the targets for the sizing's checks
+    # and the sizing page, and without it for the prediction check, which
+    # simulates the schematic
+    set rows [rows $sizes $targets $by_corner $n $eq_fraction $f_hi $f_lo]
+    set schematic_targets $targets
+    foreach net [dict keys [dict get $targets wiring]] {
+        dict set schematic_targets wiring $net 0.0
+    }
+    set schematic [dict create]
+    foreach corner $corners {
+        dict set schematic $corner [evaluate $sizes $schematic_targets $avt $corner]
+    }
+    set schematic_rows [rows $sizes $schematic_targets $schematic $n $eq_fraction $f_hi $f_lo]
+
+    set ends [headroom_ends $sizes $targets]
+    set checks [check $rows $limits $n $f_lo $f_hi $by_corner $ends]
+
+    set bench [dict create strobe_clocks $n eq_clocks $eq_fraction band [list $f_lo $f_hi] \
+        assumed [list $slowest $fastest] iref [dict get $sizes bench iref] \
+        step [dict get $column step] autozero [dict get $column autozero] vcm [dict get $column vcm] \
+        steps [dict get $column steps] sample_step [dict get $column sample_step] \
+        clock_fall [dict get $column clock_fall] load [dict get $column load]]
+    dict set sizes bench iref [dict get $sizes bench iref]
+    return [dict create sizes $sizes bench $bench rows $rows binding $checks corners $by_corner headroom $ends \
+        margin [dict get $targets preamp margin] schematic_rows $schematic_rows clock [dict get $targets clock]]
+}
+
+# every figure of the predictions at every corner, for a strobe count and
+# the band's edges
+proc pengm::comparator::rows {sizes targets by_corner n eq_fraction f_hi f_lo} {
+    variable oscillator
+    set fastest [tcl::mathfunc::max {*}$oscillator]
     set rows [dict create]
-    set latency 0.0
     dict for {corner figures} $by_corner {
-        set f_fast [fraction $figures $eq_fraction $n [expr {1.0 / $fastest}]]
-        set f_slow [fraction $figures $eq_fraction $n [expr {1.0 / $slowest}]]
+        set f_fast [fraction $figures $eq_fraction $n [expr {1.0 / $f_hi}]]
+        set f_slow [fraction $figures $eq_fraction $n [expr {1.0 / $f_lo}]]
         set vdd [dict get $pengm::corners::comparator $corner vdd]
         set regen [regeneration [dict get $figures integration] [dict get $figures tau_latch] \
             [expr {$vdd / 2}] [signal $figures $f_fast] [dict get $figures g_int]]
-        set latency [expr {max($latency, $regen + [dict get $figures buffer])}]
         dict set rows gain1 $corner [dict get $figures gain1]
         dict set rows gain2 $corner [dict get $figures gain2]
         dict set rows gain $corner [dict get $figures gain]
@@ -1483,13 +1519,15 @@ proc pengm::comparator::solve {targets limits} {
             dict set rows $name $corner [dict get $figures $name]
         }
         dict set rows settled_fast $corner $f_fast
-        dict set rows settled_balanced $corner [settled_balanced $figures $eq_fraction $n [expr {1.0 / $fastest}]]
+        dict set rows settled_balanced $corner [settled_balanced $figures $eq_fraction $n [expr {1.0 / $f_hi}]]
+        dict set rows settled_assumed $corner [fraction $figures $eq_fraction $n [expr {1.0 / $fastest}]]
         dict set rows settled_slow $corner $f_slow
         dict set rows regeneration_ns $corner [expr {1e9 * $regen}]
         dict set rows integration_ns $corner [expr {1e9 * [dict get $figures integration]}]
         dict set rows buffer_ns $corner [expr {1e9 * [dict get $figures buffer]}]
-        dict set rows decision_fast_ns $corner [expr {1e9 * ($n / $fastest + $regen + [dict get $figures buffer])}]
-        dict set rows decision_slow_ns $corner [expr {1e9 * ($n / $slowest + $regen + [dict get $figures buffer])}]
+        dict set rows strobe_output_ns $corner [expr {1e9 * ($regen + [dict get $figures buffer])}]
+        dict set rows decision_fast_ns $corner [expr {1e9 * ($n / $f_hi + $regen + [dict get $figures buffer])}]
+        dict set rows decision_slow_ns $corner [expr {1e9 * ($n / $f_lo + $regen + [dict get $figures buffer])}]
         set referred [expr {$f_fast * [dict get $figures gain] * [dict get $figures alpha]}]
         dict set rows divisor_latch $corner [expr {$referred * [dict get $figures gain_pl]}]
         dict set rows divisor_prelatch $corner [expr {$referred * (1 + [dict get $figures gain_pl])}]
@@ -1498,22 +1536,7 @@ proc pengm::comparator::solve {targets limits} {
             dict set rows offset_${term}_mv $corner $value
         }
     }
-
-    # the clock band that the comparator accepts
-    set f_hi [fast_edge [list pengm::comparator::fraction_all $by_corner $eq_fraction] $n]
-    set f_lo [slow_edge $n $decision_limit $latency]
-
-    set ends [headroom_ends $sizes $targets]
-    set checks [check $rows $limits $n $f_lo $f_hi $by_corner $ends]
-
-    set bench [dict create strobe_clocks $n eq_clocks $eq_fraction band [list $f_lo $f_hi] \
-        assumed [list $slowest $fastest] iref [dict get $sizes bench iref] \
-        step [dict get $column step] autozero [dict get $column autozero] vcm [dict get $column vcm] \
-        steps [dict get $column steps] sample_step [dict get $column sample_step] \
-        clock_fall [dict get $column clock_fall] load [dict get $column load]]
-    dict set sizes bench iref [dict get $sizes bench iref]
-    return [dict create sizes $sizes bench $bench rows $rows binding $checks corners $by_corner headroom $ends \
-        margin [dict get $targets preamp margin]]
+    return $rows
 }
 
 # refusals and binding rows. A design that misses headroom, the stage-2
@@ -1549,7 +1572,7 @@ proc pengm::comparator::check {rows limits n f_lo f_hi by_corner {ends {}}} {
         lappend refusals [format "bleed: the starved side of a %.0f mV step carries %.2f times the bleed at %s, below %.1f" \
             [expr {1e3 * [dict get $pengm::comparator::column ramp]}] $value $corner $pengm::comparator::bleed_step]
     }
-    lassign [worst [dict get $rows settled_fast] min] corner value
+    lassign [worst [dict get $rows settled_assumed] min] corner value
     if {$value < $settled_min} {
         set figures [dict get $by_corner $corner]
         lappend refusals [format "settled fraction: f = %.4f at %s, %d clocks of %.0f MHz (tau1 %.2f ns, tau2 %.2f ns), below %.2f; more clocks would miss the decision limit at the slow edge" \
@@ -1633,6 +1656,7 @@ namespace eval pengm::comparator {
         range_mv            mV    min ""
         settled_fast        ""    min 0.95
         settled_slow        ""    min 0.95
+        settled_assumed     ""    min 0.95
         settled_balanced    ""    min ""
         thermal_uv          uV    max ""
         flicker_uv          uV    max ""
@@ -1643,6 +1667,7 @@ namespace eval pengm::comparator {
         integration_ns      ns    max ""
         regeneration_ns     ns    max ""
         buffer_ns           ns    max ""
+        strobe_output_ns    ns    max ""
         decision_fast_ns    ns    max decision
         decision_slow_ns    ns    max decision
         supply_ua           uA    max supply
@@ -1741,9 +1766,12 @@ proc pengm::comparator::page {result predictions origin} {
     set lines {}
     lappend lines ".. $origin" ""
     lappend lines "Comparator sizing" "=================" ""
-    lappend lines "The equation set of the comparator sized the devices below from the targets in design/comparator.tcl, at tt, 27 C and 3.3 V, and then evaluated the same sizes with the tables of every corner of the comparator's specification. The preamplifier has two stages with diode loads, the first pair in the vdd well and an eq switch across the second stage. The plates drive an always-on pre-latch, whose outputs drive the latch and are cleared by eq with the second stage. The strobe comes [dict get $bench strobe_clocks] sequencer clocks after each input step, and eq is held for [dict get $bench eq_clocks] of a clock from the step." ""
-    lappend lines [format "The comparator accepts a sequencer clock from %.1f to %.1f MHz: above %.1f MHz the settled fraction at the strobe falls below 0.95 at some corner, and below %.1f MHz the decision comes later than the specification's limit. The oscillator does not exist yet, so this band is checked against an assumed band of %.0f to %.0f MHz, and the predictions below are given at both of its edges." \
-        [expr {$f_lo / 1e6}] [expr {$f_hi / 1e6}] [expr {$f_hi / 1e6}] [expr {$f_lo / 1e6}] [expr {$slowest / 1e6}] [expr {$fastest / 1e6}]] ""
+    lappend lines "The equation set of the comparator sized the devices below from the targets in design/comparator.tcl, at tt, 27 C and 3.3 V, and then evaluated the same sizes with the tables of every corner of the comparator's specification. The preamplifier has two stages with diode loads, the first pair in the vdd well with bleed current sources beside its diodes, and an eq switch across the second stage. The plates drive an always-on pre-latch, whose outputs drive the latch and are cleared by eq with the second stage. The strobe comes [dict get $bench strobe_clocks] sequencer clocks after each input step, and eq is held for [dict get $bench eq_clocks] of a clock from the step." ""
+    set targets_clock [dict get $result clock]
+    lappend lines [format "The comparator accepts a sequencer clock from %.2f to %.2f MHz, the band that bench.tcl holds and every bench that strobes runs at. Above %.2f MHz the settled fraction at the strobe falls below 0.95 at some corner. Below %.2f MHz the decision, %d clocks after the step plus the strobe-to-output time, would come later than the specification's limit less a margin of %.1f ns. The strobe-to-output time is the measured %.2f ns of the design file (the largest decision time less %d clocks that the decision bench read, the run named there), because the equations' regeneration and buffer times fall short of it (prediction check, strobe_output). The oscillator's own rows hold it to this band; the equation set checks that the band holds the assumed %.0f to %.0f MHz of the oscillator's feasibility runs." \
+        [expr {$f_lo / 1e6}] [expr {$f_hi / 1e6}] [expr {$f_hi / 1e6}] [expr {$f_lo / 1e6}] [dict get $bench strobe_clocks] \
+        [expr {1e9 * [dict get $targets_clock margin]}] [expr {1e9 * [dict get $targets_clock strobe_output]}] [dict get $bench strobe_clocks] \
+        [expr {$slowest / 1e6}] [expr {$fastest / 1e6}]] ""
 
     lappend lines "Sizes" "-----" ""
     set table {}
@@ -1777,7 +1805,7 @@ proc pengm::comparator::page {result predictions origin} {
     lappend lines {*}[rst_table {Device {W (um)} {L (um)} Units} $table] ""
 
     lappend lines "Predictions" "-----------" ""
-    lappend lines "Each row gives the figure at every corner, the worst of them, and the limit it is held against: the specification's row where one exists, the solver's own bound for headroom and the settled fraction, and the allotment of the offset budget for each of its terms. Settled fractions and decision times marked fast are at [format %.0f [expr {$fastest / 1e6}]] MHz, those marked slow at [format %.0f [expr {$slowest / 1e6}]] MHz." ""
+    lappend lines "Each row gives the figure at every corner, the worst of them, and the limit it is held against: the specification's row where one exists, the solver's own bound for headroom and the settled fraction, and the allotment of the offset budget for each of its terms. Settled fractions and decision times marked fast are at the band's fast edge, those marked slow at its slow edge, and settled_assumed at the assumed [format %.0f [expr {$fastest / 1e6}]] MHz. These rows carry the wiring of the design file, which the sizing holds its margin for; predictions.tcl holds the same rows evaluated without it, for the prediction check on the schematic." ""
     set table {}
     dict for {name row} $predictions {
         set line [list $name]

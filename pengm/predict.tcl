@@ -10,6 +10,7 @@ namespace eval pengm::predict {
         settled          {row settled_balanced    bench settled   figure settled   complement 1}
         decision         {row decision_fast_ns    bench decision  figure fast_ns   complement 0}
         decision36       {row decision_slow_ns    bench decision  figure slow_ns   complement 0}
+        strobe_output    {row strobe_output_ns    bench decision  figure strobe_output_ns complement 0}
         residual         {row offset_residual_mv  bench planted   figure shift_mv  complement 0}
         gain_pl          {row gain_pl             bench noise     figure gain_pl   complement 0}
         divisor_latch    {row divisor_latch       bench latch     figure divisor   complement 0}
@@ -104,8 +105,19 @@ proc pengm::predict::predicted {predictions row corner} {
     return [dict get $predictions $row corners $corner]
 }
 
+# predictions of the schematic: evaluated without wiring, because the
+# check simulates the netlist that carries none
 proc pengm::predict::read_predictions {path} {
-    return [dict get [pengm::design::read $path predictions] text]
+    set predictions [dict get [pengm::design::read $path predictions] text]
+    if {![dict exists $predictions wiring]} {
+        error "$path: the predictions do not say what wiring they assume"
+    }
+    dict for {net capacitance} [dict get $predictions wiring] {
+        if {![string is double -strict $capacitance] || $capacitance != 0} {
+            error "$path: the predictions assume $capacitance F of wiring on $net, where the simulated schematic has none"
+        }
+    }
+    return $predictions
 }
 
 # a bench of benches/ at one corner: the corner's models, supply and
@@ -236,7 +248,7 @@ proc pengm::predict::runs {root out predictions} {
 }
 
 # the figures that the comparison reads from the runs of one corner
-proc pengm::predict::measured {outputs corner} {
+proc pengm::predict::measured {outputs corner bench} {
     variable gates
     set noise [read_run $outputs noise $corner "noise at $corner"]
     set decision [read_run $outputs decision $corner "decision at $corner"]
@@ -261,6 +273,12 @@ proc pengm::predict::measured {outputs corner} {
     }
     dict set values decision fast_ns $fast
     dict set values decision slow_ns $slow
+
+    # from the strobe to out: the decision less the strobe's whole clocks at
+    # the band's edge that each half of the bench ran at
+    lassign [dict get $bench band] f_lo f_hi
+    set n [dict get $bench strobe_clocks]
+    dict set values decision strobe_output_ns [expr {max($fast - 1e9 * $n / $f_hi, $slow - 1e9 * $n / $f_lo)}]
     set plain [need $offset offset_mv "offset at $corner"]
     dict set values planted shift_mv [expr {abs([need $planted offset_mv "planted offset at $corner"] - $plain)}]
     foreach {name figure} {low vsd_pair1_mv top vsd_tail1_mv} {

@@ -136,6 +136,14 @@ test comparator-band-2 {the slow edge: 3 clocks within 100 ns less 15 ns of rege
     format %.4f [expr {[pengm::comparator::slow_edge 3 100e-9 15e-9] / 1e6}]
 } -result 35.2941
 
+# three clocks within 100 ns less the measured 8.04 ns from strobe to out
+# and 3 ns of margin: 3 / 88.96 ns = 33.723 MHz
+test comparator-band-3 {the slow edge from the measured strobe-to-output time, against the hand value} -body {
+    set targets [pengm::comparator::targets [file join $root design comparator.tcl]]
+    format %.4f [expr {1e-6 * [pengm::comparator::slow_edge 3 100e-9 \
+        [expr {[dict get $targets clock strobe_output] + [dict get $targets clock margin]}]]}]
+} -result 33.7230
+
 test comparator-worst-1 {the least and the greatest of unequal values in both orders} -body {
     list [pengm::comparator::worst {a 1 b 2} min] [pengm::comparator::worst {a 2 b 1} min] \
         [pengm::comparator::worst {a 1 b 2} max] [pengm::comparator::worst {a 2 b 1} max]

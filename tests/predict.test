@@ -4,6 +4,9 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 pengm::solver::configure [file join $root build char]
 
+# a bench dict of three clocks at the edges of a band of 30 to 40 MHz
+set bench {strobe_clocks 3 band {30e6 40e6}}
+
 proc refused {script} {
     catch {uplevel 1 $script} message
     regsub {^/\S*/} $message "" message
@@ -29,6 +32,27 @@ test predict-worst-1 {the corner furthest from one, unequal values in both order
         [pengm::predict::worst {a 0.5 b 1.9}] [pengm::predict::worst {a 1.9 b 0.5}]
 } -result {{b 1.3} {a 1.3} {a 0.5} {b 0.5}}
 
+test predict-wiring-1 {predictions that assume wiring on the simulated schematic, or say nothing of it, are refused} -body {
+    set path [file join $root build tests predict wiring.tcl]
+    file mkdir [file dirname $path]
+    set result {}
+    foreach {name text} {
+        with "gain {corners {tt 8}}\nwiring {mid 13.5e-15 pre 0}\n"
+        without "gain {corners {tt 8}}\n"
+        none "gain {corners {tt 8}}\nwiring {mid 0 pre 0.0}\n"
+    } {
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        if {[catch {pengm::predict::read_predictions $path} message]} {
+            lappend result [regsub {^/\S*/} $message ""]
+        } else {
+            lappend result [dict get $message gain corners tt]
+        }
+    }
+    set result
+} -result {{wiring.tcl: the predictions assume 13.5e-15 F of wiring on mid, where the simulated schematic has none} {wiring.tcl: the predictions do not say what wiring they assume} 8}
+
 test predict-missing-1 {a prediction missing at a corner fails the check} -body {
     refused {pengm::predict::predicted {gain {corners {tt 7}}} gain ss_hot}
 } -result {the predictions have no gain at ss_hot}
@@ -51,9 +75,9 @@ test predict-compare-1 {every figure at every corner with its ratio and verdict}
         gain {corners {tt 8}} noise_uv {corners {tt 300}} settled_balanced {corners {tt 0.98}}
         decision_fast_ns {corners {tt 70}} decision_slow_ns {corners {tt 85}} offset_residual_mv {corners {tt 0.2}}
         gain_pl {corners {tt 2.5}} divisor_latch {corners {tt 30}} divisor_prelatch {corners {tt 40}}
-        vsd_pair1_low_mv {corners {tt -12}} vsd_tail1_top_mv {corners {tt 300}}
+        vsd_pair1_low_mv {corners {tt -12}} vsd_tail1_top_mv {corners {tt 300}} strobe_output_ns {corners {tt 2.5}}
     }
-    set measured {tt {noise {gain 6 noise_uv 330 gain_pl 2.8} settled {settled 0.99} decision {fast_ns 72 slow_ns 90}
+    set measured {tt {noise {gain 6 noise_uv 330 gain_pl 2.8} settled {settled 0.99} decision {fast_ns 72 slow_ns 90 strobe_output_ns 2}
         planted {shift_mv 1.0} latch {divisor 40} prelatch {divisor 20} low {vsd_pair1_mv 15} top {vsd_tail1_mv 330}}}
     lmap row [pengm::predict::compare $predictions $measured] {
         set ratio [lindex $row 4]
@@ -62,7 +86,7 @@ test predict-compare-1 {every figure at every corner with its ratio and verdict}
         }
         list [lindex $row 0] $ratio [lindex $row 5]
     }
-} -result {{gain 0.750 ok} {noise 1.100 ok} {settled 0.500 miss} {decision 1.029 ok} {decision36 1.059 ok} {residual 5.000 miss} {gain_pl 1.120 ok} {divisor_latch 1.333 miss} {divisor_prelatch 0.500 miss} {vsd_pair1_low none miss} {vsd_tail1_top 1.100 ok}}
+} -result {{gain 0.750 ok} {noise 1.100 ok} {settled 0.500 miss} {decision 1.029 ok} {decision36 1.059 ok} {strobe_output 0.800 ok} {residual 5.000 miss} {gain_pl 1.120 ok} {divisor_latch 1.333 miss} {divisor_prelatch 0.500 miss} {vsd_pair1_low none miss} {vsd_tail1_top 1.100 ok}}
 
 test predict-signed-1 {a voltage at or below zero on either side has no ratio and is a miss; the furthest corner is then that one} -body {
     list [pengm::predict::signed_ratio 20 25] [pengm::predict::signed_ratio -5 20] [pengm::predict::signed_ratio 20 -5] \
@@ -145,23 +169,23 @@ test predict-runs-1 {the planted runs read a copy of the netlist in their own fo
 } -result {54 1 1 0 1 1 0 1 0 1 0}
 
 test predict-divisor-1 {measured divisors from made-up outputs, unequal in both orders and of both orders of magnitude} -body {
-    list [new_figures [pengm::predict::measured [outputs tt {}] tt]] \
-        [new_figures [pengm::predict::measured [outputs tt {latch "offset_mv = 0.095\n" prelatch "offset_mv = -2.895\n"}] tt]]
+    list [new_figures [pengm::predict::measured [outputs tt {}] tt $::bench]] \
+        [new_figures [pengm::predict::measured [outputs tt {latch "offset_mv = 0.095\n" prelatch "offset_mv = -2.895\n"}] tt $::bench]]
 } -result {{3 30 100} {3 3000 10}}
 
 test predict-divisor-2 {a shift against the netlist's polarity, or none, is refused, and a negative source must raise the trip point} -body {
-    list [refused {pengm::predict::measured [outputs tt {latch "offset_mv = 1.105\n"}] tt}] \
-        [refused {pengm::predict::measured [outputs tt {prelatch "offset_mv = 0.105\n"}] tt}] \
+    list [refused {pengm::predict::measured [outputs tt {latch "offset_mv = 1.105\n"}] tt $::bench}] \
+        [refused {pengm::predict::measured [outputs tt {prelatch "offset_mv = 0.105\n"}] tt $::bench}] \
         [format %.4g [pengm::predict::divisor 0.105 1.105 -0.03 "latch pair at tt"]] \
         [refused {pengm::predict::divisor 0.105 -0.895 -0.03 "latch pair at tt"}]
 } -result {{latch pair at tt: +30 mV at the gate moved the trip point by +1 mV, where the netlist's polarity gives a shift of the opposite sign} {prelatch pair at tt: +30 mV at the gate moved the trip point by +0 mV, where the netlist's polarity gives a shift of the opposite sign} 30 {latch pair at tt: -30 mV at the gate moved the trip point by -1 mV, where the netlist's polarity gives a shift of the opposite sign}}
 
 test predict-divisor-3 {a missing or garbled figure of the new runs, or a gain that leaves no pre-latch gain, fails the check} -body {
-    list [refused {pengm::predict::measured [outputs tt {noise "gain = 12\nalpha = 0.8\nnoise_uv = 300\n"}] tt}] \
-        [refused {pengm::predict::measured [outputs tt {latch "mid_stored_mv = 0\n"}] tt}] \
-        [refused {pengm::predict::measured [outputs tt {prelatch "offset_mv = -0.1x\n"}] tt}] \
-        [refused {pengm::predict::measured [outputs tt {noise "gain = 12\nalpha = 0\ngain_op = 28.8\nnoise_uv = 300\n"}] tt}] \
-        [refused {pengm::predict::measured [dict remove [outputs tt {}] {prelatch tt}] tt}]
+    list [refused {pengm::predict::measured [outputs tt {noise "gain = 12\nalpha = 0.8\nnoise_uv = 300\n"}] tt $::bench}] \
+        [refused {pengm::predict::measured [outputs tt {latch "mid_stored_mv = 0\n"}] tt $::bench}] \
+        [refused {pengm::predict::measured [outputs tt {prelatch "offset_mv = -0.1x\n"}] tt $::bench}] \
+        [refused {pengm::predict::measured [outputs tt {noise "gain = 12\nalpha = 0\ngain_op = 28.8\nnoise_uv = 300\n"}] tt $::bench}] \
+        [refused {pengm::predict::measured [dict remove [outputs tt {}] {prelatch tt}] tt $::bench}]
 } -result {{noise at tt: no gain_op in the output} {latch pair at tt: no offset_mv in the output} {prelatch pair at tt:1: offset_mv '-0.1x' is not a number} {noise at tt: a gain of 12 and an alpha of 0 leave no pre-latch gain} {prelatch pair at tt: no output of the run}}
 
 test predict-read-1 {a predictions file that cannot be read or is garbled is refused} -body {
@@ -172,5 +196,12 @@ test predict-read-1 {a predictions file that cannot be read or is garbled is ref
     close $channel
     list [refused {pengm::predict::read_predictions nofile.tcl}] [refused {pengm::predict::read_predictions $path}]
 } -result {{nofile.tcl: cannot read the predictions} {garbled.tcl: not a dict of keys and values (unbalanced braces or an odd number of words)}}
+
+test predict-strobe-1 {from the strobe to out: the decision less n clocks of the edge it ran at, the later of both edges in either order} -body {
+    set band {strobe_clocks 3 band {36e6 44e6}}
+    set later_fast [pengm::predict::measured [outputs tt {decision "decision_ns_1_fast = 76\ndecision_ns_2_fast = 75\ndecision_ns_1_slow = 90\ndecision_ns_2_slow = 91\n"}] tt $band]
+    set later_slow [pengm::predict::measured [outputs tt {decision "decision_ns_1_fast = 70\ndecision_ns_2_fast = 71\ndecision_ns_1_slow = 92\ndecision_ns_2_slow = 91\n"}] tt $band]
+    list [format %.3f [dict get $later_fast decision strobe_output_ns]] [format %.3f [dict get $later_slow decision strobe_output_ns]]
+} -result {7.818 8.667}
 
 cleanupTests
