@@ -5,9 +5,9 @@ The column comparator decides once per 500 ns step whether the signal input inp 
 
 The coupling capacitors are cap_mim_m3_1 of 9.85 x 9.85 um (200 fF), with the top plate (c0) on the plates (lat_p, lat_n) and the bottom plate on the preamplifier's outputs (pre_p, pre_n). A plate capacitor of 3.01 x 3.01 um (20 fF) from each plate to vss holds the plates' common mode against the edges that reach them.
 
-The plates drive an always-on pre-latch: a pfet pair in its own well (four fingers of 2.69/1 um a side) on a tail of two bias units, with nfet diode loads of 0.42/3 um. Two nfets of 0.42/2 um tie each plate to its own pre-latch drain while az is high, so during auto-zero each side of the pre-latch is a diode-connected pfet on its load, and the plates store the preamplifier's offset and the pre-latch's own. No clocked device touches the plates. An nfet of 0.42/1 um across the pre-latch outputs (pl_p, pl_n) is closed by eq together with the preamplifier's, which clears the previous decision from both.
+The plates drive an always-on pre-latch: a pfet pair in its own well (four fingers of 2.78/1 um a side) on a tail of two bias units, with nfet diode loads of 0.45/3 um. Two nfets of 0.42/2 um tie each plate to its own pre-latch drain while az is high, so during auto-zero each side of the pre-latch is a diode-connected pfet on its load, and the plates store the preamplifier's offset and the pre-latch's own. No clocked device touches the plates. An nfet of 0.42/1 um across the pre-latch outputs (pl_p, pl_n) is closed by eq together with the preamplifier's, which clears the previous decision from both.
 
-The latch is a double-tail latch driven by the pre-latch: an nfet input pair of 2.15/1 um on pl_p and pl_n with a clocked nfet tail of 1.68/3 um, whose drains are precharged to vdd by pfets while clk is low, and a cross-coupled output stage with a clocked pfet of 0.42/2 um, held low through nfets that those drains drive. The clocked pfet is small because it feeds the output stage while the reset nfets still hold it, for as long as the input stage integrates. A nor set-reset latch holds the decision while the latch resets, with az as a third input of one gate so that out is low through auto-zero, and an inverter drives out. An inverter inside makes clkb for the output stage.
+The latch is a double-tail latch driven by the pre-latch: an nfet input pair of 1.68/1 um on pl_p and pl_n with a clocked nfet tail of 1.68/3 um, whose drains are precharged to vdd by pfets while clk is low, and a cross-coupled output stage with a clocked pfet of 0.42/2 um, held low through nfets that those drains drive. The clocked pfet is small because it feeds the output stage while the reset nfets still hold it, for as long as the input stage integrates. A nor set-reset latch holds the decision while the latch resets, with az as a third input of one gate so that out is low through auto-zero, and an inverter drives out. An inverter inside makes clkb for the output stage.
 
 Ports
 -----
@@ -44,7 +44,7 @@ T/2                 eq               falls, the second stage and the pre-latch a
 250 ns              clk              falls, the latch resets and out holds
 ==================  ===============  =====================================================
 
-The testbenches run at T of 22.7 and 27.8 ns, the edges of the 36 to 44 MHz band that the oscillator must hold. The band that the equation set accepts (30.8 to 45.8 MHz) contains it. The sequencer include (build/comparator/sequencer.spice) is written from the bench values of the equation set, and each bench sets T.
+The band of sequencer clock that the comparator accepts is one entry of the bench values that the equation set writes (build/comparator/bench.tcl): 33.72 to 44.38 MHz (T of 29.65 and 22.53 ns). Its fast edge is the fastest clock at which the settled fraction at the strobe still reaches 0.95 at every corner, and its slow edge leaves the decision limit less the measured strobe-to-output time of 8.04 ns and a margin of 3 ns (comparator sizing page). The sequencer include (build/comparator/sequencer.spice) is written from the bench values and gives both edges as tclk_fast and tclk_slow, and every bench that strobes runs at them; none types a clock. The oscillator must hold the band at every corner and over mismatch.
 
 Testbenches
 -----------
@@ -54,17 +54,22 @@ Each bench instantiates ``comparator``, makes vbp with one diode-connected tail 
 =========  ===============  ========================================================================================================
 Bench      Figure           Method
 =========  ===============  ========================================================================================================
-decision   decision_ns      A successive-approximation search in the first eleven decision steps (search include, 11 bits of 10 uV) finds the trip point. The input then goes 75 mV below it, 0.5 mV above it, 75 mV above it and 0.5 mV below it. The figure is the later of the two 0.5 mV steps' times from the step to out crossing vdd/2, or 500 ns when out did not start on the old side, did not cross, or did not hold until the next strobe; the worst of both clock edges.
+decision   decision_ns      A successive-approximation search in the first eleven decision steps (search include, 11 bits) finds the trip point. The input then goes 75 mV below it, 0.5 mV above it, 75 mV above it and 0.5 mV below it. The figure is the later of the two 0.5 mV steps' times from the step to out crossing vdd/2, or 500 ns when out did not start on the old side, did not cross, did not hold until the next strobe, or the search ended on its first or last code; the worst of both clock edges.
 kickback   kickback_mv      Both inputs through 20 kohm. A static 0.5 mV difference for two steps, then inn's source steps by 75 mV across the trip point four times while inp's is still, then inp's source does the same. The figure is the largest difference of a still input from its own source over whole steps, from 10 ns before az falls, at both clock edges. The linear part is the same with az, eq and clk held low.
 supply     current_ua       Auto-zero and all 24 steps with inp toggling by 10 mV around inn every step. The figure is the average current into vdd, the larger of both clock edges.
-offset     offset_mv        Auto-zero at 0.9 V, then both inputs at vcm for the whole conversion at 44 MHz, the fast edge, where the equalisation residual is largest. The search (search_end include, 11 bits of 10 uV) runs in the last eleven decision steps, so the droop of the plates over the conversion is included. It also prints the stored differences mid_stored_mv and pre_stored_mv just before az falls.
+offset     offset_mv        Auto-zero at 0.9 V, then both inputs at vcm until the end of the conversion at the fast edge, where the equalisation residual is largest. The search (search_end include, 11 bits) runs in the last eleven decision steps, so the droop of the plates over the conversion is included, and eq and clk rest until it starts (sequencer_end include). A search that ends on its first or last code reads 1000 mV of its own sign. It also prints the stored differences mid_stored_mv and pre_stored_mv just before az falls.
 noise      noise_uv         With az, eq and clk low, .noise of pre_p - pre_n and of pl_p - pl_n (each copied to a top-level net), from 10 kHz to 10 GHz, the gains A0 to pre and A_op to the pre-latch outputs from an .ac point at 10 kHz, and C_plate and alpha from an AC probe of the plates. The pre-latch's own noise is its output spectrum less the preamplifier's output spectrum times the gain from pre to the pre-latch outputs, frequency by frequency. The figure is sqrt(2 onoise_pre^2 / A0^2 + own_op^2 / A_op^2 + 2 k T / C_plate / (A0 alpha)^2).
-settled    settled          The prediction check's own bench: the decision bench's steps with clk held low, and v(lat_p, lat_n) at the strobe over its value at the end of the step.
+settled    settled          The prediction check's own bench: the decision bench's steps with clk held low at the fast edge, and v(lat_p, lat_n) at the strobe over its value at the end of the step.
+operating  vsd_pair1_mv     The prediction check's operating point of the first stage at vcm with az closed: the smaller source-drain voltage of the first pair's two sides, and the first tail's (vsd_tail1_mv).
 =========  ===============  ========================================================================================================
 
 The noise bench holds each plate at its own pre-latch drain through 10 Gohm, because with az low the plates float and the operating point would otherwise leave them where the switches' leakage puts them.
 
 The search includes keep the register digital and sum its bits as currents into 1 ohm with a 1 nF capacitor, so the dac node lags the bridges' 10 ns edges by 1 ns. The decision and offset benches drive inp from inn through a voltage-controlled source of gain one from the dac, 100 ohm in series and 10 fF at the source. Only linear elements lie between the register and inp, so every step of the search is a finite edge that the time-step control follows. ``bin/pengm netlist comparator`` refuses to write an include whose bridges have an edge of zero or whose dac node is driven by anything but bridge-controlled currents, a resistor and a capacitor (``pengm::bench::check_search``).
+
+Both searches take steps of 10 uV at the SAR common mode of 0.9 V and of 100 uV at every other level, which span 10.23 and 102.3 mV either side, twice the offset row's 3 mV and offset_ss's 37.5 mV. ``bin/pengm netlist comparator`` refuses a search whose span falls short of twice its row's limit (``pengm::bench::spans``). An end code is no measurement, so it reads far outside every limit: 36 of 40 samples of the first pre-latch comparator ended there at fs_hot_low and 0.3 V, where 11 bits of 10 uV had printed the end code as an offset of 10.2 mV (design review DR-51).
+
+The offset bench holds eq and clk low from the end of auto-zero until the search starts, because only leakage moves the charge on the floating plates in between, and takes at most 10 ns a time step. At tt the 40 samples of the offset row read within 0.01 mV of a bench that strobes in every step at 2 ns (one step of the search, 1.053 against 1.049 mV of \|mean\| + 3 sigma), and at ss_hot and ff_cold within 0.03 and 0.04 mV (1.018 against 1.011 and 1.174 against 1.175 mV), with a run of 3.3 s at tt on one core against 8.1 s (``signoff sim signoff/comparator.toml offset --schematic --samples 40 --at vcm=0.9`` on the netlists of commit f4a444e, against the offset row of ``signoff run`` on the same netlists). The decision bench takes at most 1 ns a time step instead of 0.5 ns, 10.4 s against 19.5 s a run at tt; its 18 runs read within 0.05 ns at 0.9 and 1.5 V, and within 0.36 ns at 0.3 V, where the first pair of those netlists ran in triode and the trip point that the search found moved by up to 1.2 mV.
 
 The schematic's trip point is taken as zero in the kickback bench, because without mismatch the search finds it within 0.02 mV. The searches run at a relative tolerance of 1e-4, because the plates' difference near the trip point is a few parts in 1e5 of their level: at the default tolerance the offset bench scattered by 20 to 40 uV with the time step.
 

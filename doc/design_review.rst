@@ -492,3 +492,41 @@ The first stage was re-sized on the specification's rows, with the attempts of t
      - low
      - With a bleed of 0.625 uA a side, a first tail of 1 uA leaves each diode nothing, stage 1 stops and the decision reads 500 ns at every corner and level: the fault is caught on the schematic.
      - faults check (tail_quarter_width)
+
+The clock band and the strobe-to-output time
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-44, DR-54
+     - The benches strobed at a typed 36 and 44 MHz while the equation set emitted a band whose slow edge rested on the predicted strobe-to-output time, so no bench ran where a tail fault would fail.
+     - high
+     - One band in bench.tcl: the fast edge from the settled fraction, the slow edge from the decision limit less the measured strobe-to-output time (8.04 ns, a design-file entry that names its run) and 3 ns of margin, 33.72 to 44.38 MHz. The sequencer include writes both edges, and the decision, offset, kickback, supply and settled benches strobe at them.
+     - tests bench-band-1, comparator-band-3 and bench-read-1
+   * - DR-48
+     - The prediction check compared the whole decision time, whose strobe delay is an input.
+     - medium
+     - The check compares the decision less n clocks of its edge with the equations' regeneration and buffer times at every corner (strobe_output). It reads 6.7 to 8.0 ns against 1.3 to 1.7 ns predicted and is listed (RC-30).
+     - prediction check (strobe_output); test predict-strobe-1
+   * - DR-49
+     - Only the pre-latch's tail was expected to fail the decision row.
+     - medium
+     - At the band's slow edge the three tail faults read as the faults check lists them; the first tail is caught as RC-29 says.
+     - faults check
+   * - DR-59
+     - The prediction check compared equations that carry the wiring expected after extraction with a schematic that has none.
+     - medium
+     - The equation set evaluates the final sizes twice: with the design file's wiring for its checks and the sizing page, and without it for predictions.tcl, which records the wiring it assumes; the prediction check refuses predictions that assume any wiring on the schematic.
+     - test predict-wiring-1
+   * - RC-30
+     - The equations give 1.3 to 1.7 ns from the strobe to out, the schematic 6.7 to 8.0 ns. At ss_hot the latch's drains first rise 0.19 V above vdd through the precharge pfets' overlap as clk rises, then take 4.5 ns to fall to vdd/2 and about 5.5 ns to release the reset nfets, against the 0.74 ns of integration that the equations give; regeneration and the set-reset latch take the remaining 2.5 ns. The drains fall at about 0.6 V/ns, where the equations' integration time implies about 3 V/ns (waveform of the decision bench at ss_hot and 0.9 V, netlists of commit 199d486).
+     - medium
+     - Open: the slow edge uses the measured time, and pengm:predict:strobe_output lists the miss with both figures. The latch pair's current while its tail leaves triode, with its gates at the pre-latch's output level (0.88 V at ss_hot), and the kick of the precharge are the terms to examine.
+     - prediction check (strobe_output)

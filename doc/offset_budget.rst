@@ -17,23 +17,25 @@ Low-Power CMOS Image Sensor Based on Column-Parallel Single-Slope/SAR Quantizati
 Allotment
 ---------
 
-The residual offset after auto-zero is shared among the terms below. Every random term is referred to the preamplifier's input: through f A alpha for a term on the plates (the settled fraction f at the strobe, the preamplifier's gain A, and the plate division alpha), through A_pl f A alpha for the latch's input pair behind the pre-latch of gain A_pl, and through (1 + A_pl) f A alpha for the pre-latch's own pair, whose offset auto-zero stores in unity feedback. A term in the latch's output stage is divided by its integration gain G_int as well. The total is the systematic mean plus the random terms and the droop added in quadrature. The allotment is the table ``pengm::comparator::allotment``, which the sizing page and the predictions read. The solver's figures are from ``bin/pengm size comparator`` at commit c7553af, at each term's worst corner, with f at 44 MHz, the fast edge of the assumed clock band, where it is least.
+The residual offset after auto-zero is shared among the terms below. Every random term is referred to the preamplifier's input: through f A alpha for a term on the plates (the settled fraction f at the strobe, the preamplifier's gain A, and the plate division alpha), through A_pl f A alpha for the latch's input pair behind the pre-latch of gain A_pl, and through (1 + A_pl) f A alpha for the pre-latch's own pair, whose offset auto-zero stores in unity feedback. A term in the latch's output stage is divided by its integration gain G_int as well. The total is the systematic mean plus the random terms and the droop added in quadrature. The allotment is the table ``pengm::comparator::allotment``, which the sizing page and the predictions read. The solver's figures are from ``bin/pengm size comparator`` at commit 199d486, at each term's worst corner, with f at the band's fast edge (44.38 MHz), where it is least.
 
 ================================================================  ===============  ==========================
 Term                                                              Allotted (mV)    Solver (mV, worst corner)
 ================================================================  ===============  ==========================
-latch side: pre-latch pair and latch input pair, 3 sigma          1.2              1.20 (ff_cold)
-latch output stage, 3 sigma, over G_int A_pl f A alpha            1.2              0.14 (ss_hot)
+latch side: pre-latch pair and latch input pair, 3 sigma          1.6              1.60 (ff_cold)
+latch output stage, 3 sigma, over G_int A_pl f A alpha            0.8              0.17 (fs_hot_low)
 switch charge injection (auto-zero and eq), 3 sigma               0.5              0.06 (ff_cold)
-equalisation residual, 3 sigma(V_os,pre) (1 - f) / f              0.5              1.10 (ss_hot)
-droop of the stored offset over 12 us                             0.3              0.06 (ff_hot)
+equalisation residual, 3 sigma(V_os,pre) (1 - f) / f              0.5              1.22 (ss_hot)
+droop of the stored offset over 12 us                             0.3              0.19 (ff_hot)
 systematic offset of the layout (mean)                            0.4              0.4 (allotted, not computed)
-total                                                             2.3              1.92 (ss_hot), limit 3.0
+total                                                             2.4              2.13 (ss_hot), limit 3.0
 ================================================================  ===============  ==========================
 
-The latch input pair is sized from what the pre-latch pair leaves of the latch side's allotment, so that term lands on it: its divisor A_pl f A alpha is 23 to 27 over the corners, and the pair is 2.15/1 um. The output stage's devices (1/1 um nfet, 2/1 um pfet) are far inside their allotment behind the pre-latch's gain.
+The plan allots 1.2 mV to each latch-side line. The latch side is split 1.6 and 0.8 mV here, because the output stage's term is a tenth of its line behind the pre-latch's gain while the latch pair's line sets that pair's area, and with the re-sized preamplifier's lower gain 1.2 mV made the pair 3.99/1 um, whose switched charge took the supply to 7.98 uA (design review RC-28). The total of the allotment rises from 2.3 to 2.4 mV.
 
-The equalisation residual is again the term over its allotment. Auto-zero stores the whole preamplifier's offset, 3 sigma(V_os,pre) = 24 mV at the input for the first pair of four 2.6/0.5 um fingers a side, and f at ss_hot is 0.956 behind the wiring expected after extraction. The total stays at 1.92 mV against the limit of 3.0 mV, and the offset rows, which simulate the whole conversion under mismatch, decide.
+The latch input pair is sized from what the pre-latch pair leaves of the latch side's allotment, so that term lands on it: its divisor A_pl f A alpha is 19 to 26 over the corners, and the pair is 1.68/1 um. The output stage's devices (1/1 um nfet, 2/1 um pfet) are far inside their allotment behind the pre-latch's gain.
+
+The equalisation residual is again the term over its allotment. Auto-zero stores the whole preamplifier's offset, 3 sigma(V_os,pre) = 24 mV at the input for the first pair of four 2.76/0.5 um fingers a side, and f at ss_hot is 0.950 at the band's fast edge behind the wiring expected after extraction. The total stays at 2.13 mV against the limit of 3.0 mV, and the offset rows, which simulate the whole conversion under mismatch, decide.
 
 The switch charge injection is small because the auto-zero switches are 0.42/2 um and the plates are about 250 fF. Those switches are long on purpose: at ff_hot the off current of a 0.84/0.5 um nfet (1.6e-10 A at vgs = 0) would droop the plates by up to 17 mV over the conversion, and a length of 2 um brings the droop at the input to 0.06 mV.
 

@@ -1,7 +1,7 @@
 Preamplifier
 ============
 
-The preamplifier is the first part of the column comparator. It has two gain stages, each a pfet input pair fed by a pfet tail mirrored from the column bias line vbp and loaded on each side by a diode-connected nfet. Neither stage has a cross-coupled load, so no stage output collapses toward vss when a 75 mV single-slope step steers a pair. The first pair sits in the tails' n-well at vdd. The second pair sits in its own n-well, tied to its common source cs2. Two off nfets, each with both strips on one of the first stage's outputs (mid_p, mid_n) and its gate on the input whose own device drains into the other output, cancel the first pair's drain overlap, and an nfet capacitor on each of mid_p and mid_n slows the first stage. An nfet switch across the second stage's outputs (pre_p, pre_n) is closed by eq for half a sequencer clock at the start of every decision step. It has no dummies, because the comparator would drive them through its own inverter half a nanosecond late, which kicks pre (design review RC-20). pre_p and pre_n are the bottom plates of the coupling capacitors in the whole comparator.
+The preamplifier is the first part of the column comparator. It has two gain stages, each a pfet input pair fed by a pfet tail mirrored from the column bias line vbp and loaded on each side by a diode-connected nfet. Neither stage has a cross-coupled load, so no stage output collapses toward vss when a 75 mV single-slope step steers a pair. The first pair sits in the tails' n-well at vdd, and beside each of its diodes an nfet current source (the bleed) takes part of the side's current, so that the diode runs at a lower current and a lower gate voltage. That keeps the first pair saturated at a 0.3 V input at 125 C (design review DR-47). The bleeds are five copies of a reference nfet diode, which a narrow pfet feeds from vbp. Two pfets in the vdd well, each with both strips on one of the first stage's outputs (mid_p, mid_n) and its gate on the input whose own device drains into the other output, cancel the first pair's drain overlap, and an nfet capacitor on each of mid_p and mid_n slows the first stage. The second pair sits in its own n-well, tied to its common source cs2. An nfet switch across the second stage's outputs (pre_p, pre_n) is closed by eq for half a sequencer clock at the start of every decision step. It has no dummies, because the comparator would drive them through its own inverter half a nanosecond late, which kicks pre (design review RC-20). pre_p and pre_n are the bottom plates of the coupling capacitors in the whole comparator.
 
 The topology was chosen by the study of the topology page. The sizes are computed by the comparator's equation set (``bin/pengm size comparator``) from the targets in design/comparator.tcl, and are listed with every prediction on the comparator sizing page.
 
@@ -26,23 +26,26 @@ mid_p and mid_n, the first stage's outputs, are labelled in the layout's top cel
 Sizes
 -----
 
-Every device is made of unit devices of the width and length given, in parallel. All sizes are on the 0.01 um grid and at or above the kit minimum of 0.42 um width and 0.5 um length. The table is the solver's output at commit c7553af.
+Every device is made of unit devices of the width and length given, in parallel. All sizes are on the 0.01 um grid and at or above the kit minimum of 0.42 um width and 0.5 um length. The table is the solver's output at commit 199d486.
 
-==========  ==============  =======  =======  =====  =========================================
+==========  ==============  =======  =======  =====  ==============================================
 Device      Type            W (um)   L (um)   Units  Target
-==========  ==============  =======  =======  =====  =========================================
-tail1       pfet_g5v0d10v5  3.65     4        8      4.0 uA, eight bias units
-in1         pfet_g5v0d10v5  2.6      0.5      4      gm/ID 18.5 at its own vsb, in the vdd well
-load1       nfet_g5v0d10v5  0.42     4        1      gm/ID 3
-neutral1    nfet_g5v0d10v5  4.88     0.5      1      twice its overlap equals in1's drain overlap
-cap1        nfet_g5v0d10v5  1.5      2        1      capacitor on mid_p and on mid_n
-tail2       pfet_g5v0d10v5  3.65     4        4      2.0 uA
-in2         pfet_g5v0d10v5  0.59     0.7      2      gm/ID 12, well on cs2
-load2       nfet_g5v0d10v5  0.42     3        1      gm/ID 4
+==========  ==============  =======  =======  =====  ==============================================
+tail1       pfet_g5v0d10v5  3.72     4        8      4.0 uA, eight bias units
+in1         pfet_g5v0d10v5  2.76     0.5      4      gm/ID 18.5 at its own vsb, in the vdd well
+load1       nfet_g5v0d10v5  1.2      4        1      gm/ID 5.9 at 1.375 uA, what the bleed leaves
+bleed1      nfet_g5v0d10v5  0.42     8        5      five copies of bleedref1, 0.625 uA
+bleedref1   nfet_g5v0d10v5  0.42     8        1      diode at 0.125 uA, sets vbn1
+bleedsrc1   pfet_g5v0d10v5  0.45     4        1      0.125 uA at the unit's gate voltage, from its own width's tables
+neutral1    pfet_g5v0d10v5  2.76     0.5      2      twice its overlap equals in1's drain overlap
+cap1        nfet_g5v0d10v5  4.5      2        1      capacitor on mid_p and on mid_n
+tail2       pfet_g5v0d10v5  3.72     4        4      2.0 uA
+in2         pfet_g5v0d10v5  0.95     0.7      2      gm/ID 13.5, well on cs2
+load2       nfet_g5v0d10v5  0.42     3        1      gm/ID 4 (4.8 at the kit's minimum width)
 eq2         nfet_g5v0d10v5  0.42     1        1      across pre_p and pre_n
-==========  ==============  =======  =======  =====  =========================================
+==========  ==============  =======  =======  =====  ==============================================
 
-The testbenches make vbp with one tail unit, diode-connected and fed with 0.5 uA, which stands for the column bias generator. The tails are whole multiples of that unit, because the models are binned by width and a mirror of unequal unit widths does not hold its ratio. The unit is 4 um long, which holds the mirrors' error at 3.6 V to about 1.5 percent. The preamplifier draws 6 uA, and the stretch row preamp_current, set at 6 uA for the first sizes, reads 5.88 to 6.08 uA.
+The testbenches make vbp with one tail unit, diode-connected and fed with 0.5 uA, which stands for the column bias generator. The tails are whole multiples of that unit, because the models are binned by width and a mirror of unequal unit widths does not hold its ratio. The unit is 4 um long, which holds the mirrors' error at 3.6 V to about 1.5 percent. The preamplifier draws 6 uA and the bleed's reference 0.125 uA.
 
 Gain and headroom
 -----------------
@@ -51,9 +54,9 @@ The gain of one stage with diode loads only is
 
    A_i = gm_in / (gm_d + g_ds)
 
-with gm_in the transconductance of one input device at I_tail / 2, gm_d that of the diode at the same current, and g_ds the sum of the output conductances on one output node. The solver evaluates it from the tables at each corner, with the first pair at the source-bulk voltage that its vdd well gives. The first stage's loads sit at gm/ID 3, which gives a first-stage gain of about 5, because in this kit's models the loads carry as much thermal noise as the pair at a third of its gm, and the second stage's noise is divided by the square of that gain (design review RC-21). The extracted layout gives a gain of 9.4 to 13.1 over the corners (table below).
+with gm_in the transconductance of one input device at I_tail / 2, gm_d that of the diode at the current that the bleed leaves it, and g_ds the sum of the output conductances on one output node, the bleed's among them. The solver evaluates it from the tables at each corner, with the first pair at the source-bulk voltage that its vdd well gives and every device at its own finger width. The bleed lowers the diode's current without lowering its gm/ID much, so the first stage's gain rises while the diode's gate voltage, and with it the first pair's drains, falls. The schematic's gain from the inputs to pre is 8.5 to 11.2 over the corners and input levels.
 
-With loads that long, the first pair leaves saturation when the inputs are at 0.3 V, so its gain there is far below its gain at 0.9 V. The solver's margins beyond saturation (V_DS less 2 / (gm/ID), less 50 mV) are therefore held at 0.9 V for the first pair (287 mV at ss_hot), and the figure at 0.3 V is reported; the decision, kickback and offset_ss rows are held at 0.3 V on the benches. The first tail keeps 100 mV at 1.5 V inputs at ss_cold.
+The first pair's source follows the input at its source-gate voltage, which falls with temperature and with a lower supply (its well is at vdd), while its drains sit at the diodes' gate voltage. The bottom of the input range at 125 C and 3.0 V is therefore the worst, most of all at fs. There the pair keeps 179 mV of V_SD at a 0.3 V input on the schematic (340 to 559 mV at the specification's other corners). The solver checks the pair at 0.3 V and its tail at 1.5 V at every process section, both supply ends and both temperature ends, and prints both (comparator sizing page). Its tables hold the pair at a drain voltage of vdd/2, so it reads the pair's V_SD at 0.3 V 10 to 35 mV below the schematic's operating point (prediction check, vsd_pair1_low), and lists its margin there in the sizing page. A bleed must stay below the starved side's current on a 75 mV step, or that side's diode cuts off and mid falls to the bleed's saturation voltage, which kicked the inputs and made decisions wrong in the design study; the solver refuses a bleed above 1/0.95 of the starved side's current from the tables.
 
 Layout
 ------
@@ -63,7 +66,7 @@ The layout is drawn by layout/preamp.tcl in Magic from the design file. From the
 Extracted figures
 -----------------
 
-The stretch rows of the preamplifier print these figures of the extracted layout at every corner of the comparator, from ``signoff run signoff/comparator.toml`` on the netlists and layout of commit c7553af. Settled is the least over the three input levels of the settled fraction three clocks of 44 MHz after a 75 mV step to 0.5 mV overdrive (eq driven, 200 fF plates into 20 fF, the topology study's network rather than the comparator's plates and pre-latch), and kickback the greatest over them.
+The stretch rows of the preamplifier printed these figures of the extracted layout of the first sizes, before stage 1 was re-sized, at every corner of the comparator, from ``signoff run signoff/comparator.toml`` on the netlists and layout of commit c7553af. Settled is the least over the three input levels of the settled fraction three clocks of 44 MHz after a 75 mV step to 0.5 mV overdrive (eq driven, 200 fF plates into 20 fF, the topology study's network rather than the comparator's plates and pre-latch), and kickback the greatest over them.
 
 =======  ==========  ============  =============  =======  =============
 Corner   Gain (V/V)  Current (uA)  Recovery (ns)  Settled  Kickback (mV)
