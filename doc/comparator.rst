@@ -76,44 +76,34 @@ The schematic's trip point is taken as zero in the kickback bench, because witho
 Measured figures
 ----------------
 
-Until the comparator's layout exists, sign-off holds the schematic to the rows. The figures below are from ``signoff run signoff/comparator.toml`` on the netlists of commit c7553af, at each corner's worst input level (0.3, 0.9 and 1.5 V for decision and kickback, 0.9 V for noise and supply). The decision figure is the worst of both clock edges, which is always the 36 MHz edge.
+Until the comparator's layout is signed off, sign-off holds the schematic to the rows. The figures below are from ``signoff run signoff/comparator.toml`` on the netlists of commit 199d486, each the worst over the three input levels (0.3, 0.9 and 1.5 V; supply at 0.9 V). The decision figure is the worst of both edges of the band, which is always the slow edge (33.72 MHz).
 
-=======  ==============  =============  ============  ===========
-Corner   Decision (ns)   Kickback (mV)  Supply (uA)   Noise (uV)
-=======  ==============  =============  ============  ===========
-tt       90.9            0.70           7.41          219
-ss_hot   92.2            0.64           7.20          226
-ss_cold  90.2            0.61           7.18          183
-ff_hot   92.1            0.91           7.66          264
-ff_cold  91.0            0.78           7.59          217
-=======  ==============  =============  ============  ===========
+==========  =============  =============  ===========  ==========  ===============  ===============
+Corner      Decision (ns)  Kickback (mV)  Supply (uA)  Noise (uV)  Offset, 0.9 V    Offset, 0.3 and
+                                                                   (mV)             1.5 V (mV)
+==========  =============  =============  ===========  ==========  ===============  ===============
+tt          96.2           0.64           7.56         242         1.20             1.35
+ss_hot      96.7           0.57           7.35         251         1.16             1.54
+ss_cold     95.7           0.64           7.32         207         1.14             1.24
+ff_hot      97.0           0.72           7.80         287         1.31             1.56
+ff_cold     96.1           0.69           7.72         236         1.31
+fs_hot_low  96.7           0.58           7.48         279         1.25             3.10
+==========  =============  =============  ===========  ==========  ===============  ===============
 
-The limits are 100 ns, 1 mV, 8 uA and 300 uV, and every row is met at every corner and input level.
-
-The residual offset under mismatch (40 samples of each corner's mismatch models, auto-zero at 0.9 V, search at the end of the conversion at 44 MHz) is given as \|mean\| + 3 sigma, against the limit of 3 mV at 0.9 V and of 37.5 mV at the ends of the single-slope range.
-
-=======  ======================  ======================  ======================
-Corner   Offset at 0.9 V (mV)    At 0.3 V (mV)           At 1.5 V (mV)
-=======  ======================  ======================  ======================
-tt       1.07                    6.98                    1.09
-ss_hot   1.03
-ss_cold  0.99                    2.06                    0.99
-ff_hot   1.18                    28.9                    1.31
-ff_cold  1.19
-=======  ======================  ======================  ======================
-
-At 0.3 V the first pair runs in triode on its long loads, so the first stage's gain falls far below its gain at 0.9 V, where auto-zero stored the offset, and most of the stored offset comes back at the input (design review RC-21). The single-slope phase tolerates 37.5 mV there.
+The limits are 100 ns, 1 mV, 8 uA, 300 uV, 3 mV at 0.9 V and 37.5 mV at the ends of the single-slope range, and every row is met at every corner and input level. The offset is \|mean\| + 3 sigma of 40 samples of each corner's mismatch models, with auto-zero at 0.9 V and the search at the end of the conversion at the band's fast edge; the offset_ss row does not list ff_cold. Every search ended inside its span.
 
 Faults
 ------
 
+The faults are patches of the netlist writer applied to a copy; sign-off builds the copy and runs the row that each must fail. Figures are from the same run.
+
 ============================  ==========================================================================  ===================================================
 Fault                         Patch                                                                       Result on the schematic
 ============================  ==========================================================================  ===================================================
-tail_quarter_width            the first preamplifier stage's tail at a quarter of its width               decision at most 91.9 ns (ff_hot, 0.3 V)
-latch_tail_quarter_width      the latch input stage's clocked tail at a quarter of its width              decision at most 94.7 ns (ss_hot, 0.3 V)
-prelatch_tail_quarter_width   the pre-latch's tail at a quarter of its width                              decision at most 99.3 ns (ff_hot, 0.3 V)
-coupling_caps_tenth           both coupling capacitors at a tenth of their area                           offset_tt 2.67 mV against 1.07 mV without the fault
+tail_quarter_width            the first preamplifier stage's tail at a quarter of its width               caught: decision 500 ns at every corner and level, because each side's 0.5 uA is below the bleed and the diodes cut off
+latch_tail_quarter_width      the latch input stage's clocked tail at a quarter of its width              not caught: decision at most 99.2 ns (ss_hot, 0.3 V)
+prelatch_tail_quarter_width   the pre-latch's tail at a quarter of its width                              caught: decision 103.4 ns (ff_hot, 0.3 V)
+coupling_caps_tenth           both coupling capacitors at a tenth of their area                           caught at offset_ff: 3.55 mV at ff_cold and 3.30 mV at ff_hot against 1.31 mV without the fault
 ============================  ==========================================================================  ===================================================
 
-The patches act on the netlist writer (tests/faults), so the bias reference and the strobe count stay as the equation set emitted them. Sign-off cannot judge them until the layout exists, because it holds the rows to the layout. The figures above come from ``signoff sim signoff/comparator.toml decision --schematic`` and ``signoff sim signoff/comparator.toml offset --schematic --samples 40 --corner tt`` in patched copies of commit c7553af. No fault pushes its row past the limit on the schematic. eq clears the second stage and the pre-latch in every step and the strobe comes three clocks after the step, so a weaker first stage or pre-latch still hands the latch the right sign in time, and a quarter latch tail only stretches the integration. With the coupling capacitors at 20 fF the preamplifier's offset is still stored; only the latch side's terms and the plates' kT/C grow as alpha falls from about 0.85 to 0.35.
+The latch's tail at a quarter width only lengthens the integration by about 2 ns, inside the 3 ns of margin that the band's slow edge keeps (design review DR-49), and stays on the pending list with that figure.

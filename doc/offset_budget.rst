@@ -57,33 +57,35 @@ droop                                 2 I_off 12 us / C_plate over f A alpha, I_
 Measured offset
 ---------------
 
-The offset bench measures the whole residual under mismatch, so it gives the total and not the terms. The table sets it beside the solver's total and residual at each corner. The measured figures are \|mean\| + 3 sigma of 40 samples on the schematic at 0.9 V (``signoff run signoff/comparator.toml`` on the netlists of commit c7553af), and the residual is the trip shift that a planted 3 sigma series offset at the input leaves (``bin/pengm predict``, same netlists).
+The offset bench measures the whole residual under mismatch, so it gives the total and not the terms. The table sets it beside the solver's total and residual (with the wiring of the design file) at each corner. The measured figures are \|mean\| + 3 sigma of 40 samples on the schematic at 0.9 V (``signoff run signoff/comparator.toml`` on the netlists of commit 199d486), and the residual is the trip shift that a planted 3 sigma series offset at the input leaves (``bin/pengm predict``, same netlists), beside the equations' residual without wiring, which the prediction check compares.
 
-=======  ===================  ====================  ========================  ====================================
-Corner   Measured (mV)        Solver's total (mV)   Solver's residual (mV)    Planted 3 sigma offset's shift (mV)
-=======  ===================  ====================  ========================  ====================================
-tt       1.07                 1.63                  0.56                      0.04
-ss_hot   1.03                 1.92                  1.10                      0.39
-ss_cold  0.99                 1.66                  0.42                      0.09
-ff_hot   1.18                 1.70                  0.77                      0.02
-ff_cold  1.19                 1.63                  0.27                      0.13
-=======  ===================  ====================  ========================  ====================================
+==========  =============  ====================  ========================  ==================================  =======================
+Corner      Measured (mV)  Solver's total (mV)   Solver's residual (mV)    Planted 3 sigma offset's shift (mV)  Predicted, no wiring
+==========  =============  ====================  ========================  ==================================  =======================
+tt          1.20           1.85                  0.49                      0.02                                0.16
+ss_hot      1.16           2.13                  1.22                      0.29                                0.54
+ss_cold     1.14           1.76                  0.48                      0.04                                0.18
+ff_hot      1.31           2.01                  0.55                      0.02                                0.17
+ff_cold     1.31           2.02                  0.18                      0.10                                0.04
+fs_hot_low  1.25           1.98                  0.83                      0.13                                0.31
+==========  =============  ====================  ========================  ==================================  =======================
 
-The measured totals are about two thirds of the solver's. The solver settles the second stage and the pre-latch behind the wiring expected after extraction, which the schematic does not have, so its residual is 3 to 40 times the schematic's (pending row pengm:predict:residual). The comparison with the extracted netlist is the one that will count once the layout exists.
+The measured totals are about two thirds of the solver's. The planted offset's shift is a few steps of the search's 10 uV, and the equations without wiring put the residual 2 to 8 times higher at most corners (pending row pengm:predict:residual). The comparison with the extracted netlist is the one that will count once the layout is signed off.
 
 Measured divisors
 -----------------
 
-The prediction check measures what each pair's offset is divided by when referred to the input. It places 30 mV in series with the gate of xinp (the latch's pair) or of xplp (the pre-latch's pair) in a copy of the netlist and takes the planted voltage over the fall of the trip point. The equations give A_pl f A alpha for the latch's pair and (1 + A_pl) f A alpha for the pre-latch's pair. The figures are from ``bin/pengm predict`` on the netlists of commit c7553af.
+The prediction check measures what each pair's offset is divided by when referred to the input. It places 30 mV in series with the gate of xinp (the latch's pair) or of xplp (the pre-latch's pair) in a copy of the netlist and takes the planted voltage over the fall of the trip point. The equations give A_pl f A alpha for the latch's pair and (1 + A_pl) f A alpha for the pre-latch's pair, here evaluated without wiring. The figures are from ``bin/pengm predict`` on the netlists of commit 199d486.
 
-=======  ===============  ==================  ======================  =====================  ====================================
-Corner   A_pl measured    A_pl predicted      Latch pair, measured    Latch pair, predicted  Pre-latch pair, measured (predicted)
-=======  ===============  ==================  ======================  =====================  ====================================
-tt       2.73             2.64                32.6                    25.7                   34.9 (35.4)
-ss_hot   2.80             2.62                35.3                    26.9                   41.7 (37.2)
-ss_cold  2.95             2.67                35.3                    23.7                   37.5 (32.6)
-ff_hot   2.50             2.57                29.7                    26.8                   32.3 (37.2)
-ff_cold  2.64             2.63                30.0                    23.3                   28.9 (32.2)
-=======  ===============  ==================  ======================  =====================  ====================================
+==========  =============  ===============  ====================  =====================  ====================================
+Corner      A_pl measured  A_pl predicted   Latch pair, measured  Latch pair, predicted  Pre-latch pair, measured (predicted)
+==========  =============  ===============  ====================  =====================  ====================================
+tt          2.64           2.67             26.6                  23.8                   30.0 (32.7)
+ss_hot      2.69           2.74             28.6                  26.9                   34.9 (36.7)
+ss_cold     2.83           2.89             27.8                  25.4                   31.3 (34.2)
+ff_hot      2.43           2.44             24.6                  21.6                   28.3 (30.4)
+ff_cold     2.56           2.57             24.6                  20.0                   25.6 (27.8)
+fs_hot_low  2.55           2.60             25.6                  24.5                   30.9 (33.9)
+==========  =============  ===============  ====================  =====================  ====================================
 
-The pre-latch's gain and the pre-latch pair's divisor are within 25 percent at every corner. The latch pair's divisor is 1.11 to 1.49 times the equations' figure, so its budget term is pessimistic by that much: the equations leave out the latch pair's pull on pl_p and pl_n while it integrates, which adds to an imbalance there (pending row pengm:predict:divisor_latch).
+Every divisor and the pre-latch's gain are within 25 percent at every corner. The latch pair's divisor is 1.05 to 1.23 times the equations' figure, so its budget term is slightly pessimistic.
