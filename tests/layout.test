@@ -95,7 +95,7 @@ test layout-read-13 {neutralising rows between two pairs in wells of their own, 
     set cell [drawn preamp_neutral_source]
     list $status $written [lsort [lsearch -all -inline [dict get $cell uses] dummy2*]] \
         [expr {"eqb" in [dict get $cell labels]}]
-} -result {0 1 {dummy2n dummy2p} 1}
+} -result {0 1 {dummy2n_1 dummy2p_1} 1}
 
 # unit sizes of every device that Magic extracts from a drawn case
 proc extracted_sizes {name} {
