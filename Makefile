@@ -34,11 +34,16 @@ $(COMPARATOR)/preamp.spice $(COMPARATOR)/preamp_probe.spice $(COMPARATOR)/bench.
 $(COMPARATOR)/comparator.spice $(COMPARATOR)/sequencer.spice $(COMPARATOR)/sequencer_end.spice $(COMPARATOR)/search.spice $(COMPARATOR)/search_end.spice &: $(SIZES) $(COMPARATOR)/bench.tcl $(PENGM) signoff/comparator.limits.toml
 	tclsh bin/pengm netlist comparator -design $(SIZES) -out $(COMPARATOR)
 
-layout: $(COMPARATOR)/preamp.gds
+layout: $(COMPARATOR)/preamp.gds $(COMPARATOR)/comparator.gds
 
-$(COMPARATOR)/preamp.gds: layout/preamp.tcl $(SIZES) $(PENGM)
+$(COMPARATOR)/preamp.gds: layout/draw.tcl layout/preamp.tcl $(SIZES) $(PENGM)
 	@echo "layout: preamp"
 	PENGM_DESIGN=$(SIZES) magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl </dev/null
+
+# after the preamplifier, because both scripts write its cell into build/comparator/mag
+$(COMPARATOR)/comparator.gds: layout/draw.tcl layout/preamp.tcl layout/comparator.tcl $(SIZES) $(PENGM) $(COMPARATOR)/preamp.gds
+	@echo "layout: comparator"
+	PENGM_DESIGN=$(SIZES) magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null
 
 signoff: netlist layout
 	signoff run signoff/comparator.toml

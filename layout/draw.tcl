@@ -34,6 +34,26 @@ proc draw::begin {cell folder} {
     box values 0 0 0 0
 }
 
+# runs main with the project's root, the sizes file (PENGM_DESIGN, or
+# build/comparator/sizes.tcl) and the build folder (PENGM_LAYOUT_OUT, or
+# build/comparator), then leaves Magic; an error ends Magic with status 1
+proc draw::run {main} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set design [file join $root build comparator sizes.tcl]
+    if {[info exists ::env(PENGM_DESIGN)] && $::env(PENGM_DESIGN) ne ""} {
+        set design $::env(PENGM_DESIGN)
+    }
+    set build [file join $root build comparator]
+    if {[info exists ::env(PENGM_LAYOUT_OUT)] && $::env(PENGM_LAYOUT_OUT) ne ""} {
+        set build [file normalize $::env(PENGM_LAYOUT_OUT)]
+    }
+    if {[catch {$main $root $design $build} message]} {
+        puts stderr $message
+        exit 1
+    }
+    quit -noprompt
+}
+
 # moves the edited cell so that its lower left corner is at the origin,
 # upside down when flip is 1; returns the bounding box that it had and the
 # flip, which mapped turns into the new coordinates
@@ -139,9 +159,16 @@ proc draw::via2 {x y} {
 
 # via3 between metal3 and metal4
 proc draw::via3 {x y} {
-    around metal3 $x $y 0.19 0.16
+    around metal3 $x $y 0.16 0.19
     around metal4 $x $y 0.165 0.165
     around via3 $x $y 0.16 0.16
+}
+
+# via2 under via3, on a metal3 pad of the least area
+proc draw::via23 {x y} {
+    via2 $x $y
+    via3 $x $y
+    around metal3 $x $y 0.17 0.36
 }
 
 # smallest contact and the metal around it on every side, for the via arrays
@@ -497,6 +524,97 @@ proc draw::pick {xs nets net} {
     return $result
 }
 
+# capacitors
+
+# a cap_mim_m3_1 of w by l um from the kit's generator, nx by ny of them in
+# an array with the plates of each kept apart; returns the cell, its bounding
+# box and the boxes of every capacitor, top plate and bottom plate contact
+proc draw::mim {name w l {nx 1} {ny 1}} {
+    variable shapes
+    variable magdir
+    foreach {key value} [list w $w l $l] {
+        if {![string is double -strict $value] || $value < 2.0} {
+            error "capacitor $name: $key = '$value' is below the generator's 2 um"
+        }
+    }
+    set key [list mim $w $l $nx $ny]
+    if {![dict exists $shapes $key]} {
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+            w $w l $l nx $nx ny $ny bconnect 0 tconnect 0]
+        set here [pwd]
+        cd $magdir
+        writeall force $cell
+        cd $here
+        set rects [rectangles [file join $magdir $cell.mag]]
+        set caps {}
+        set plates {}
+        set bottoms {}
+        foreach inner [lsort -real -index 1 [lsort -real -index 0 [dict get $rects mimcapcontact]]] {
+            lassign $inner x1 y1 x2 y2
+            set cap [list [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]]
+            lappend caps $cap
+            lappend plates [list [expr {$x1 - 0.005}] [expr {$y1 - 0.005}] [expr {$x2 + 0.005}] [expr {$y2 + 0.005}]]
+            lassign $cap x1 y1 x2 y2
+            set x1 [expr {$x1 - 0.3}]
+            set y1 [expr {$y1 - 0.3}]
+            set x2 [expr {$x2 + 0.3}]
+            set y2 [expr {$y2 + 0.3}]
+            set under {}
+            foreach one [dict get $rects metal3] {
+                lassign $one a b c d
+                if {$a < $x2 && $x1 < $c && $b < $y2 && $y1 < $d} {
+                    lappend under $one
+                }
+            }
+            lappend bottoms [hull $under]
+        }
+        set all {}
+        dict for {layer boxes} $rects {
+            lappend all {*}$boxes
+        }
+        set shape [dict create cell $cell bbox [hull $all] caps $caps tops $plates \
+            bottoms $bottoms strips [dict get $rects via3]]
+        dict set shapes $key $shape
+    }
+    set shape [dict get $shapes $key]
+    dict set shape name $name
+    return $shape
+}
+
+# a box turned by a multiple of 90 degrees clockwise about the origin
+proc draw::turn {box angle} {
+    lassign $box x1 y1 x2 y2
+    switch -- $angle {
+        0 {return $box}
+        90 {return [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]}
+        180 {return [list [expr {-$x2}] [expr {-$y2}] [expr {-$x1}] [expr {-$y1}]]}
+        270 {return [list [expr {-$y2}] $x1 [expr {-$y1}] $x2]}
+    }
+    error "turn: $angle is no multiple of 90 degrees"
+}
+
+# a capacitor turned by angle with the centre of its bounding box on (x, y);
+# returns its boxes where they land
+proc draw::putmim {shape angle x y} {
+    variable instances
+    set box [turn [dict get $shape bbox] $angle]
+    lassign $box x1 y1 x2 y2
+    set dx [ongrid [expr {$x - ($x1 + $x2) / 2.0}]]
+    set dy [ongrid [expr {$y - ($y1 + $y2) / 2.0}]]
+    set instance [getcell [dict get $shape cell] $angle child 0 0 parent \
+        [format %.3fum $dx] [format %.3fum $dy]]
+    magic::select cell $instance
+    identify [dict get $shape name]
+    magic::select clear
+    lappend instances [dict get $shape name]
+    set placed $shape
+    dict set placed bbox [shift $box $dx $dy]
+    foreach key {caps tops bottoms strips} {
+        dict set placed $key [lmap one [dict get $shape $key] {shift [turn $one $angle] $dx $dy}]
+    }
+    return $placed
+}
+
 # side routing: metal2 lanes across the rows, metal1 columns at named x
 
 proc draw::column {name {x {}}} {
@@ -662,7 +780,7 @@ proc draw::item {name kind size strips gates side} {
         error "item $name: [llength $strips] strips for [llength $gates] gates"
     }
     set shape [device $name $kind $size [llength $gates] $side]
-    return [dict create name $name shape $shape strips $strips gates $gates]
+    return [dict create name $name shape $shape strips $strips gates $gates side $side]
 }
 
 # strips and gates of m fingers of one device, drain first
@@ -865,15 +983,17 @@ proc draw::slots {lanes order} {
 # kind (nfet or pfet), well (the n-well's net, pfet only), tap (bottom, top
 # or none) and rows, a row is a dict of side (top or bottom), items and the
 # optional order and gateorder of its lanes; options are tracks (x of the
-# metal3 columns), fixed (net and x of columns placed by hand), rails (net
-# and x of the supply rails), exits (net and bottom, top or both for columns
-# that leave the block), width (of the taps) and gap (between rows); returns
+# metal3 columns), fixed (net and x of columns placed by hand), mirror
+# (pairs of nets whose columns go at -x and x, the first on the left), rails
+# (net and x of the supply rails), exits (net and bottom, top or both for
+# columns that leave the block) and gap (between rows); returns
 # a dict of top, columns {net {x y1 y2}}, wells and rows
 proc draw::block {groups y0 options} {
     set tracks [option $options tracks {}]
     set fixed [option $options fixed {}]
     set rails [option $options rails {}]
     set exits [option $options exits {}]
+    set mirror [option $options mirror {}]
     set gap [option $options gap 0.3]
 
     # rows, with the taps as rows of their own
@@ -995,22 +1115,46 @@ proc draw::block {groups y0 options} {
         set d [expr {($s - $r) - ($q - $p)}]
         expr {$d != 0 ? $d : [string compare $a $b]}
     }} $needs] [dict keys $needs]]
+    set partner {}
+    foreach {left right} $mirror {
+        if {[dict exists $needs $left] && [dict exists $needs $right]} {
+            dict set partner $left [list $right 1]
+            dict set partner $right [list $left -1]
+        }
+    }
     foreach net $order {
         if {[dict exists $columns $net]} {
             continue
         }
         lassign [dict get $needs $net] low high centre
+
+        # a mirrored pair takes tracks at x and -x, the left one at x <= 0
+        set other {}
+        if {[dict exists $partner $net]} {
+            lassign [dict get $partner $net] other sign
+            lassign [dict get $needs $other] low2 high2 centre2
+            set centre [expr {$sign > 0 ? min(0.0, ($centre - $centre2) / 2.0) : max(0.0, ($centre - $centre2) / 2.0)}]
+        }
         set best {}
         foreach x [lsort -real -command [list apply {{centre a b} {
             set d [expr {abs($a - $centre) - abs($b - $centre)}]
             expr {$d < 0 ? -1 : ($d > 0 ? 1 : ($a < $b ? -1 : 1))}
         }} $centre] $tracks] {
+            set wanted [list [list $x $low $high]]
+            if {$other ne {}} {
+                if {abs($x) < 0.64 - 1e-6 || [lsearch -real $tracks [expr {-$x}]] < 0} {
+                    continue
+                }
+                lappend wanted [list [expr {-$x}] $low2 $high2]
+            }
             set free 1
-            foreach other $taken {
-                lassign $other u p q
-                if {abs($u - $x) < 0.64 - 1e-6 && $low <= $q && $p <= $high} {
-                    set free 0
-                    break
+            foreach want $wanted {
+                lassign $want v a b
+                foreach one $taken {
+                    lassign $one u p q
+                    if {abs($u - $v) < 0.64 - 1e-6 && $a <= $q && $p <= $b} {
+                        set free 0
+                    }
                 }
             }
             if {$free} {
@@ -1023,6 +1167,10 @@ proc draw::block {groups y0 options} {
         }
         dict set columns $net $best
         lappend taken [list $best $low $high $net]
+        if {$other ne {}} {
+            dict set columns $other [expr {-$best}]
+            lappend taken [list [expr {-$best}] $low2 $high2 $other]
+        }
     }
 
     # lanes of every row

@@ -436,7 +436,8 @@ proc preamp::check {design devices} {
 }
 
 # the preamplifier as the edited cell, tails at the bottom; returns where
-# its nets can be reached, as {net {layer x y}}, with the bounding box
+# its nets can be reached, as {net {layer x y}}, the metal2 supply rails as
+# {net {y1 y2}} and the size
 proc preamp::cell {devices} {
     # rows
     set gap 0.32
@@ -545,11 +546,13 @@ proc preamp::cell {devices} {
     rect metal2 [expr {-$edge}] [expr {$ringbottom - 0.17}] $edge $railtop
     pin vdd metal2 0 $ringtop
     pin vss metal2 0 $viay
+    set rails [dict create vdd [list [expr {$tapy - 0.16}] [expr {$ringtop + 0.17}]] \
+        vss [list [expr {$ringbottom - 0.17}] $railtop]]
     dict set reachable vdd [list metal2 0 $ringtop]
     dict set reachable vss [list metal2 0 $viay]
 
-    # pre, eq, eqb and vbp leave on metal3 through the bottom side, which
-    # faces the capacitors once the cell is turned over
+    # pre, eq and eqb leave on metal3 through the bottom side, which faces
+    # the capacitors once the cell is turned over
     set bottom [expr {$ringbottom - 0.17}]
     set exits {}
     foreach {net column} {pre_p Ld pre_n Rd} {
@@ -567,14 +570,18 @@ proc preamp::cell {devices} {
             lappend exits $net $x $y
         }
     }
-    set y $vbpbar
-    via $vbpx $y
-    via2 $vbpx $y
-    lappend exits vbp $vbpx $y
     foreach {net x y} $exits {
         rect metal3 [expr {$x - 0.17}] $bottom [expr {$x + 0.17}] [expr {$y + 0.17}]
         dict set reachable $net [list metal3 $x [expr {$bottom + 0.2}]]
     }
+
+    # vbp goes over the middle on metal4, so that both sides see it alike
+    set y $vbpbar
+    via $vbpx $y
+    via23 $vbpx $y
+    rect metal4 -0.15 [expr {$y - 0.165}] $vbpx [expr {$y + 0.165}]
+    rect metal4 -0.15 $bottom 0.15 [expr {$y + 0.165}]
+    dict set reachable vbp [list metal4 0 [expr {$bottom + 0.2}]]
 
     # tails at the bottom, origin at the lower left corner
     set moved [settle 1]
@@ -582,8 +589,13 @@ proc preamp::cell {devices} {
         lassign $point layer x y
         dict set reachable $net [list $layer {*}[mapped $moved $x $y]]
     }
+    dict for {net span} $rails {
+        lassign $span a b
+        set ends [lsort -real [list [lindex [mapped $moved 0 $a] 1] [lindex [mapped $moved 0 $b] 1]]]
+        dict set rails $net $ends
+    }
     lassign $moved x1 y1 x2 y2
-    return [dict create nets $reachable width [expr {$x2 - $x1}] height [expr {$y2 - $y1}]]
+    return [dict create nets $reachable rails $rails width [expr {$x2 - $x1}] height [expr {$y2 - $y1}]]
 }
 
 proc preamp::main {root design build} {
@@ -603,20 +615,8 @@ proc preamp::main {root design build} {
         [file join $build preamp.gds]]
 }
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-if {[info exists pengm_design]} {
-    set design $pengm_design
-} elseif {[info exists ::env(PENGM_DESIGN)] && $::env(PENGM_DESIGN) ne ""} {
-    set design $::env(PENGM_DESIGN)
-} else {
-    set design [file join $root build comparator sizes.tcl]
+# sourced by another cell script, the procedures alone are wanted
+if {[info exists preamp::library]} {
+    return
 }
-set build [file join $root build comparator]
-if {[info exists ::env(PENGM_LAYOUT_OUT)] && $::env(PENGM_LAYOUT_OUT) ne ""} {
-    set build [file normalize $::env(PENGM_LAYOUT_OUT)]
-}
-if {[catch {preamp::main $root $design $build} message]} {
-    puts stderr $message
-    exit 1
-}
-quit -noprompt
+draw::run preamp::main
