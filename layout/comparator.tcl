@@ -27,6 +27,10 @@ namespace eval comparator {
     # pairs of nets whose columns mirror each other, left first; the latch
     # side keeps the n nets on the left, where lat_p meets pl_n
     variable mirror {pl_n pl_p dn dp outn outp q qb}
+
+    # nets that switch with the clock and pass the latch's pairs, drawn as
+    # two mirrored columns so that both sides see them alike
+    variable split {clkb ptail}
 }
 
 # rows of a device of m fingers, as many to a row as fit in width
@@ -119,6 +123,27 @@ proc comparator::centroid {size width} {
     return $rows
 }
 
+# one half of the nor set-reset latch and the inverters: with one finger a
+# device, the latch is one row mirrored about its middle strip, where outn
+# and outp meet, and otherwise its devices are chained as they come
+proc comparator::latch {kind size mirrored devices supply eqb width} {
+    set rows {}
+    if {[dict get $size m] == 1} {
+        lassign $mirrored strips gates
+        set item [item sr$kind $kind $size $strips $gates top]
+        dict set item x [expr {-([dict get $size l] + 0.29) / 2.0}]
+        lappend rows [list $item]
+    } else {
+        lappend rows {*}[chained sr$kind $kind $size $devices $width]
+    }
+    set inverters [list [list out qb $supply] [list clkb clk $supply]]
+    if {$eqb} {
+        lappend inverters [list eqb eq $supply]
+    }
+    lappend rows {*}[chained inv$kind $kind $size $inverters $width]
+    return $rows
+}
+
 # the latch side from the pre-latch up, as groups of rows for draw::block
 proc comparator::latchside {sizes width} {
     set prelatch [dict get $sizes prelatch]
@@ -162,28 +187,22 @@ proc comparator::latchside {sizes width} {
     lappend rows {*}[pair precharge pfet [dict get $latch precharge] {dn clk} {dp clk} vdd $width]
     lappend rows {*}[single outtail pfet [dict get $latch outtail] {ptail clkb vdd} $width]
     lappend rows {*}[pair outputp pfet [dict get $latch outputp] {outn outp} {outp outn} ptail $width]
-    set devices {
+    lappend rows {*}[latch pfet $p {
+        {q q_r q_s vdd qb_s qb} {qb az outn outp q}
+    } {
         {q_s outn vdd} {q_r az q_s} {q qb q_r} {qb_s outp vdd} {qb q qb_s}
-        {out qb vdd} {clkb clk vdd}
-    }
-    if {$eqb} {
-        lappend devices {eqb eq vdd}
-    }
-    lappend rows {*}[chained logicp pfet $p $devices $width]
+    } vdd $eqb $width]
     lappend groups [dict create kind pfet well vdd tap bottom rows [rows $rows]]
 
     # latch nfets and the logic's nfets
     set rows {}
     lappend rows {*}[pair reset nfet [dict get $latch reset] {outn dn} {outp dp} vss $width]
     lappend rows {*}[pair outputn nfet [dict get $latch outputn] {outn outp} {outp outn} vss $width]
-    set devices {
+    lappend rows {*}[latch nfet $n {
+        {q vss q vss qb vss} {az qb outn outp q}
+    } {
         {q outn vss} {q qb vss} {q az vss} {qb outp vss} {qb q vss}
-        {out qb vss} {clkb clk vss}
-    }
-    if {$eqb} {
-        lappend devices {eqb eq vss}
-    }
-    lappend rows {*}[chained logicn nfet $n $devices $width]
+    } vss $eqb $width]
     lappend groups [dict create kind nfet tap top rows [rows $rows]]
     return $groups
 }
@@ -231,7 +250,7 @@ proc comparator::main {root design build} {
         lassign [turn $one 90] a b c d
         set half [expr {max($half, $c + 1.34 + $rail, -$a + 1.34 + $rail)}]
     }
-    set half [expr {max($half, $width / 2.0 + 0.8 + $rail)}]
+    set half [expr {max($half, $width / 2.0 + 0.6 + $rail)}]
 
     # pre, eq, eqb and vbp turn from metal3 to metal2 above the preamplifier,
     # vbp lowest, then eqb, eq and pre, and run up beside the capacitors
@@ -362,18 +381,25 @@ proc comparator::main {root design build} {
 
     # the latch side, routed between the rails
     variable mirror
+    variable split
     set fixed {}
     set exits {az top clk top out top}
     foreach {net x} $entries {
         if {$net ne "eqb" || [dict exists $wires eqb]} {
             dict set fixed $net $x
-            dict set exits $net [expr {$net eq "eq" ? "both" : "bottom"}]
+            dict set exits $net bottom
         }
+    }
+
+    # clk shares the middle track with eq, whose column ends at the eq
+    # switch unless eqb's inverter takes eq up to the logic
+    if {![dict exists $wires eqb]} {
+        dict set fixed clk 0.0
     }
     set groups [latchside $sizes [expr {2 * ($half - 0.8)}]]
     set rails [dict create vdd [expr {-$half + $rail / 2.0}] vss [expr {$half - $rail / 2.0}]]
     set block [block $groups $latchbottom [dict create tracks $tracks fixed $fixed \
-        mirror $mirror rails $rails exits $exits]]
+        mirror $mirror split $split rails $rails exits $exits]]
     set ceiling [dict get $block top]
 
     # supply rails, tied to the preamplifier's rails, and the labels

@@ -802,8 +802,10 @@ proc draw::twin {left right source m} {
     return [list $strips [concat [lrepeat $m $gate] [lrepeat $m $gate2]]]
 }
 
-# devices of one size joined where they share a strip net: each device is
-# {drain gate source m}, and every chain of fingers is {strips gates}
+# devices of one size joined where they share a strip net, each device
+# {drain gate source m}: the fingers are the edges of a graph on the strip
+# nets, and each chain is a trail through it, {strips gates}, as few as the
+# nets of odd degree allow
 proc draw::chains {devices} {
     set edges {}
     foreach device $devices {
@@ -812,50 +814,88 @@ proc draw::chains {devices} {
             lappend edges [list $drain $source $gate]
         }
     }
-    set used [lrepeat [llength $edges] 0]
-    set degree {}
+
+    # nets in groups that share fingers, in the order they first appear
+    set group {}
+    set order {}
     foreach edge $edges {
         lassign $edge a b
-        dict incr degree $a
-        dict incr degree $b
-    }
-    set chains {}
-    while {0 in $used} {
-        # a chain starts at a net of odd degree where there is one
-        set start {}
-        foreach edge $edges flag $used {
-            if {$flag} {
-                continue
+        foreach net [list $a $b] {
+            if {![dict exists $group $net]} {
+                dict set group $net $net
+                lappend order $net
             }
-            foreach net [lrange $edge 0 1] {
-                if {[dict get $degree $net] % 2 && $start eq {}} {
-                    set start $net
+        }
+        set ga [dict get $group $a]
+        set gb [dict get $group $b]
+        if {$ga ne $gb} {
+            dict for {net g} $group {
+                if {$g eq $gb} {
+                    dict set group $net $ga
                 }
             }
         }
-        if {$start eq {}} {
-            set start [lindex $edges [lsearch $used 0] 0]
+    }
+
+    set chains {}
+    foreach root [lsort -unique [lmap net $order {dict get $group $net}]] {
+        # one trail over the group: odd nets beyond the first two are paired
+        # by dummy edges, where the trail is cut afterwards
+        set local {}
+        set degree {}
+        foreach edge $edges {
+            if {[dict get $group [lindex $edge 0]] eq $root} {
+                lappend local $edge
+                dict incr degree [lindex $edge 0]
+                dict incr degree [lindex $edge 1]
+            }
         }
-        set strips [list $start]
-        set gates {}
-        set here $start
-        while {1} {
+        set odd {}
+        foreach net $order {
+            if {[dict exists $degree $net] && [dict get $degree $net] % 2} {
+                lappend odd $net
+            }
+        }
+        foreach {a b} [lrange $odd 2 end] {
+            lappend local [list $a $b {}]
+        }
+        set start [expr {[llength $odd] ? [lindex $odd 0] : [lindex $local 0 0]}]
+
+        set used [lrepeat [llength $local] 0]
+        set stack [list [list $start -1]]
+        set trail {}
+        while {[llength $stack]} {
+            lassign [lindex $stack end] here via
             set next -1
-            foreach edge $edges flag $used index [lsearch -all $used *] {
+            foreach edge $local flag $used index [lsearch -all $used *] {
                 if {!$flag && $here in [lrange $edge 0 1]} {
                     set next $index
                     break
                 }
             }
-            if {$next < 0} {
-                break
+            if {$next >= 0} {
+                lset used $next 1
+                lassign [lindex $local $next] a b
+                lappend stack [list [expr {$a eq $here ? $b : $a}] $next]
+            } else {
+                set stack [lrange $stack 0 end-1]
+                set trail [linsert $trail 0 [list $here $via]]
             }
-            lset used $next 1
-            lassign [lindex $edges $next] a b gate
-            set here [expr {$a eq $here ? $b : $a}]
-            dict incr degree $a -1
-            dict incr degree $b -1
-            lappend strips $here
+        }
+
+        # the trail as strips and gates, cut at the dummy edges
+        set strips [list [lindex $trail 0 0]]
+        set gates {}
+        foreach step [lrange $trail 1 end] {
+            lassign $step net via
+            set gate [lindex $local $via 2]
+            if {$gate eq {}} {
+                lappend chains [list $strips $gates]
+                set strips [list $net]
+                set gates {}
+                continue
+            }
+            lappend strips $net
             lappend gates $gate
         }
         lappend chains [list $strips $gates]
@@ -935,10 +975,7 @@ proc draw::slots {lanes order} {
     set intervals {}
     foreach lane $lanes {
         lassign $lane net xs column
-        set all $xs
-        if {$column ne {}} {
-            lappend all $column
-        }
+        set all [concat $xs $column]
         dict set intervals $net [list [expr {[tcl::mathfunc::min {*}$all] - 0.2}] \
             [expr {[tcl::mathfunc::max {*}$all] + 0.2}]]
     }
@@ -984,7 +1021,8 @@ proc draw::slots {lanes order} {
 # or none) and rows, a row is a dict of side (top or bottom), items and the
 # optional order and gateorder of its lanes; options are tracks (x of the
 # metal3 columns), fixed (net and x of columns placed by hand), mirror
-# (pairs of nets whose columns go at -x and x, the first on the left), rails
+# (pairs of nets whose columns go at -x and x, the first on the left), split
+# (nets with a column at both -x and x, joined on every lane), rails
 # (net and x of the supply rails), exits (net and bottom, top or both for
 # columns that leave the block) and gap (between rows); returns
 # a dict of top, columns {net {x y1 y2}}, wells and rows
@@ -994,6 +1032,7 @@ proc draw::block {groups y0 options} {
     set rails [option $options rails {}]
     set exits [option $options exits {}]
     set mirror [option $options mirror {}]
+    set split [option $options split {}]
     set gap [option $options gap 0.3]
 
     # rows, with the taps as rows of their own
@@ -1026,11 +1065,35 @@ proc draw::block {groups y0 options} {
             set tap [dict create tap $tapkind net $tapnet x1 [tcl::mathfunc::min {*}$x1] \
                 x2 [tcl::mathfunc::max {*}$x2] kind $kind group $index]
         }
-        switch -- [option $group tap bottom] {
-            bottom {set packed [linsert $packed 0 $tap]}
-            top {lappend packed $tap}
-            none {}
-            default {error "block: a tap goes at the bottom or top of a group, or none"}
+        set where [option $group tap bottom]
+        if {$where ni {bottom top none}} {
+            error "block: a tap goes at the bottom or top of a group, or none"
+        }
+
+        # latch-up: no diffusion more than 15 um from a tap of its own kind,
+        # counted here on a generous height of each row
+        if {$where ne "none"} {
+            if {$where eq "top"} {
+                set packed [lreverse $packed]
+            }
+            set tapped [list $tap]
+            set since 0
+            foreach row $packed {
+                set tall 0
+                foreach item [dict get $row items] {
+                    set tall [expr {max($tall, 2 * [halfheight [dict get $item shape]])}]
+                }
+                set since [expr {$since + $tall + 2.0}]
+                if {$since > 11.0} {
+                    lappend tapped $tap
+                    set since [expr {$tall + 2.0}]
+                }
+                lappend tapped $row
+            }
+            set packed $tapped
+            if {$where eq "top"} {
+                set packed [lreverse $packed]
+            }
         }
         lappend rows {*}$packed
         incr index
@@ -1106,8 +1169,15 @@ proc draw::block {groups y0 options} {
             error "block: column of $net placed by hand, but no row holds it"
         }
         lassign [dict get $needs $net] low high
-        dict set columns $net [dict get $fixed $net]
-        lappend taken [list [dict get $fixed $net] $low $high $net]
+        set x [dict get $fixed $net]
+        foreach one $taken {
+            lassign $one u p q other
+            if {abs($u - $x) < 0.64 - 1e-6 && $low <= $q && $p <= $high} {
+                error "block: the columns of $net and $other placed by hand run into each other"
+            }
+        }
+        dict set columns $net $x
+        lappend taken [list $x $low $high $net]
     }
     set order [lsort -command [list apply {{needs a b} {
         lassign [dict get $needs $a] p q
@@ -1120,6 +1190,11 @@ proc draw::block {groups y0 options} {
         if {[dict exists $needs $left] && [dict exists $needs $right]} {
             dict set partner $left [list $right 1]
             dict set partner $right [list $left -1]
+        }
+    }
+    foreach net $split {
+        if {[dict exists $needs $net]} {
+            dict set partner $net [list $net 1]
         }
     }
     foreach net $order {
@@ -1142,7 +1217,7 @@ proc draw::block {groups y0 options} {
         }} $centre] $tracks] {
             set wanted [list [list $x $low $high]]
             if {$other ne {}} {
-                if {abs($x) < 0.64 - 1e-6 || [lsearch -real $tracks [expr {-$x}]] < 0} {
+                if {$sign * $x > -0.64 + 1e-6 || [lsearch -real $tracks [expr {-$x}]] < 0} {
                     continue
                 }
                 lappend wanted [list [expr {-$x}] $low2 $high2]
@@ -1167,7 +1242,10 @@ proc draw::block {groups y0 options} {
         }
         dict set columns $net $best
         lappend taken [list $best $low $high $net]
-        if {$other ne {}} {
+        if {$other eq $net} {
+            dict set columns $net [list $best [expr {-$best}]]
+            lappend taken [list [expr {-$best}] $low $high $net]
+        } elseif {$other ne {}} {
             dict set columns $other [expr {-$best}]
             lappend taken [list [expr {-$best}] $low2 $high2 $other]
         }
@@ -1209,7 +1287,7 @@ proc draw::block {groups y0 options} {
             } else {
                 error "block: the tap on $net reaches no column or rail"
             }
-            set x [expr {min(max($column, $a + 0.3), $b - 0.3)}]
+            set x [expr {min(max([lindex $column 0], $a + 0.3), $b - 0.3)}]
             set taplane [list $net [list [ongrid $x]] $column]
         }
         lappend plans [dict create strip $striplanes gate $gatelanes tap $taplane \
@@ -1298,9 +1376,12 @@ proc draw::block {groups y0 options} {
             dict lappend diffs $group [list [dict get $row x1] [expr {$y - 0.17}] [dict get $row x2] [expr {$y + 0.17}]]
             lassign [dict get $plan tap] net xs column
             via [lindex $xs 0] $y
-            rect metal2 [expr {min([lindex $xs 0], $column) - 0.2}] [expr {$y - 0.16}] \
-                [expr {max([lindex $xs 0], $column) + 0.2}] [expr {$y + 0.16}]
-            via2 $column $y
+            set all [concat $xs $column]
+            rect metal2 [expr {[tcl::mathfunc::min {*}$all] - 0.2}] [expr {$y - 0.16}] \
+                [expr {[tcl::mathfunc::max {*}$all] + 0.2}] [expr {$y + 0.16}]
+            foreach x $column {
+                via2 $x $y
+            }
             dict lappend lanes $net $y
             continue
         }
@@ -1334,10 +1415,9 @@ proc draw::block {groups y0 options} {
                     via $x $v
                 }
             }
-            set all $xs
-            if {$column ne {}} {
-                lappend all $column
-                via2 $column $v
+            set all [concat $xs $column]
+            foreach x $column {
+                via2 $x $v
             }
             rect metal2 [expr {[tcl::mathfunc::min {*}$all] - 0.2}] [expr {$v - 0.16}] \
                 [expr {[tcl::mathfunc::max {*}$all] + 0.2}] [expr {$v + 0.16}]
@@ -1364,10 +1444,9 @@ proc draw::block {groups y0 options} {
                 }
                 via $x $v
             }
-            set all $xs
-            if {$column ne {}} {
-                lappend all $column
-                via2 $column $v
+            set all [concat $xs $column]
+            foreach x $column {
+                via2 $x $v
             }
             rect metal2 [expr {[tcl::mathfunc::min {*}$all] - 0.2}] [expr {$v - 0.16}] \
                 [expr {[tcl::mathfunc::max {*}$all] + 0.2}] [expr {$v + 0.16}]
@@ -1379,7 +1458,7 @@ proc draw::block {groups y0 options} {
     set bottom $y0
     set top $cursor
     set drawn {}
-    dict for {net x} $columns {
+    dict for {net xs} $columns {
         set ys [dict get $lanes $net]
         set low [expr {[tcl::mathfunc::min {*}$ys] - 0.17}]
         set high [expr {[tcl::mathfunc::max {*}$ys] + 0.17}]
@@ -1388,8 +1467,10 @@ proc draw::block {groups y0 options} {
             top {set high $top}
             both {set low $bottom; set high $top}
         }
-        rect metal3 [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high
-        dict set drawn $net [list $x $low $high]
+        foreach x $xs {
+            rect metal3 [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high
+        }
+        dict set drawn $net [list [lindex $xs 0] $low $high]
     }
     set wells {}
     foreach group $groups number [lsearch -all $groups *] {
