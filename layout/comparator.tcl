@@ -95,7 +95,8 @@ proc comparator::rows {list} {
 
 # the pre-latch pair as a common centroid in its own well: rows in pairs,
 # ABBA over BAAB cut to length, a dummy tied to the well at each end of each
-# row, the drains' lanes and the gates' lanes swapped between the rows
+# row, the drains' lanes and the gates' lanes swapped between the rows; the
+# lanes keep a slot apart, because every fF on pl slows the pre-latch
 proc comparator::centroid {size width} {
     set m [dict get $size m]
     set dummy [dict replace $size m 1]
@@ -106,7 +107,7 @@ proc comparator::centroid {size width} {
     set k 0
     foreach count [counts $m $most] {
         foreach letters [list [sequence $count A B] [sequence $count B A]] \
-                side {bottom top} order {{pl_p plcs pl_n} {pl_n plcs pl_p}} \
+                side {bottom top} order {{pl_p - plcs - pl_n} {pl_n - plcs - pl_p}} \
                 gateorder {{lat_n lat_p} {lat_p lat_n}} {
             incr k
             set first [lindex $letters 0]
@@ -250,7 +251,8 @@ proc comparator::main {root design build} {
         lassign [turn $one 90] a b c d
         set half [expr {max($half, $c + 1.34 + $rail, -$a + 1.34 + $rail)}]
     }
-    set half [expr {max($half, $width / 2.0 + 0.6 + $rail)}]
+    # the rails may pass over the preamplifier's edge, which holds no metal3
+    set half [expr {max($half, $width / 2.0)}]
 
     # pre, eq, eqb and vbp turn from metal3 to metal2 above the preamplifier,
     # vbp lowest, then eqb, eq and pre, and run up beside the capacitors

@@ -968,7 +968,8 @@ proc draw::terminals {row} {
 }
 
 # lanes of one kind on slots: each lane is {net xs column}, and those named
-# in order take the first slots in that order; returns {net slot ...}
+# in order take the first slots in that order, where - leaves a slot empty;
+# returns {net slot ...}
 proc draw::slots {lanes order} {
     set taken {}
     set result {}
@@ -979,7 +980,7 @@ proc draw::slots {lanes order} {
         dict set intervals $net [list [expr {[tcl::mathfunc::min {*}$all] - 0.2}] \
             [expr {[tcl::mathfunc::max {*}$all] + 0.2}]]
     }
-    set named [lmap net $order {if {[dict exists $intervals $net]} {set net} continue}]
+    set named [lmap net $order {if {$net eq "-" || [dict exists $intervals $net]} {set net} continue}]
     set rest [lsort -command [list apply {{intervals a b} {
         set d [expr {[lindex [dict get $intervals $a] 0] - [lindex [dict get $intervals $b] 0]}]
         expr {$d < 0 ? -1 : ($d > 0 ? 1 : [string compare $a $b])}
@@ -990,8 +991,10 @@ proc draw::slots {lanes order} {
     }]]
     set slot 0
     foreach net $named {
-        dict set result $net $slot
-        dict lappend taken $slot [dict get $intervals $net]
+        if {$net ne "-"} {
+            dict set result $net $slot
+            dict lappend taken $slot [dict get $intervals $net]
+        }
         incr slot
     }
     foreach net $rest {

@@ -25,7 +25,14 @@ namespace eval preamp {
         neutral1 pair  {{mid_p inp mid_p} {mid_n inn mid_n}}
     }
 
-    # metal1 columns of a net on the p side and on the n side
+    # pfet rows in the vdd well, gates on vbp: the device and its drain
+    variable tails {
+        tail1 cs1
+        tail2 cs2
+    }
+
+    # metal1 columns of a net on the p side and on the n side; a net that
+    # needs one more column a side names it here, as Le and Re
     variable columns {
         vss {La Ra} cs2 {La Ra} cs1 {Lb Rb} mid_p {Lc Lc} mid_n {Rc Rc}
         pre_p {Ld Ld} pre_n {Rd Rd} inp {Ld Ld} inn {Rd Rd}
@@ -58,9 +65,10 @@ proc preamp::placepair {row gap y} {
 
 # blocks, drawn from the top down
 
-# tail mirrors in the vdd well, tap along the top and between rows where
-# latch-up needs one; shared says that the next block's tap follows 0.5 um
-# under this well; returns the well's bottom and the lowest vbp bar
+# tail mirrors in the vdd well, each row {name shape drain columns}, tap
+# along the top and between rows where latch-up needs one; shared says that
+# the next block's tap follows 0.5 um under this well; returns the well's
+# bottom and the lowest vbp bar
 proc preamp::tails {rows top tailhalf shared} {
     set tapy [expr {$top - 0.5}]
     set vddx [expr {-$tailhalf - 0.36}]
@@ -77,7 +85,7 @@ proc preamp::tails {rows top tailhalf shared} {
     set last $tapy
     set open {}
     foreach entry $rows {
-        lassign $entry name shape
+        lassign $entry name shape drain ends
         lassign [reach $shape 0 2] low high
         set next [expr {$cursor - $high + $low - 0.47}]
         if {$open ne {} && $open - $next > $limit} {
@@ -101,11 +109,7 @@ proc preamp::tails {rows top tailhalf shared} {
         set lowest $supply
         lane $supply [pick $strips $nets vdd] [list $vddx] vdd $row
         via $vddx $supply
-        if {$name eq "tail1"} {
-            lane $common [pick $strips $nets cs] {Lb Rb} cs1 $row
-        } else {
-            lane $common [pick $strips $nets cs] {La Ra} cs2 $row
-        }
+        lane $common [pick $strips $nets cs] $ends $drain $row
         set pad [dict get $row pad]
         rect metal1 [expr {[lindex [dict get $row gates] 0] - [dict get $row padhw]}] \
             [expr {$pad - 0.13}] [expr {$vbpx + 0.16}] [expr {$pad + 0.13}]
@@ -456,14 +460,21 @@ proc preamp::cell {devices} {
 
     set tailrows {}
     set tailhalf 0
-    foreach name {tail1 tail2} {
+    variable tails
+    variable columns
+    set used {}
+    foreach {name drain} $tails {
+        if {![dict exists $devices $name]} {
+            continue
+        }
         set size [dict get $devices $name]
         set k 0
         foreach count [counts [dict get $size m] [most $widest $size]] {
             set shape [device ${name}_[incr k] pfet $size $count top]
-            lappend tailrows [list $name $shape]
+            lappend tailrows [list $name $shape $drain [dict get $columns $drain]]
             set tailhalf [expr {max($tailhalf, [halfwidth $shape])}]
         }
+        lappend used {*}[dict get $columns $drain]
     }
     variable between
     variable nfets
@@ -472,10 +483,22 @@ proc preamp::cell {devices} {
     set half [expr {max($widest / 2.0, [rowhalf $betweenrows], [rowhalf $bottomrows])}]
 
     # four columns a side, a innermost: cs2 and vss on a, cs1 on b, mid on c,
-    # the inputs and pre on d, so that both sides couple alike; the tail block
-    # keeps its vdd and vbp wires inside them
+    # the inputs and pre on d, so that both sides couple alike, then those
+    # that the tables add; the tail block keeps its vdd and vbp wires inside
     set inner [expr {max($half + 0.2, $tailhalf + 0.7)}]
+    foreach entry [concat $betweenrows $bottomrows] {
+        foreach net [concat {*}[dict get $entry nets]] {
+            if {[dict exists $columns $net]} {
+                lappend used {*}[dict get $columns $net]
+            }
+        }
+    }
     set names {a b c d}
+    foreach name [lsort -unique [lmap column $used {string range $column 1 end}]] {
+        if {$name ni $names} {
+            lappend names $name
+        }
+    }
     foreach name $names {
         set x [expr {$inner + 0.16 + 0.46 * [lsearch $names $name]}]
         column L$name [expr {-$x}]

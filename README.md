@@ -2,7 +2,7 @@
 
 pengm sizes the column read-out of a 3.3 V image sensor on SKY130. It turns gm/ID tables and design equations into SPICE netlists and Magic layouts of two blocks, the column comparator of a two-step single-slope/SAR converter and the ring oscillator that clocks the column sequencer. Only nfet_g5v0d10v5 and pfet_g5v0d10v5 of sky130A are used as transistors, and every block must hold its figures from 3.0 to 3.6 V and from -40 to 125 C after extraction.
 
-The device tables that the sizing reads are written by `bin/pengm char` from ngspice sweeps of both devices at finger widths of 0.42, 1 and 10 um and at every process corner, temperature and supply (doc/characterisation.rst). The first cell built is the comparator's preamplifier, whose topology was chosen by a study of five candidates (doc/preamp_topology.rst). The comparator's equation set turns the targets in design/comparator.tcl into sizes, bench values and predictions (`bin/pengm size comparator`, doc/comparator_sizing.rst, doc/offset_budget.rst). The preamplifier's netlist is written from those sizes by `bin/pengm netlist preamp`, and its layout is drawn from them by layout/preamp.tcl in Magic. The whole comparator (preamplifier, coupling and plate capacitors, an always-on pre-latch and a double-tail latch) is written by `bin/pengm netlist comparator` and is held on its schematic until its layout exists (doc/comparator.rst, with the design study in doc/comparator_design.rst). The manual is in doc/ (reStructuredText).
+The device tables that the sizing reads are written by `bin/pengm char` from ngspice sweeps of both devices at finger widths of 0.42, 1 and 10 um and at every process corner, temperature and supply (doc/characterisation.rst). The first cell built is the comparator's preamplifier, whose topology was chosen by a study of five candidates (doc/preamp_topology.rst). The comparator's equation set turns the targets in design/comparator.tcl into sizes, bench values and predictions (`bin/pengm size comparator`, doc/comparator_sizing.rst, doc/offset_budget.rst). The preamplifier's netlist is written from those sizes by `bin/pengm netlist preamp`, and the whole comparator (preamplifier, coupling and plate capacitors, an always-on pre-latch and a double-tail latch) by `bin/pengm netlist comparator` (doc/comparator.rst, with the design study in doc/comparator_design.rst). Their layouts are drawn from the same sizes in Magic by layout/preamp.tcl and layout/comparator.tcl, which place and wire their parts with the drawing library layout/draw.tcl; `make layout` writes build/comparator/preamp.gds and comparator.gds. The manual is in doc/ (reStructuredText).
 
 ## Commands
 
