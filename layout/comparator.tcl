@@ -8,21 +8,9 @@ source [file join [file dirname [file normalize [info script]]] preamp.tcl]
 namespace eval comparator {
     namespace path ::draw
 
-    # column: half width, supply rails, metal3 tracks of the latch side and
-    # the metal2 and metal4 wires that pass the capacitors
-    variable half 7.0
+    # least half width of the column, and the width of a supply rail
+    variable least 7.0
     variable rail 0.7
-    variable tracks {}
-    for {set x -5.76} {$x < 5.8} {set x [expr {$x + 0.64}]} {
-        lappend tracks [expr {round($x * 100) / 100.0}]
-    }
-    variable channel {
-        pre_p -5.4 pre_n 5.4 eq -6.0 eqright 6.0 vbp -6.6 eqb 6.6
-    }
-    variable plates {lat_p -5.76 lat_n 5.76}
-
-    # the latch side's columns that meet wires from below, and where
-    variable entries {lat_p -5.76 lat_n 5.76 vbp -5.12 eq 0.0 eqb 5.12}
 
     # pairs of nets whose columns mirror each other, left first; the latch
     # side keeps the n nets on the left, where lat_p meets pl_n
@@ -209,12 +197,10 @@ proc comparator::latchside {sizes width} {
 }
 
 proc comparator::main {root design build} {
-    variable half
+    variable least
     variable rail
-    variable tracks
-    variable channel
-    variable plates
-    variable entries
+    variable mirror
+    variable split
 
     lappend ::auto_path [file join $root pengm]
     package require pengm
@@ -228,7 +214,7 @@ proc comparator::main {root design build} {
     # the preamplifier cell, placed at the bottom of the column
     begin preamp $magdir
     set drawn [preamp::cell $devices]
-    finish preamp [file join $build preamp.gds]
+    finish preamp
     begin comparator $magdir
     set width [dict get $drawn width]
     set left [ongrid [expr {-$width / 2.0}]]
@@ -247,12 +233,29 @@ proc comparator::main {root design build} {
     lassign [turn [dict get $shape bbox] 90] x1 y1 x2 y2
     set capwidth [expr {$x2 - $x1}]
     set capheight [expr {$y2 - $y1}]
-    foreach one [dict get $shape caps] {
-        lassign [turn $one 90] a b c d
-        set half [expr {max($half, $c + 1.34 + $rail, -$a + 1.34 + $rail)}]
+    lassign [turn [lindex [dict get $shape caps] 0] 90] a b c d
+    set capedge [expr {max($c, -$a)}]
+
+    # the rails keep 1.34 um from the capacitors and may pass over the
+    # preamplifier's edge, which holds no metal3
+    set half [expr {max($least, $capedge + 1.34 + $rail, $width / 2.0)}]
+
+    # metal2 wires beside the capacitors, metal3 tracks of the latch side,
+    # the plates on metal4 on the outermost tracks, or clear of the contact
+    # strips where those are wider, and where the wires from below enter the
+    # latch side
+    set channel [dict create pre_p [expr {-$capedge - 0.475}] pre_n [expr {$capedge + 0.475}] \
+        eq [expr {-$capedge - 1.075}] eqright [expr {$capedge + 1.075}] \
+        vbp [expr {-$capedge - 1.675}] eqb [expr {$capedge + 1.675}]]
+    set count [expr {int(($half - 1.24) / 0.64 + 1e-6)}]
+    set tracks {}
+    for {set k -$count} {$k <= $count} {incr k} {
+        lappend tracks [ongrid [expr {0.64 * $k}]]
     }
-    # the rails may pass over the preamplifier's edge, which holds no metal3
-    set half [expr {max($half, $width / 2.0)}]
+    set outer [expr {max([lindex $tracks end], [ongrid [expr {$capedge + 0.61}]])}]
+    set plates [dict create lat_p [expr {-$outer}] lat_n $outer]
+    set entries [dict create lat_p [expr {-$outer}] lat_n $outer \
+        vbp [expr {0.64 - $outer}] eq 0.0 eqb [expr {$outer - 0.64}]]
 
     # pre, eq, eqb and vbp turn from metal3 to metal2 above the preamplifier,
     # vbp lowest, then eqb, eq and pre, and run up beside the capacitors
@@ -306,25 +309,47 @@ proc comparator::main {root design build} {
         rect metal2 [expr {$wx - 0.15}] $wy [expr {$wx + 0.15}] $pretop
     }
 
-    # plate capacitors, their bottom plates joined and tied to the vss rail
+    # plate capacitors side by side, or one over the other where they do not
+    # fit between the plates' wires, their bottom plates tied to the vss rail
     set ceiling [expr {$cnbottom + $capheight}]
     set platecaps {}
     if {[dict exists $sizes plate]} {
         set plate [dict get $sizes plate]
         set shape [mim cvp [dict get $plate w] [dict get $plate l]]
         lassign [turn [dict get $shape bbox] 90] x1 y1 x2 y2
+        set platewidth [expr {$x2 - $x1}]
+        set plateheight [expr {$y2 - $y1}]
         set platebottom [expr {$ceiling + 1.2}]
-        set y [expr {$platebottom + ($y2 - $y1) / 2.0}]
-        set x [expr {0.7 + ($x2 - $x1) / 2.0}]
-        lappend platecaps [putmim $shape 90 [expr {-$x}] $y]
-        lappend platecaps [putmim [mim cvn [dict get $plate w] [dict get $plate l]] 90 $x $y]
+        set room [expr {[dict get $plates lat_n] - 0.6}]
+        if {0.7 + $platewidth <= $room} {
+            set x [expr {0.7 + $platewidth / 2.0}]
+            set y [expr {$platebottom + $plateheight / 2.0}]
+            lappend platecaps [putmim $shape 90 [expr {-$x}] $y]
+            lappend platecaps [putmim [mim cvn [dict get $plate w] [dict get $plate l]] 90 $x $y]
+            set ceiling [expr {$platebottom + $plateheight}]
+        } elseif {$platewidth <= 2 * $room} {
+            set y [expr {$platebottom + $plateheight / 2.0}]
+            lappend platecaps [putmim $shape 90 0 $y]
+            set y [expr {$y + $plateheight + 1.2}]
+            lappend platecaps [putmim [mim cvn [dict get $plate w] [dict get $plate l]] 90 0 $y]
+            set ceiling [expr {$platebottom + 2 * $plateheight + 1.2}]
+        } else {
+            error "$design: plate.w: a plate capacitor [format %.2f $platewidth] um wide\
+                does not fit between the plates' wires, [format %.2f [expr {2 * $room}]] um apart"
+        }
+
         # metal3 within 1.34 um of a capacitor counts as unrelated to it, so
         # the ties run along the far edge of the contact strips
-        lassign [lindex [dict get [lindex $platecaps 0] bottoms] 0] a b c d
-        rect metal3 $c $b [expr {-$c}] [expr {$b + 0.3}]
-        lassign [lindex [dict get [lindex $platecaps 1] bottoms] 0] a b c d
-        rect metal3 $c $b [expr {$half - $rail / 2.0}] [expr {$b + 0.3}]
-        set ceiling [expr {$platebottom + $y2 - $y1}]
+        set joined {}
+        foreach placed $platecaps {
+            lassign [lindex [dict get $placed bottoms] 0] a b c d
+            set key [format %.3f $b]
+            if {[dict exists $joined $key]} {
+                rect metal3 [dict get $joined $key] $b $a [expr {$b + 0.3}]
+            }
+            rect metal3 $c $b [expr {$half - $rail / 2.0}] [expr {$b + 0.3}]
+            dict set joined $key $c
+        }
     }
 
     # the plates on metal4 beside the capacitors, each reaching its own
@@ -382,8 +407,6 @@ proc comparator::main {root design build} {
     }
 
     # the latch side, routed between the rails
-    variable mirror
-    variable split
     set fixed {}
     set exits {az top clk top out top}
     foreach {net x} $entries {

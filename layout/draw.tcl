@@ -1,11 +1,8 @@
-# drawing library of the cell scripts, sourced in Magic with the sky130A rc file;
-# every length is in um
-
+# lengths in um
 namespace eval draw {
     variable unit 0.005
     variable magdir ""
     variable shapes {}
-    variable instances {}
     variable columnx {}
     variable points {}
     variable spans {}
@@ -16,13 +13,11 @@ namespace eval draw {
 # a new empty cell, edited from here on; generated cells are written to folder
 proc draw::begin {cell folder} {
     variable magdir
-    variable instances
     variable columnx
     variable points
     variable spans
     set magdir [file normalize $folder]
     file mkdir $magdir
-    set instances {}
     set columnx {}
     set points {}
     set spans {}
@@ -80,24 +75,18 @@ proc draw::mapped {moved x y} {
     return [list [ongrid [expr {$x - $x1}]] [ongrid [expr {$flip ? $y2 - $y : $y - $y1}]]]
 }
 
-# saves the cell as .mag in the generated cells' folder and writes its GDS
-proc draw::finish {cell gds} {
+# saves the cell as .mag in the generated cells' folder, and writes its GDS
+# unless gds is empty
+proc draw::finish {cell {gds ""}} {
     variable magdir
     load $cell
     set here [pwd]
     cd $magdir
     save $cell
-    gds write [file normalize [file join $here $gds]]
+    if {$gds ne ""} {
+        gds write [file normalize [file join $here $gds]]
+    }
     cd $here
-}
-
-# bounding box of the edited cell
-proc draw::extent {} {
-    variable unit
-    select top cell
-    set values [box values]
-    magic::select clear
-    return [lmap value $values {expr {$value * $unit}}]
 }
 
 # geometry
@@ -420,14 +409,12 @@ proc draw::at {shape x y} {
 }
 
 proc draw::place {shape x y} {
-    variable instances
     set placed [at $shape $x $y]
     set instance [getcell [dict get $shape cell] child 0 0 parent \
         [format %.3fum [dict get $placed dx]] [format %.3fum [dict get $placed dy]]]
     magic::select cell $instance
     identify [dict get $shape name]
     magic::select clear
-    lappend instances [dict get $shape name]
     return $placed
 }
 
@@ -596,7 +583,6 @@ proc draw::turn {box angle} {
 # a capacitor turned by angle with the centre of its bounding box on (x, y);
 # returns its boxes where they land
 proc draw::putmim {shape angle x y} {
-    variable instances
     set box [turn [dict get $shape bbox] $angle]
     lassign $box x1 y1 x2 y2
     set dx [ongrid [expr {$x - ($x1 + $x2) / 2.0}]]
@@ -606,7 +592,6 @@ proc draw::putmim {shape angle x y} {
     magic::select cell $instance
     identify [dict get $shape name]
     magic::select clear
-    lappend instances [dict get $shape name]
     set placed $shape
     dict set placed bbox [shift $box $dx $dy]
     foreach key {caps tops bottoms strips} {

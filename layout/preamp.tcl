@@ -62,8 +62,7 @@ proc preamp::placepair {row gap y} {
     return [list [place $main 0 $y] [place $left [expr {-$offset}] $y] [place $right $offset $y]]
 }
 
-
-# blocks, drawn from the top down
+# blocks, drawn from the top down; the cell is turned over at the end
 
 # tail mirrors in the vdd well, each row {name shape drain columns}, tap
 # along the top and between rows where latch-up needs one; shared says that
