@@ -338,7 +338,31 @@ proc preamp::nfetrows {devices width table} {
         }
         lappend entries [dict create name $name kind $kind nets $nets rows $rows]
     }
-    return $entries
+
+    # pairs one over the other nest when they follow each other: the p rows
+    # in reverse order, then the n rows, so that each side has the same
+    # neighbours as the other
+    set result {}
+    set run {}
+    foreach entry [concat $entries [list {}]] {
+        if {$entry ne {} && [dict get $entry kind] eq "pair" && [llength [lindex [dict get $entry rows] 0]] == 1} {
+            lappend run $entry
+            continue
+        }
+        foreach one [lreverse $run] {
+            dict set one rows [lsearch -all -inline -index {0 1} [dict get $one rows] -1]
+            lappend result $one
+        }
+        foreach one $run {
+            dict set one rows [lsearch -all -inline -index {0 1} [dict get $one rows] 1]
+            lappend result $one
+        }
+        set run {}
+        if {$entry ne {}} {
+            lappend result $entry
+        }
+    }
+    return $result
 }
 
 # half width that the rows need
