@@ -54,6 +54,8 @@ Measured on this machine (8 cores):
 | a deck that only loads the tt models, expanded section against `.lib` | f2e6439 | 0.21 s against 5.1 s |
 | `bin/pengm study -jobs 6`, five candidates, 200 runs | 97472d6 | 226 s |
 | `bin/pengm size comparator` | a7596f0 | 18.5 to 18.7 s (19.4 s at 2178769) |
+| `make layout`, both cells from the sizes of 2178769 | d953279 | 3.3 s |
+| `signoff run signoff/comparator.toml --only drc,lvs,pex` on those layouts | d953279 | 8.0 to 9.5 s |
 | `.ci/run` on a clean clone with an empty HOME | 274f181 | 704 s (tests and prediction check 202 s, sign-off spec 391 s, faults 109 s) |
 | the same pinned to 2 cores (`taskset -c 0,1`) | 0debef0 | 1935 s (tests and prediction check 283 s, sign-off spec 1374 s, faults 276 s) |
 
