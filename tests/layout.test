@@ -368,6 +368,13 @@ set unit [library_run unit {
     puts "result [format {%.3f} [expr {($y1 + $y2) / 2.0}]]"
     draw::finish unit unit.gds
     puts "result [file exists unit.gds]"
+    set array [draw::mim pair 3 3 2 1]
+    puts "result [llength [dict get $array caps]] [llength [dict get $array tops]]"
+    draw::begin turned [file join [pwd] mag]
+    draw::rect metal1 2 3 4 4
+    draw::rect metal1 2 9 4 10
+    set moved [draw::settle 1]
+    puts "result [draw::mapped $moved 3 9.5] [draw::mapped $moved 3 3.5]"
 }]
 
 proc unit_result {index} {
@@ -399,6 +406,14 @@ test layout-library-well-1 {a well encloses its diffusion by 0.33 um} -body {
 test layout-library-mim-2 {a capacitor of w by l, and the same turned on its side} -body {
     list [unit_result 5] [unit_result 6] [unit_result 7] [unit_result 8]
 } -result {{5.000 4.000} {4.000 5.000} 40.000 1}
+
+test layout-library-mim-3 {an array of two capacitors keeps two top plates} -body {
+    unit_result 9
+} -result {2 2}
+
+test layout-library-settle-1 {a cell turned over with its corner at the origin, and its points with it} -body {
+    unit_result 10
+} -result {1.0 0.5 1.0 6.5}
 
 set routed [library_run routed {
     draw::begin routed [file join [pwd] mag]
