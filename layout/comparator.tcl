@@ -226,12 +226,11 @@ proc comparator::main {root design build} {
         dict set reach $net [list $layer [expr {$x + $left}] $y]
     }
 
-    # capacitors: coupling capacitors stacked with the bottom plate contacts
-    # facing down, plate capacitors side by side above them
+    # coupling capacitors one over the other with their bottom plate
+    # contacts facing down, plate capacitors above them
     set coupling [dict get $sizes coupling]
     set shape [mim cp [dict get $coupling w] [dict get $coupling l]]
     lassign [turn [dict get $shape bbox] 90] x1 y1 x2 y2
-    set capwidth [expr {$x2 - $x1}]
     set capheight [expr {$y2 - $y1}]
     lassign [turn [lindex [dict get $shape caps] 0] 90] a b c d
     set capedge [expr {max($c, -$a)}]
