@@ -272,6 +272,15 @@ proc comparator::main {root design build} {
             set x [expr {$x - 1.28}]
             rect metal4 $x [expr {$y - 0.165}] [expr {$x + 1.28 + 0.15}] [expr {$y + 0.165}]
             via23 $x $y
+        } elseif {$net in {pre_p pre_n}} {
+            # pre turns to its channel on metal3, because it may leave the
+            # preamplifier outside the eq and vbp wires
+            set to [dict get $channel $net]
+            rect metal3 [expr {$x - 0.17}] $top [expr {$x + 0.17}] [expr {$y + 0.17}]
+            rect metal3 [expr {min($x, $to) - 0.17}] [expr {$y - 0.17}] \
+                [expr {max($x, $to) + 0.17}] [expr {$y + 0.17}]
+            set x $to
+            via2 $x $y
         } else {
             rect metal3 [expr {$x - 0.17}] $top [expr {$x + 0.17}] [expr {$y + 0.17}]
             via2 $x $y

@@ -10,56 +10,80 @@ namespace eval preamp {
     # cross: the cross-coupled row of a stage) and its drain, gate and source
     # nets, of each side for a pair
     variable nfets {
-        load1    pair  {{mid_p mid_p vss} {mid_n mid_n vss}}
-        cross1   cross {}
-        load2    pair  {{pre_p pre_p vss} {pre_n pre_n vss}}
-        cross2   cross {}
-        neutral2 pair  {{pre_p mid_p pre_p} {pre_n mid_n pre_n}}
-        cap1     pair  {{vss mid_p vss} {vss mid_n vss}}
-        cap2     pair  {{vss pre_p vss} {vss pre_n vss}}
-        eq2      one   {pre_p eq pre_n}
-        dummy2   pair  {{pre_p eqb pre_p} {pre_n eqb pre_n}}
-        tailcap1 one   {vss cs1 vss}
+        load1     pair  {{mid_p mid_p vss} {mid_n mid_n vss}}
+        bleed1    pair  {{mid_p vbn1 vss} {mid_n vbn1 vss}}
+        bleedref1 one   {vbn1 vbn1 vss}
+        cross1    cross {}
+        load2     pair  {{pre_p pre_p vss} {pre_n pre_n vss}}
+        cross2    cross {}
+        neutral2  pair  {{pre_p mid_p pre_p} {pre_n mid_n pre_n}}
+        cap1      pair  {{vss mid_p vss} {vss mid_n vss}}
+        cap2      pair  {{vss pre_p vss} {vss pre_n vss}}
+        eq2       one   {pre_p eq pre_n}
+        dummy2    pair  {{pre_p eqb pre_p} {pre_n eqb pre_n}}
+        tailcap1  one   {vss cs1 vss}
     }
     variable between {
-        neutral1 pair  {{mid_p inp mid_p} {mid_n inn mid_n}}
+        neutral1  pair  {{mid_p inp mid_p} {mid_n inn mid_n}}
     }
 
-    # pfet rows in the vdd well, gates on vbp: the device and its drain
+    # pfet rows in the vdd well, gates on vbp, top down: the device and its
+    # drain; the bleed's narrow source stays clear of the first pair's tap,
+    # where the thick-oxide layer would leave a notch
     variable tails {
-        tail1 cs1
-        tail2 cs2
+        tail1     cs1
+        bleedsrc1 vbn1
+        tail2     cs2
     }
+
+    # nets that run on metal3 down the middle, from the tail block to the
+    # nfet rows, so that both sides see them alike
+    variable middle {vbn1}
 
     # metal1 columns of a net on the p side and on the n side; a net that
     # needs one more column a side names it here, as Le and Re
     variable columns {
-        vss {La Ra} cs2 {La Ra} cs1 {Lb Rb} mid_p {Lc Lc} mid_n {Rc Rc}
-        pre_p {Ld Ld} pre_n {Rd Rd} inp {Ld Ld} inn {Rd Rd}
+        vss {La Ra} cs2 {La Ra} cs1 {Lb Rb} mid_p {Ld Ld} mid_n {Rd Rd}
+        pre_p {Lc Lc} pre_n {Rc Rc} inp {Lc Lc} inn {Rc Rc}
     }
 }
 
 # input pair rows: a dummy at each end, in a diffusion of its own because its
-# neighbours are drains
-proc preamp::pairrow {name size letters side} {
-    return [list [device $name pfet $size [llength $letters] $side] \
+# neighbours are drains, and beyond the dummies the pfet neutralising fingers
+# of the row, if any, mid_p's on the left and mid_n's on the right
+proc preamp::pairrow {name size letters side {neutral {}} {index 1}} {
+    set row [list [device $name pfet $size [llength $letters] $side] \
         [device ${name}_dummy_left pfet $size 1 $side] \
         [device ${name}_dummy_right pfet $size 1 $side]]
+    if {$neutral ne {}} {
+        set count [expr {[dict get $neutral m] / 2}]
+        lappend row [device neutral1p_$index pfet $neutral $count $side] \
+            [device neutral1n_$index pfet $neutral $count $side]
+    }
+    return $row
 }
 
 proc preamp::pairwidth {row gap} {
-    lassign $row main dummy
-    lassign [dict get $main diff] a b c d
-    lassign [dict get $dummy diff] e f g h
-    return [expr {($c - $a) + 2 * ($gap + $g - $e)}]
+    lassign $row main dummy - outer
+    set width [expr {2 * ([halfwidth $main] + $gap + 2 * [halfwidth $dummy])}]
+    if {$outer ne {}} {
+        set width [expr {$width + 2 * ($gap + 2 * [halfwidth $outer])}]
+    }
+    return $width
 }
 
+# the neutralising fingers have their gate contacts in line with the pair's
 proc preamp::placepair {row gap y} {
-    lassign $row main left right
-    lassign [dict get $main diff] a b c d
-    lassign [dict get $left diff] e f g h
-    set offset [expr {($c - $a) / 2.0 + $gap + ($g - $e) / 2.0}]
-    return [list [place $main 0 $y] [place $left [expr {-$offset}] $y] [place $right $offset $y]]
+    lassign $row main left right outerleft outerright
+    set offset [expr {[halfwidth $main] + $gap + [halfwidth $left]}]
+    set placed [list [place $main 0 $y] [place $left [expr {-$offset}] $y] [place $right $offset $y]]
+    if {$outerleft ne {}} {
+        set offset [expr {$offset + [halfwidth $left] + $gap + [halfwidth $outerleft]}]
+        set dy [expr {[dict get [at $main 0 0] pad] - [dict get [at $outerleft 0 0] pad]}]
+        lappend placed [place $outerleft [expr {-$offset}] [expr {$y + $dy}]] \
+            [place $outerright $offset [expr {$y + $dy}]]
+    }
+    return $placed
 }
 
 # blocks, drawn from the top down; the cell is turned over at the end
@@ -67,7 +91,7 @@ proc preamp::placepair {row gap y} {
 # tail mirrors in the vdd well, each row {name shape drain columns}, tap
 # along the top and between rows where latch-up needs one; shared says that
 # the next block's tap follows 0.5 um under this well; returns the well's
-# bottom and the lowest vbp bar
+# bottom, the lowest vbp bar and the drain lanes of each net
 proc preamp::tails {rows top tailhalf shared} {
     set tapy [expr {$top - 0.5}]
     set vddx [expr {-$tailhalf - 0.36}]
@@ -77,6 +101,7 @@ proc preamp::tails {rows top tailhalf shared} {
     set nwells {}
     set cursor [expr {$tapy - 0.47}]
     set bars {}
+    set drains {}
 
     # p diffusion must lie within 15 um of an n-tap contact of its well; open
     # is the top of the first diffusion that the tap above does not reach
@@ -109,6 +134,7 @@ proc preamp::tails {rows top tailhalf shared} {
         lane $supply [pick $strips $nets vdd] [list $vddx] vdd $row
         via $vddx $supply
         lane $common [pick $strips $nets cs] $ends $drain $row
+        dict lappend drains $drain $common
         set pad [dict get $row pad]
         rect metal1 [expr {[lindex [dict get $row gates] 0] - [dict get $row padhw]}] \
             [expr {$pad - 0.13}] [expr {$vbpx + 0.16}] [expr {$pad + 0.13}]
@@ -124,13 +150,14 @@ proc preamp::tails {rows top tailhalf shared} {
     rect metal1 [expr {$vbpx - 0.16}] [expr {[lindex $bars end] - 0.13}] \
         [expr {$vbpx + 0.16}] [expr {[lindex $bars 0] + 0.13}]
     pin vbp metal1 $vbpx [expr {([lindex $bars end] + [lindex $bars 0]) / 2.0}]
-    return [list [lindex [well $diffs $nwells $top] 1] [lindex $bars end]]
+    return [list [lindex [well $diffs $nwells $top] 1] [lindex $bars end] $drains]
 }
 
 # an input pair: ABBA over BAAB, cut to length, with the gate contacts on the
 # outer sides, in a well of its own tied to the common source by a tap on top,
-# or in the tails' vdd well; returns the well's bottom, the lowest metal and
-# the pins
+# or in the tails' vdd well, with the neutralising fingers of each side on
+# that side's drain lane and input lane; returns the well's bottom, the
+# lowest metal and the pins
 proc preamp::pair {upper lower gap top well vddx nets} {
     dict with nets {}
     set tapy [expr {$top - 0.5}]
@@ -163,8 +190,7 @@ proc preamp::pair {upper lower gap top well vddx nets} {
         rect metal1 $a [expr {$q2 - 0.3}] $b [expr {$y1 + 0.3}]
         lappend spans $a $b
     }
-    set x1 [lindex [dict get [lindex $rows 0 1] diff] 0]
-    set x2 [lindex [dict get [lindex $rows 0 2] diff] 2]
+    lassign [hull [lmap one [lindex $rows 0] {dict get $one diff}]] x1 - x2
     if {$well eq "vdd"} {
         # the tap keeps the pair within the latch-up distance of a well tie
         tap n $x1 $x2 $tapy [list [expr {min($vddx - 0.16, $x1 + 0.06)}] [expr {$x2 - 0.06}]]
@@ -191,6 +217,26 @@ proc preamp::pair {upper lower gap top well vddx nets} {
         lane $y3 [pick $strips $strip_nets $two] [dict get $columns $two] $two $main
         gates $main [sequence $count $near $far] \
             [list $near {*}[dict get $inputs $near]] [list $far {*}[dict get $inputs $far]]
+
+        foreach placed [lrange $row 3 4] {drain gate} $neutrals {
+            if {$placed eq {}} {
+                continue
+            }
+            lane [expr {$drain eq $one ? $y1 : $y3}] [dict get $placed strips] {} $drain $placed
+            set xs [dict get $placed gates]
+            set pad [dict get $placed pad]
+            set hw [dict get $placed padhw]
+            rect metal1 [expr {[lindex $xs 0] - $hw}] [expr {$pad - 0.13}] \
+                [expr {[lindex $xs end] + $hw}] [expr {$pad + 0.13}]
+            set x [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+            if {$gate eq [lindex [dict get $inputs $near] 0]} {
+                via $x $pad flat
+            } else {
+                set outer [expr {$pad + [dict get $placed side] * 0.5}]
+                rect metal1 [expr {$x - 0.16}] $pad [expr {$x + 0.16}] $outer
+                via $x $outer
+            }
+        }
     }
     set pad [dict get [lindex $rows 0 0] pad]
     set points {}
@@ -382,7 +428,7 @@ proc preamp::rowhalf {entries} {
 
 # nfet rows from the top down under limit, the first kept clear of the well
 # above; returns the lowest metal, the bottom of the lowest diffusion and
-# the bars of the gates that have pins, as {net {x y x1 x2}}
+# the bars of the gates that have pins, as {net {{x y x1 x2} ...}}
 proc preamp::nfets {entries limit wellbottom} {
     set cursor [expr {min($limit - 0.3, $wellbottom - 0.6)}]
     set opening 1
@@ -404,7 +450,7 @@ proc preamp::nfets {entries limit wellbottom} {
             set bottom [expr {min($bottom, $y - [halfheight $shape])}]
             if {$kind eq "cross"} {
                 set stage [string index [dict get $entry name] end]
-                lassign [dict get {1 {mid_p mid_n Lc Rc} 2 {pre_p pre_n Ld Rd}} $stage] outp outn left right
+                lassign [dict get {1 {mid_p mid_n Ld Rd} 2 {pre_p pre_n Lc Rc}} $stage] outp outn left right
                 crossrow [place $shape 0 $y] $outp $outn $left $right
                 continue
             }
@@ -414,7 +460,7 @@ proc preamp::nfets {entries limit wellbottom} {
                 set placed [place $shape 0 $y]
                 lassign [wire $placed $three $sign] x1 x2
                 if {[columnsof [lindex $three 1] $sign] eq {}} {
-                    dict set bars [lindex $three 1] [list [expr {($x1 + $x2) / 2.0}] [dict get $placed pad] $x1 $x2]
+                    dict lappend bars [lindex $three 1] [list [expr {($x1 + $x2) / 2.0}] [dict get $placed pad] $x1 $x2]
                 }
                 continue
             }
@@ -434,7 +480,7 @@ proc preamp::nfets {entries limit wellbottom} {
             if {$joined} {
                 rect metal1 [lindex $spans 0] [expr {$pad - 0.13}] [lindex $spans end] [expr {$pad + 0.13}]
                 pin $gate metal1 0 $pad
-                dict set bars $gate [list 0 $pad [lindex $spans 0] [lindex $spans end]]
+                dict lappend bars $gate [list 0 $pad [lindex $spans 0] [lindex $spans end]]
             }
         }
     }
@@ -460,6 +506,28 @@ proc preamp::check {design devices} {
                 which the two common-centroid rows need"
         }
     }
+    foreach name {bleed2 bleedref2 bleedsrc2} {
+        if {[dict exists $devices $name]} {
+            error "$design: preamp.$name: the layout draws the bleed on the first stage only"
+        }
+    }
+    if {[dict get $devices neutraltype2] eq "pfet" && [dict exists $devices neutral2]} {
+        error "$design: preamp.neutral2: the layout draws pfet neutralising fingers on the first stage only"
+    }
+    if {[dict get $devices neutraltype1] eq "pfet" && [dict exists $devices neutral1]} {
+        if {[dict get $devices well1] ne "vdd"} {
+            error "$design: preamp.neutral1: pfet neutralising fingers go in the first pair's\
+                vdd well, and well1 is [dict get $devices well1]"
+        }
+        if {[dict get $devices neutral1 m] % 2} {
+            error "$design: preamp.neutral1.m: [dict get $devices neutral1 m] is not even,\
+                which a share on each of the first pair's rows needs"
+        }
+        if {[dict get $devices neutral1 w] > [dict get $devices in1 w]} {
+            error "$design: preamp.neutral1.w: [dict get $devices neutral1 w] um is wider\
+                than the first pair's rows of [dict get $devices in1 w] um"
+        }
+    }
 }
 
 # the preamplifier as the edited cell, tails at the bottom; returns where
@@ -473,41 +541,58 @@ proc preamp::cell {devices} {
     # two rows of half the units each, ABBA over BAAB cut to length (AB over
     # BA for one unit a row), so that both drains see the same strips and
     # junctions
+    set neutral {}
+    if {[dict get $devices neutraltype1] eq "pfet" && [dict exists $devices neutral1]} {
+        set neutral [dict get $devices neutral1]
+    }
     set count [dict get $in1 m]
-    set upper [pairrow in1_upper $in1 [sequence $count A B] top]
-    set lower [pairrow in1_lower $in1 [sequence $count B A] bottom]
+    set upper [pairrow in1_upper $in1 [sequence $count A B] top $neutral 1]
+    set lower [pairrow in1_lower $in1 [sequence $count B A] bottom $neutral 2]
     set count [dict get $in2 m]
     set upper2 [pairrow in2_upper $in2 [sequence $count A B] top]
     set lower2 [pairrow in2_lower $in2 [sequence $count B A] bottom]
     set widest [expr {max([pairwidth $upper $gap], [pairwidth $upper2 $gap])}]
 
+    variable between
+    variable nfets
+    set nfetdevices $devices
+    if {$neutral ne {}} {
+        dict unset nfetdevices neutral1
+    }
+    set betweenrows [nfetrows $nfetdevices $widest $between]
+    set bottomrows [nfetrows $nfetdevices $widest $nfets]
+    set half [expr {max($widest / 2.0, [rowhalf $betweenrows], [rowhalf $bottomrows])}]
+
+    # tail rows as wide as fit inside the columns with the tail block's vdd
+    # and vbp wires, at least one finger
     set tailrows {}
     set tailhalf 0
     variable tails
     variable columns
+    variable middle
     set used {}
     foreach {name drain} $tails {
         if {![dict exists $devices $name]} {
             continue
         }
         set size [dict get $devices $name]
+        set ends [expr {$drain in $middle ? 0.0 : [dict get $columns $drain]}]
         set k 0
-        foreach count [counts [dict get $size m] [most $widest $size]] {
+        foreach count [counts [dict get $size m] [most [expr {2 * $half - 1.0}] $size]] {
             set shape [device ${name}_[incr k] pfet $size $count top]
-            lappend tailrows [list $name $shape $drain [dict get $columns $drain]]
+            lappend tailrows [list $name $shape $drain $ends]
             set tailhalf [expr {max($tailhalf, [halfwidth $shape])}]
         }
-        lappend used {*}[dict get $columns $drain]
+        if {$drain ni $middle} {
+            lappend used {*}$ends
+        }
     }
-    variable between
-    variable nfets
-    set betweenrows [nfetrows $devices $widest $between]
-    set bottomrows [nfetrows $devices $widest $nfets]
-    set half [expr {max($widest / 2.0, [rowhalf $betweenrows], [rowhalf $bottomrows])}]
 
-    # four columns a side, a innermost: cs2 and vss on a, cs1 on b, mid on c,
-    # the inputs and pre on d, so that both sides couple alike, then those
-    # that the tables add; the tail block keeps its vdd and vbp wires inside
+    # four columns a side, a innermost: cs2 and vss on a, cs1 on b, the
+    # inputs and pre on c, mid on d, so that both sides couple alike, then
+    # those that the tables add; the tail block keeps its vdd and vbp wires
+    # inside. pre leaves on metal3, which must keep clear of the
+    # comparator's rails over the cell's edge
     set inner [expr {max($half + 0.2, $tailhalf + 0.7)}]
     foreach entry [concat $betweenrows $bottomrows] {
         foreach net [concat {*}[dict get $entry nets]] {
@@ -531,13 +616,14 @@ proc preamp::cell {devices} {
 
     # tails, first pair, neutralising rows, second pair, nfet rows, top down
     set top 0.0
-    lassign [tails $tailrows $top $tailhalf [expr {[dict get $devices well1] eq "vdd"}]] wellbottom vbpbar
+    lassign [tails $tailrows $top $tailhalf [expr {[dict get $devices well1] eq "vdd"}]] \
+        wellbottom vbpbar drains
     set vddx [expr {-$tailhalf - 0.36}]
     set vbpx [expr {$tailhalf + 0.36}]
     set nets {
-        drains {A mid_n B mid_p} columns {mid_n Rc mid_p Lc}
-        inputs {A {inp Ld} B {inn Rd}} common cs1 commoncolumns {Lb Rb}
-        pins {inp Ld 0.25 0 inn Rd -0.25 0.5}
+        drains {A mid_n B mid_p} columns {mid_n Rd mid_p Ld}
+        inputs {A {inp Lc} B {inn Rc}} common cs1 commoncolumns {Lb Rb}
+        pins {inp Lc 0.25 0 inn Rc -0.25 0.5} neutrals {mid_p inp mid_n inn}
     }
     if {[dict get $devices well1] eq "vdd"} {
         lassign [pair $upper $lower $gap $wellbottom vdd $vddx $nets] wellbottom reached inputs
@@ -545,9 +631,9 @@ proc preamp::cell {devices} {
         lassign [pair $upper $lower $gap [expr {$wellbottom - 2.0}] source $vddx $nets] wellbottom reached inputs
     }
     set nets {
-        drains {A pre_n B pre_p} columns {pre_n Rd pre_p Ld}
-        inputs {A {mid_p Lc} B {mid_n Rc}} common cs2 commoncolumns {La Ra}
-        pins {}
+        drains {A pre_n B pre_p} columns {pre_n Rc pre_p Lc}
+        inputs {A {mid_p Ld} B {mid_n Rd}} common cs2 commoncolumns {La Ra}
+        pins {} neutrals {}
     }
     # the first stage's neutralising rows go between the pairs, where inp and
     # inn still own the outer columns that pre takes further down
@@ -560,6 +646,32 @@ proc preamp::cell {devices} {
         wellbottom reached
     lassign [nfets $bottomrows $reached $wellbottom] reached below bars
 
+    # the middle nets on metal3, from the tail block's lanes to every gate bar
+    foreach net $middle {
+        set ys {}
+        if {[dict exists $drains $net]} {
+            foreach y [dict get $drains $net] {
+                via2 0 $y
+                lappend ys $y
+            }
+        }
+        if {[dict exists $bars $net]} {
+            foreach bar [dict get $bars $net] {
+                lassign $bar x y x1 x2
+                if {$x1 > -0.16 || $x2 < 0.16} {
+                    error "preamp: the gate bar of $net at y = $y does not cross the middle"
+                }
+                via 0 $y flat
+                via2 0 $y
+                lappend ys $y
+            }
+        }
+        if {[llength $ys] > 1} {
+            rect metal3 -0.17 [expr {[tcl::mathfunc::min {*}$ys] - 0.17}] \
+                0.17 [expr {[tcl::mathfunc::max {*}$ys] + 0.17}]
+        }
+    }
+
     # vss column ends in the bottom rail
     set railtop [expr {$reached - 0.1}]
     set viay [expr {$railtop - 0.16}]
@@ -567,7 +679,7 @@ proc preamp::cell {devices} {
     attach Ra vss $viay
     columns
     set reachable {}
-    foreach {net column} {mid_p Lc mid_n Rc pre_p Ld pre_n Rd} {
+    foreach {net column} {mid_p Ld mid_n Rd pre_p Lc pre_n Rc} {
         set x [column $column]
         set y [middle $column $net]
         pin $net metal1 $x $y
@@ -601,7 +713,7 @@ proc preamp::cell {devices} {
     # the capacitors once the cell is turned over
     set bottom [expr {$ringbottom - 0.17}]
     set exits {}
-    foreach {net column} {pre_p Ld pre_n Rd} {
+    foreach {net column} {pre_p Lc pre_n Rc} {
         set x [column $column]
         set y [lindex [spanof $column $net] 0]
         via2 $x $y
@@ -609,7 +721,7 @@ proc preamp::cell {devices} {
     }
     foreach {net dx} {eq 0 eqb 0.64} {
         if {[dict exists $bars $net]} {
-            lassign [dict get $bars $net] x y
+            lassign [lindex [dict get $bars $net] 0] x y
             set x [expr {$x + $dx}]
             via $x $y flat
             via2 $x $y
