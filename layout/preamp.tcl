@@ -90,14 +90,15 @@ proc preamp::placepair {row gap y} {
 
 # tail mirrors in the vdd well, each row {name shape drain columns}, tap
 # along the top and between rows where latch-up needs one; shared says that
-# the next block's tap follows 0.5 um under this well; returns the well's
-# bottom, the lowest vbp bar and the drain lanes of each net
-proc preamp::tails {rows top tailhalf shared} {
+# the next block's tap follows 0.5 um under this well. vdd and vbp are tied
+# on metal2 to the columns named by supply and bias, which no other net holds
+# this high, so that the rows can be as wide as those under them; returns the
+# well's bottom, the lowest vbp bar and the drain lanes of each net
+proc preamp::tails {rows top tailhalf shared supply bias} {
     set tapy [expr {$top - 0.5}]
-    set vddx [expr {-$tailhalf - 0.36}]
-    set vbpx [expr {$tailhalf + 0.36}]
-    set metal [list [expr {$vddx - 0.16}] [expr {$tailhalf - 0.06}]]
+    set metal [list [expr {0.06 - $tailhalf}] [expr {$tailhalf - 0.06}]]
     set diffs [list [strap $tailhalf $tapy $metal]]
+    tie $tapy [expr {0.25 - $tailhalf}] $supply vdd
     set nwells {}
     set cursor [expr {$tapy - 0.47}]
     set bars {}
@@ -115,6 +116,7 @@ proc preamp::tails {rows top tailhalf shared} {
         if {$open ne {} && $open - $next > $limit} {
             set last [expr {$cursor - 0.17}]
             lappend diffs [strap $tailhalf $last $metal]
+            tie $last [expr {0.25 - $tailhalf}] $supply vdd
             set open {}
             set cursor [expr {$last - 0.47}]
         }
@@ -129,28 +131,33 @@ proc preamp::tails {rows top tailhalf shared} {
 
         set strips [dict get $row strips]
         set nets [alternate [expr {[llength $strips] - 1}] vdd cs]
-        lassign [lanes $row 2] supply common
-        set lowest $supply
-        lane $supply [pick $strips $nets vdd] [list $vddx] vdd $row
-        via $vddx $supply
+        lassign [lanes $row 2] source common
+        lane $source [pick $strips $nets vdd] [list $supply] vdd $row
         lane $common [pick $strips $nets cs] $ends $drain $row
         dict lappend drains $drain $common
         set pad [dict get $row pad]
-        rect metal1 [expr {[lindex [dict get $row gates] 0] - [dict get $row padhw]}] \
-            [expr {$pad - 0.13}] [expr {$vbpx + 0.16}] [expr {$pad + 0.13}]
+        set hw [dict get $row padhw]
+        set end [expr {[lindex [dict get $row gates] end] + $hw}]
+        rect metal1 [expr {[lindex [dict get $row gates] 0] - $hw}] [expr {$pad - 0.13}] \
+            $end [expr {$pad + 0.13}]
+        tie $pad [expr {$end - 0.16}] $bias vbp flat
         lappend bars $pad
     }
     set below [expr {[lindex [wellbox $diffs $nwells $top] 1] - 0.5}]
     if {$open ne {} && !($shared && $open - $below <= $limit)} {
-        set lowest [expr {$cursor - 0.17}]
-        lappend diffs [strap $tailhalf $lowest $metal]
+        set last [expr {$cursor - 0.17}]
+        lappend diffs [strap $tailhalf $last $metal]
+        tie $last [expr {0.25 - $tailhalf}] $supply vdd
     }
-
-    rect metal1 [expr {$vddx - 0.16}] [expr {$lowest - 0.16}] [expr {$vddx + 0.16}] $tapy
-    rect metal1 [expr {$vbpx - 0.16}] [expr {[lindex $bars end] - 0.13}] \
-        [expr {$vbpx + 0.16}] [expr {[lindex $bars 0] + 0.13}]
-    pin vbp metal1 $vbpx [expr {([lindex $bars end] + [lindex $bars 0]) / 2.0}]
     return [list [lindex [well $diffs $nwells $top] 1] [lindex $bars end] $drains]
+}
+
+# a via on metal1 at (x, y) and a metal2 wire from it to a column
+proc preamp::tie {y x column net {landing square}} {
+    via $x $y $landing
+    set to [column $column]
+    rect metal2 [expr {min($x, $to) - 0.16}] [expr {$y - 0.16}] [expr {max($x, $to) + 0.16}] [expr {$y + 0.16}]
+    attach $column $net $y
 }
 
 # an input pair: ABBA over BAAB, cut to length, with the gate contacts on the
@@ -158,7 +165,7 @@ proc preamp::tails {rows top tailhalf shared} {
 # or in the tails' vdd well, with the neutralising fingers of each side on
 # that side's drain lane and input lane; returns the well's bottom, the
 # lowest metal and the pins
-proc preamp::pair {upper lower gap top well vddx nets} {
+proc preamp::pair {upper lower gap top well supply nets} {
     dict with nets {}
     set tapy [expr {$top - 0.5}]
     lassign [reach [lindex $upper 0] 1 3] low high
@@ -193,8 +200,8 @@ proc preamp::pair {upper lower gap top well vddx nets} {
     lassign [hull [lmap one [lindex $rows 0] {dict get $one diff}]] x1 - x2
     if {$well eq "vdd"} {
         # the tap keeps the pair within the latch-up distance of a well tie
-        tap n $x1 $x2 $tapy [list [expr {min($vddx - 0.16, $x1 + 0.06)}] [expr {$x2 - 0.06}]]
-        rect metal1 [expr {$vddx - 0.16}] $tapy [expr {$vddx + 0.16}] [expr {$top + 2.0}]
+        tap n $x1 $x2 $tapy
+        tie $tapy [expr {$x1 + 0.25}] $supply vdd
     } else {
         tap n $x1 $x2 $tapy [list [lindex $spans 0] [lindex $spans end]]
     }
@@ -265,13 +272,16 @@ proc preamp::columnsof {net sign} {
 # wiring of one nfet row of a device {drain gate source}: strips on lanes out
 # to their columns and the gate contacts on a bar out to the gate's column;
 # a diode's drains run up into its bar, and a gate with no column gets a pin
-# on the bar unless bar is 0; sign is -1 for the p side, 1 for the n side
-# and 0 for a device across both
+# on the bar unless bar is 0; sign is -1 for the p side, 1 for the n side,
+# whose strips are the p side's mirrored, and 0 for a device across both
 proc preamp::wire {row nets sign {bar 1}} {
     lassign $nets drain gate source
     set strips [dict get $row strips]
     set count [expr {[llength $strips] - 1}]
     set names [alternate $count $drain $source]
+    if {$sign > 0} {
+        set names [lreverse $names]
+    }
     set pad [dict get $row pad]
     set hw [dict get $row padhw]
     set gates [dict get $row gates]
@@ -283,9 +293,10 @@ proc preamp::wire {row nets sign {bar 1}} {
         set drains [pick $strips $names $drain]
         set x1 [expr {min($x1, [tcl::mathfunc::min {*}$drains] - 0.115)}]
         set x2 [expr {max($x2, [tcl::mathfunc::max {*}$drains] + 0.115)}]
-        set top [lindex [dict get $row diff] 3]
+        lassign [dict get $row diff] - low - high
+        set edge [expr {[dict get $row side] > 0 ? $high - 0.1 : $low + 0.1}]
         foreach x $drains {
-            rect metal1 [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] $pad
+            rect metal1 [expr {$x - 0.115}] $edge [expr {$x + 0.115}] $pad
         }
         lane $first [pick $strips $names $source] [columnsof $source $sign] $source $row
     } elseif {$drain eq $source} {
@@ -339,7 +350,8 @@ proc preamp::crossrow {row outp outn left right} {
 
 # rows of every nfet entry of the table that the sizes hold: a pair goes
 # side by side where one finger a side fits in width, and as p rows over n
-# rows where it does not; each row is a list of {shape sign}
+# rows where it does not, the n rows with their gate contacts below, so that
+# the two sides mirror each other; each row is a list of {shape sign}
 proc preamp::nfetrows {devices width table} {
     set entries {}
     foreach {name kind nets} $table {
@@ -361,10 +373,10 @@ proc preamp::nfetrows {devices width table} {
                             [list [device ${name}n_$k nfet $size $count top] 1]]
                     }
                 } else {
-                    foreach side {p n} sign {-1 1} {
+                    foreach side {p n} sign {-1 1} contacts {top bottom} {
                         set k 0
                         foreach count [counts $m [most $width $size]] {
-                            lappend rows [list [list [device ${name}${side}_[incr k] nfet $size $count top] $sign]]
+                            lappend rows [list [list [device ${name}${side}_[incr k] nfet $size $count $contacts] $sign]]
                         }
                     }
                 }
@@ -563,8 +575,7 @@ proc preamp::cell {devices} {
     set bottomrows [nfetrows $nfetdevices $widest $nfets]
     set half [expr {max($widest / 2.0, [rowhalf $betweenrows], [rowhalf $bottomrows])}]
 
-    # tail rows as wide as fit inside the columns with the tail block's vdd
-    # and vbp wires, at least one finger
+    # tail rows as wide as the rows under them, at least one finger
     set tailrows {}
     set tailhalf 0
     variable tails
@@ -578,7 +589,7 @@ proc preamp::cell {devices} {
         set size [dict get $devices $name]
         set ends [expr {$drain in $middle ? 0.0 : [dict get $columns $drain]}]
         set k 0
-        foreach count [counts [dict get $size m] [most [expr {2 * $half - 1.0}] $size]] {
+        foreach count [counts [dict get $size m] [most [expr {2 * $half}] $size]] {
             set shape [device ${name}_[incr k] pfet $size $count top]
             lappend tailrows [list $name $shape $drain $ends]
             set tailhalf [expr {max($tailhalf, [halfwidth $shape])}]
@@ -589,11 +600,11 @@ proc preamp::cell {devices} {
     }
 
     # four columns a side, a innermost: cs2 and vss on a, cs1 on b, the
-    # inputs and pre on c, mid on d, so that both sides couple alike, then
-    # those that the tables add; the tail block keeps its vdd and vbp wires
-    # inside. pre leaves on metal3, which must keep clear of the
-    # comparator's rails over the cell's edge
-    set inner [expr {max($half + 0.2, $tailhalf + 0.7)}]
+    # inputs and pre on c, and vdd and vbp above them in the tail block, mid
+    # on d, so that both sides couple alike, then those that the tables add.
+    # pre leaves on metal3, which must keep clear of the comparator's rails
+    # over the cell's edge
+    set inner [expr {max($half, $tailhalf) + 0.2}]
     foreach entry [concat $betweenrows $bottomrows] {
         foreach net [concat {*}[dict get $entry nets]] {
             if {[dict exists $columns $net]} {
@@ -616,19 +627,17 @@ proc preamp::cell {devices} {
 
     # tails, first pair, neutralising rows, second pair, nfet rows, top down
     set top 0.0
-    lassign [tails $tailrows $top $tailhalf [expr {[dict get $devices well1] eq "vdd"}]] \
+    lassign [tails $tailrows $top $tailhalf [expr {[dict get $devices well1] eq "vdd"}] Lc Rc] \
         wellbottom vbpbar drains
-    set vddx [expr {-$tailhalf - 0.36}]
-    set vbpx [expr {$tailhalf + 0.36}]
     set nets {
         drains {A mid_n B mid_p} columns {mid_n Rd mid_p Ld}
         inputs {A {inp Lc} B {inn Rc}} common cs1 commoncolumns {Lb Rb}
         pins {inp Lc 0.25 0 inn Rc -0.25 0.5} neutrals {mid_p inp mid_n inn}
     }
     if {[dict get $devices well1] eq "vdd"} {
-        lassign [pair $upper $lower $gap $wellbottom vdd $vddx $nets] wellbottom reached inputs
+        lassign [pair $upper $lower $gap $wellbottom vdd Lc $nets] wellbottom reached inputs
     } else {
-        lassign [pair $upper $lower $gap [expr {$wellbottom - 2.0}] source $vddx $nets] wellbottom reached inputs
+        lassign [pair $upper $lower $gap [expr {$wellbottom - 2.0}] source Lc $nets] wellbottom reached inputs
     }
     set nets {
         drains {A pre_n B pre_p} columns {pre_n Rc pre_p Lc}
@@ -636,13 +645,13 @@ proc preamp::cell {devices} {
         pins {} neutrals {}
     }
     # the first stage's neutralising rows go between the pairs, where inp and
-    # inn still own the outer columns that pre takes further down
+    # inn still own the columns that pre takes further down
     set ceiling [expr {$wellbottom - 2.0}]
     if {[llength $betweenrows]} {
         lassign [nfets $betweenrows $reached $wellbottom] reached below
         set ceiling [expr {min($ceiling, $below - 0.6)}]
     }
-    lassign [pair $upper2 $lower2 $gap [expr {min($ceiling, $reached - 0.3)}] source $vddx $nets] \
+    lassign [pair $upper2 $lower2 $gap [expr {min($ceiling, $reached - 0.3)}] source Lc $nets] \
         wellbottom reached
     lassign [nfets $bottomrows $reached $wellbottom] reached below bars
 
@@ -685,6 +694,7 @@ proc preamp::cell {devices} {
         pin $net metal1 $x $y
         dict set reachable $net [list metal1 $x $y]
     }
+    pin vbp metal1 [column Rc] [middle Rc vbp]
     dict for {net point} $inputs {
         dict set reachable $net [list metal2 {*}$point]
     }
@@ -735,9 +745,9 @@ proc preamp::cell {devices} {
 
     # vbp goes over the middle on metal4, so that both sides see it alike
     set y $vbpbar
-    via $vbpx $y
-    via23 $vbpx $y
-    rect metal4 -0.15 [expr {$y - 0.165}] $vbpx [expr {$y + 0.165}]
+    set x [column Rc]
+    via23 $x $y
+    rect metal4 -0.15 [expr {$y - 0.165}] $x [expr {$y + 0.165}]
     rect metal4 -0.15 $bottom 0.15 [expr {$y + 0.165}]
     dict set reachable vbp [list metal4 0 [expr {$bottom + 0.2}]]
 

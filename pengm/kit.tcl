@@ -1,5 +1,7 @@
-# the overlap and junction entries are drain capacitance per um of width
-# (F/um) for the drawn diffusion of 0.29 um: the gate overlap of an off device,
+# strip is the length of every source and drain strip that the kit's device
+# generator draws, at the ends of a row and between its fingers alike. The
+# overlap and junction entries are drain capacitance per um of width
+# (F/um) for that strip: the gate overlap of an off device,
 # and the junction added by ad and pd, from the admittance of 10 um devices at
 # 1 MHz (tests/cases/kit_drain.spice, tt, 27 C, nfet at 0.9 V, pfet at 2.3 V)
 namespace eval pengm::kit {
@@ -10,6 +12,7 @@ namespace eval pengm::kit {
             min_w 0.42
             min_l 0.5
             grid 0.01
+            strip 0.29
             nfet_overlap 0.32e-15
             nfet_junction 0.27e-15
             pfet_overlap 0.30e-15

@@ -4,13 +4,32 @@ proc pengm::netlist::format_number {value} {
     return [format %.6g $value]
 }
 
-# one transistor line; unit devices in parallel through m, with mult for mismatch
+# a transistor of the kit for device: its model and the length of the
+# diffusion strips that the kit's generator draws
+proc pengm::netlist::model {kit device} {
+    return [dict create name [pengm::kit::get $kit $device] strip [pengm::kit::get $kit strip]]
+}
+
+# one transistor line; unit devices in parallel through m, with mult for
+# mismatch. ad, as, pd and ps are those of the m fingers drawn as one row
+# that starts on a drain strip, where neighbouring fingers share the strip
+# between them. The row has m + 1 strips, m / 2 + 1 of them drains (whole
+# division) and the rest sources, and each is strip by w um with a perimeter
+# of 2 (w + strip), gate edges included as the models' permod = 1 expects.
+# Each unit device carries 1/m of the row's total.
 proc pengm::netlist::device {name drain gate source bulk model size} {
     set w [dict get $size w]
     set l [dict get $size l]
     set m [dict get $size m]
-    return [format "x%-8s %-6s %-6s %-6s %-6s %s w=%s l=%s mult=%d m=%d" \
-        $name $drain $gate $source $bulk $model $w $l $m $m]
+    set strip [dict get $model strip]
+    set drains [expr {$m / 2 + 1}]
+    set sources [expr {$m + 1 - $drains}]
+    set area [expr {$strip * $w / $m}]
+    set perimeter [expr {2.0 * ($w + $strip) / $m}]
+    return [format "x%-8s %-6s %-6s %-6s %-6s %s w=%s l=%s mult=%d m=%d ad=%s as=%s pd=%s ps=%s" \
+        $name $drain $gate $source $bulk [dict get $model name] $w $l $m $m \
+        [format_number [expr {$drains * $area}]] [format_number [expr {$sources * $area}]] \
+        [format_number [expr {$drains * $perimeter}]] [format_number [expr {$sources * $perimeter}]]]
 }
 
 # outputs of one stage: mid_p, mid_n after the first, pre_p, pre_n after the last
@@ -28,8 +47,8 @@ proc pengm::netlist::outputs {stage stages} {
 # outputs of every stage but the last, for study decks that act on them
 proc pengm::netlist::preamp {sizes {generator ""} {variant ""}} {
     set kit [dict get $sizes kit]
-    set nfet [pengm::kit::get $kit nfet]
-    set pfet [pengm::kit::get $kit pfet]
+    set nfet [model $kit nfet]
+    set pfet [model $kit pfet]
     set devices [dict get $sizes preamp]
     set stages [dict get $devices stages]
     set ports [pengm::design::preamp_ports $sizes]
@@ -136,8 +155,8 @@ proc pengm::netlist::bench_parameters {sizes {generator ""}} {
 # and the output
 proc pengm::netlist::comparator {sizes {generator ""}} {
     set kit [dict get $sizes kit]
-    set nfet [pengm::kit::get $kit nfet]
-    set pfet [pengm::kit::get $kit pfet]
+    set nfet [model $kit nfet]
+    set pfet [model $kit pfet]
     set mim sky130_fd_pr__cap_mim_m3_1
     set latch [dict get $sizes latch]
     set prelatch [dict get $sizes prelatch]

@@ -73,6 +73,26 @@ test layout-read-11 {the eq switch, its dummies and the capacitor are drawn} -bo
     list $status $written
 } -result {0 1}
 
+test layout-read-14 {pfet neutralising fingers beside a pair in a well of its own are refused} -body {
+    lassign [draw preamp_neutral_source_well] status output written
+    list $status [regexp {preamp.neutral1: pfet neutralising fingers go in the first pair's vdd well, and well1 is source} $output] $written
+} -result {1 1 0}
+
+test layout-read-15 {an odd count of pfet neutralising fingers is refused} -body {
+    lassign [draw preamp_neutral_odd] status output written
+    list $status [regexp {preamp.neutral1.m: 3 is not even} $output] $written
+} -result {1 1 0}
+
+test layout-read-16 {pfet neutralising fingers 0.01 um wider than the first pair are refused} -body {
+    lassign [draw preamp_neutral_wide] status output written
+    list $status [regexp {preamp.neutral1.w: 2.77 um is wider than the first pair's rows of 2.76 um} $output] $written
+} -result {1 1 0}
+
+test layout-read-17 {a bleed on the second stage is refused} -body {
+    lassign [draw preamp_bleed_second] status output written
+    list $status [regexp {preamp.bleed2: the layout draws the bleed on the first stage only} $output] $written
+} -result {1 1 0}
+
 # instance names and labels of the top cell of a drawn case
 proc drawn {name} {
     set channel [open [file join $::root build tests layout $name mag preamp.mag] r]
@@ -127,8 +147,9 @@ test layout-sizes-3 {switches, dummies and the capacitor carry their sizes} -bod
     extracted_sizes preamp_switched
 } -result {{w=0.42 l=0.5} {w=0.42 l=1} {w=0.42 l=3} {w=0.42 l=6} {w=1.5 l=0.7} {w=12.5 l=8} {w=2 l=2} {w=5 l=0.5}}
 
-# nfets of a drawn case, flattened: drain gate source body w l, with counts
-proc extracted_nfets {name} {
+# devices of one kind of a drawn case, flattened: drain gate source body w l,
+# with counts
+proc extracted_devices {name {kind nfet}} {
     set folder [file join $::root build tests layout $name mag]
     set script [file join $folder flat.tcl]
     set channel [open $script w]
@@ -141,20 +162,20 @@ proc extracted_nfets {name} {
     close $channel
     set counts {}
     foreach line [split $text \n] {
-        if {[regexp {^X\S* (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__nfet_g5v0d10v5 .*(w=\S+) (l=\S+)} $line -> d g s b w l]} {
+        if {[regexp "^X\\S* (\\S+) (\\S+) (\\S+) (\\S+) sky130_fd_pr__${kind}_g5v0d10v5 .*(w=\\S+) (l=\\S+)" $line -> d g s b w l]} {
             dict incr counts [list $d $g $s $b $w $l]
         }
     }
     return $counts
 }
 
-# the extracted nfets on any of the given nets, sorted
-proc nfets_on {nfets nets} {
+# the extracted devices on any of the given nets, sorted
+proc devices_on {devices nets} {
     set result {}
-    foreach key [lsort [dict keys $nfets]] {
+    foreach key [lsort [dict keys $devices]] {
         foreach net [lrange $key 0 3] {
             if {$net in $nets} {
-                lappend result $key [dict get $nfets $key]
+                lappend result $key [dict get $devices $key]
                 break
             }
         }
@@ -162,20 +183,40 @@ proc nfets_on {nfets nets} {
     return $result
 }
 
+# devices with drain and source in sorted order, those on unlabelled nets left out
+proc labelled {devices} {
+    set result {}
+    dict for {key count} $devices {
+        lassign $key d g s b w l
+        if {[string match *#* $key]} {
+            continue
+        }
+        lassign [lsort [list $d $s]] d s
+        dict incr result [list $d $g $s $b $w $l] $count
+    }
+    return $result
+}
+
 test layout-nets-1 {each neutralising nfet has both strips on its own output and its gate on the input} -body {
     draw preamp_neutral
-    nfets_on [extracted_nfets preamp_neutral] {inp inn eqb}
+    devices_on [extracted_devices preamp_neutral] {inp inn eqb}
 } -result {{mid_n inn mid_n vss w=2.89 l=0.5} 1 {mid_p inp mid_p vss w=2.89 l=0.5} 1}
 
 test layout-nets-2 {neutralising units in parallel and the eq dummies on their own outputs} -body {
     draw preamp_neutral_source
-    nfets_on [extracted_nfets preamp_neutral_source] {inp inn eqb}
+    devices_on [extracted_devices preamp_neutral_source] {inp inn eqb}
 } -result {{mid_n inn mid_n vss w=1.2 l=0.5} 3 {mid_p inp mid_p vss w=1.2 l=0.5} 3 {pre_n eqb pre_n vss w=0.42 l=0.5} 1 {pre_p eqb pre_p vss w=0.42 l=0.5} 1}
 
 test layout-nets-3 {neutralising rows on both stages and the output capacitors of both} -body {
     lassign [draw preamp_side_rows] status output written
-    list $status $written [nfets_on [extracted_nfets preamp_side_rows] {inp inn mid_p mid_n pre_p pre_n}]
-} -result {0 1 {{mid_n inn mid_n vss w=1 l=0.5} 1 {mid_p inp mid_p vss w=1 l=0.5} 1 {pre_n eq pre_p vss w=0.42 l=1} 1 {pre_n mid_n pre_n vss w=0.5 l=0.5} 2 {pre_p mid_p pre_p vss w=0.5 l=0.5} 2 {vss mid_n mid_n vss w=0.84 l=3} 1 {vss mid_n vss vss w=1.5 l=1} 2 {vss mid_p mid_p vss w=0.84 l=3} 1 {vss mid_p vss vss w=1.5 l=1} 2 {vss pre_n pre_n vss w=0.42 l=4} 1 {vss pre_n vss vss w=0.42 l=2} 1 {vss pre_p pre_p vss w=0.42 l=4} 1 {vss pre_p vss vss w=0.42 l=2} 1}}
+    list $status $written [devices_on [labelled [extracted_devices preamp_side_rows]] {inp inn mid_p mid_n pre_p pre_n}]
+} -result {0 1 {{mid_n inn mid_n vss w=1 l=0.5} 1 {mid_n mid_n vss vss w=0.84 l=3} 1 {mid_p inp mid_p vss w=1 l=0.5} 1 {mid_p mid_p vss vss w=0.84 l=3} 1 {pre_n eq pre_p vss w=0.42 l=1} 1 {pre_n mid_n pre_n vss w=0.5 l=0.5} 2 {pre_n pre_n vss vss w=0.42 l=4} 1 {pre_p mid_p pre_p vss w=0.5 l=0.5} 2 {pre_p pre_p vss vss w=0.42 l=4} 1 {vss mid_n vss vss w=1.5 l=1} 2 {vss mid_p vss vss w=1.5 l=1} 2 {vss pre_n vss vss w=0.42 l=2} 1 {vss pre_p vss vss w=0.42 l=2} 1}}
+
+test layout-nets-4 {bleed fingers and their reference diode on vbn1, its pfet from vbp, and two pfet neutralising fingers a side in the vdd well} -body {
+    lassign [draw preamp_bleed] status output written
+    list $status $written [devices_on [labelled [extracted_devices preamp_bleed]] vbn1] \
+        [devices_on [labelled [extracted_devices preamp_bleed pfet]] {vbn1 inp inn}]
+} -result {0 1 {{mid_n vbn1 vss vss w=0.42 l=8} 5 {mid_p vbn1 vss vss w=0.42 l=8} 5 {vbn1 vbn1 vss vss w=0.42 l=8} 1} {{mid_n inn mid_n vdd w=2.76 l=0.5} 2 {mid_p inp mid_p vdd w=2.76 l=0.5} 2 {vbn1 vbp vdd vdd w=0.45 l=4} 1}}
 
 # the drawing library's procedures that need no Magic, in this interpreter
 source [file join $root layout draw.tcl]
