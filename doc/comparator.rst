@@ -111,4 +111,4 @@ prelatch_tail_quarter_width   the pre-latch's tail at a quarter of its width    
 coupling_caps_tenth           both coupling capacitors at a tenth of their area                           offset_tt 2.67 mV against 1.07 mV without the fault
 ============================  ==========================================================================  ===================================================
 
-The patches act on the netlist writer (tests/faults), so the bias reference and the strobe count stay as the equation set emitted them. Sign-off cannot judge them until the layout exists, because it holds the rows to the layout. The figures above come from ``signoff sim signoff/comparator.toml decision --schematic`` and ``signoff sim signoff/comparator.toml offset --schematic --samples 40 --corner tt`` in patched copies of commit c7553af. No fault pushes its row past the limit on the schematic. eq clears the second stage and the pre-latch in every step and the strobe comes three clocks after the step, so a weaker first stage or pre-latch still hands the latch the right sign in time, and a quarter latch tail only stretches the integration. With the coupling capacitors at 20 fF the preamplifier's offset is still stored; only the latch side's terms and the plates' kT/C grow as alpha falls from about 0.85 to 0.35.
+The patches act on the reading of the sizes file (tests/faults), which the netlist and the layout stages share, so the extracted layout that sign-off simulates carries the planted device as well, and each fault is rebuilt with ``make netlist layout``. The bias reference and the strobe count stay as the equation set emitted them. The figures above come from ``signoff sim signoff/comparator.toml decision --schematic`` and ``signoff sim signoff/comparator.toml offset --schematic --samples 40 --corner tt`` in patched copies of commit c7553af. No fault pushes its row past the limit on the schematic. eq clears the second stage and the pre-latch in every step and the strobe comes three clocks after the step, so a weaker first stage or pre-latch still hands the latch the right sign in time, and a quarter latch tail only stretches the integration. With the coupling capacitors at 20 fF the preamplifier's offset is still stored; only the latch side's terms and the plates' kT/C grow as alpha falls from about 0.85 to 0.35.

@@ -26,7 +26,7 @@ mid_p and mid_n, the first stage's outputs, are labelled in the layout's top cel
 Sizes
 -----
 
-Every device is made of unit devices of the width and length given, in parallel. All sizes are on the 0.01 um grid and at or above the kit minimum of 0.42 um width and 0.5 um length. The table is the solver's output at commit c7553af.
+Every device is made of unit devices of the width and length given, in parallel. All sizes are on the 0.01 um grid and at or above the kit minimum of 0.42 um width and 0.5 um length. The netlist gives every unit its share of the drain and source junctions of the device's fingers drawn as one row of the kit's 0.29 um strips, starting on a drain strip, because the kit's subcircuits leave ad, as, pd and ps at zero (DR-46 of the plan's design review). The layout matches that row for single fingers and for the pairs, and draws the tails with the drain strip in the middle of each row of two fingers and the bleed and the neutralising capacitors one finger to a row. The table is the solver's output at commit c7553af.
 
 ==========  ==============  =======  =======  =====  =========================================
 Device      Type            W (um)   L (um)   Units  Target
@@ -58,7 +58,11 @@ With loads that long, the first pair leaves saturation when the inputs are at 0.
 Layout
 ------
 
-The layout is drawn by layout/preamp.tcl in Magic from the design file. From the top down it holds the tail mirrors in the vdd well with the first pair below them in the same well and an n-tap between them, the neutralising nfets on the substrate, the second pair in its own well, the diode loads, and the eq switch on the substrate, all inside a p+ ring tied to vss. The tail rows are no wider than the pairs, which leaves one bias unit of 4 um length to a row, and an n-tap is placed between rows wherever a row would otherwise lie more than 14 um from a tap of its well, within the kit's latch-up rule (LU.3) of 15 um. The neutralising nfets sit side by side between the pairs, because only there do inp and inn still hold the outer columns that pre takes further down. Dummies beside the eq switch, nfet capacitors on the outputs and neutralising nfets on the second stage are drawn below the loads when the design has them. Each pair is drawn as two rows, AB over BA for one unit a side, with a dummy at each end of each row, so that both drains see the same source strips and the same junction area. Four metal1 columns on each side carry cs2 and vss, cs1, the first stage's outputs, and the inputs with pre, in that order from the inside, so that both sides of every differential net couple alike.
+The layout is drawn by layout/preamp.tcl in Magic from the sizes file. From the top down it holds the tail mirrors and the bleed's pfet source in the vdd well, the first pair below them in the same well with an n-tap between them, the second pair in its own well, and the nfet rows on the substrate (the bleed fingers around the first stage's diode loads, the bleed's reference diode, the second stage's loads, the capacitors on mid and the eq switch), all inside a continuous p+ ring tied to vss. The tail rows are as wide as the rows below them, and an n-tap is placed between rows wherever a row would otherwise lie more than 14 um from a tap of its well, within the kit's latch-up rule (LU.3) of 15 um.
+
+Each pair is drawn as two rows, AB over BA for one unit a side and ABBA over BAAB for more, with a dummy at each end of each row, so that both drains see the same source strips and the same junction area. The first stage's pfet neutralising capacitors sit beyond the dummies in the first pair's rows, mid_p's on the left and mid_n's on the right, half of each on either row, with their gates on the rows' input lanes. A pair of nfet devices goes side by side where one finger a side fits the width, and otherwise as rows of the p side over rows of the n side, nested about the diode loads. The n rows have their gate contacts below and their strips in mirrored order, so that each side is the other's mirror image. Neutralising nfets, where a design asks for them, sit between the pairs.
+
+Four metal1 columns on each side carry cs2 and vss, cs1, the inputs with pre, and the first stage's outputs, in that order from the inside, so that both sides of every differential net couple alike. In the tail block, which the inputs do not reach, the third columns carry vdd and vbp, and the rows are tied to them on metal2. The bleed's bias vbn1 runs on metal3 down the middle from its pfet source to every bleed gate, and vbp leaves on metal4 down the middle, so that neither favours a side. pre leaves on metal3 from the third columns, clear of the comparator's supply rails over the cell's edge.
 
 Extracted figures
 -----------------
