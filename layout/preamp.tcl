@@ -98,7 +98,7 @@ proc preamp::tails {rows top tailhalf shared supply bias} {
     set tapy [expr {$top - 0.5}]
     set metal [list [expr {0.06 - $tailhalf}] [expr {$tailhalf - 0.06}]]
     set diffs [list [strap $tailhalf $tapy $metal]]
-    tie $tapy [expr {0.25 - $tailhalf}] $supply vdd
+    tie [expr {0.25 - $tailhalf}] $tapy $supply vdd
     set nwells {}
     set cursor [expr {$tapy - 0.47}]
     set bars {}
@@ -116,7 +116,7 @@ proc preamp::tails {rows top tailhalf shared supply bias} {
         if {$open ne {} && $open - $next > $limit} {
             set last [expr {$cursor - 0.17}]
             lappend diffs [strap $tailhalf $last $metal]
-            tie $last [expr {0.25 - $tailhalf}] $supply vdd
+            tie [expr {0.25 - $tailhalf}] $last $supply vdd
             set open {}
             set cursor [expr {$last - 0.47}]
         }
@@ -140,20 +140,20 @@ proc preamp::tails {rows top tailhalf shared supply bias} {
         set end [expr {[lindex [dict get $row gates] end] + $hw}]
         rect metal1 [expr {[lindex [dict get $row gates] 0] - $hw}] [expr {$pad - 0.13}] \
             $end [expr {$pad + 0.13}]
-        tie $pad [expr {$end - 0.16}] $bias vbp flat
+        tie [expr {$end - 0.16}] $pad $bias vbp flat
         lappend bars $pad
     }
     set below [expr {[lindex [wellbox $diffs $nwells $top] 1] - 0.5}]
     if {$open ne {} && !($shared && $open - $below <= $limit)} {
         set last [expr {$cursor - 0.17}]
         lappend diffs [strap $tailhalf $last $metal]
-        tie $last [expr {0.25 - $tailhalf}] $supply vdd
+        tie [expr {0.25 - $tailhalf}] $last $supply vdd
     }
     return [list [lindex [well $diffs $nwells $top] 1] [lindex $bars end] $drains]
 }
 
 # a via on metal1 at (x, y) and a metal2 wire from it to a column
-proc preamp::tie {y x column net {landing square}} {
+proc preamp::tie {x y column net {landing square}} {
     via $x $y $landing
     set to [column $column]
     rect metal2 [expr {min($x, $to) - 0.16}] [expr {$y - 0.16}] [expr {max($x, $to) + 0.16}] [expr {$y + 0.16}]
@@ -201,7 +201,7 @@ proc preamp::pair {upper lower gap top well supply nets} {
     if {$well eq "vdd"} {
         # the tap keeps the pair within the latch-up distance of a well tie
         tap n $x1 $x2 $tapy
-        tie $tapy [expr {$x1 + 0.25}] $supply vdd
+        tie [expr {$x1 + 0.25}] $tapy $supply vdd
     } else {
         tap n $x1 $x2 $tapy [list [lindex $spans 0] [lindex $spans end]]
     }
