@@ -62,7 +62,7 @@ The layout is drawn by layout/preamp.tcl in Magic from the sizes file. From the 
 
 Each pair is drawn as two rows, AB over BA for one unit a side and ABBA over BAAB for more, with a dummy at each end of each row, so that both drains see the same source strips and the same junction area. The first stage's pfet neutralising capacitors sit beyond the dummies in the first pair's rows, mid_p's on the left and mid_n's on the right, half of each on either row, with their gates on the rows' input lanes. A pair of nfet devices goes side by side where one finger a side fits the width, and otherwise as rows of the p side over rows of the n side, nested about the diode loads. The n rows have their gate contacts below and their strips in mirrored order, so that each side is the other's mirror image. Neutralising nfets, where a design asks for them, sit between the pairs.
 
-Four metal1 columns on each side carry cs2 and vss, cs1, the inputs with pre, and the first stage's outputs, in that order from the inside, so that both sides of every differential net couple alike. In the tail block, which the inputs do not reach, the third columns carry vdd and vbp, and the rows are tied to them on metal2. The bleed's bias vbn1 runs on metal3 down the middle from its pfet source to every bleed gate, and vbp leaves on metal4 down the middle, so that neither favours a side. pre leaves on metal3 from the third columns, clear of the comparator's supply rails over the cell's edge.
+Four metal1 columns on each side carry the first stage's outputs, the inputs with pre, cs1, and cs2 with vss, in that order from the inside, so that both sides of every differential net couple alike. The outermost column runs 0.16 um from the guard ring over the whole cell, so it carries the common sources and vss rather than a signal. In the tail block, which the inputs do not reach, the second columns carry vdd and vbp, and the rows are tied to them on metal2. The bleed's bias vbn1 runs on metal3 down the middle from its pfet source to every bleed gate, and vbp leaves on metal4 down the middle, so that neither favours a side. pre leaves on metal3 from the second columns, clear of the comparator's supply rails over the cell's edge.
 
 Extracted figures
 -----------------

@@ -599,11 +599,12 @@ proc preamp::cell {devices} {
         }
     }
 
-    # four columns a side, a innermost: cs2 and vss on a, cs1 on b, the
-    # inputs and pre on c, and vdd and vbp above them in the tail block, mid
-    # on d, so that both sides couple alike, then those that the tables add.
-    # pre leaves on metal3, which must keep clear of the comparator's rails
-    # over the cell's edge
+    # four columns a side, d innermost: mid on d, the inputs and pre on c,
+    # and vdd and vbp above them in the tail block, cs1 on b, cs2 and vss on
+    # a, so that both sides couple alike, then those that the tables add.
+    # The outermost column runs 0.16 um from the guard ring over the whole
+    # cell, which would add several fF to mid or pre. pre leaves on metal3,
+    # which must keep clear of the comparator's rails over the cell's edge
     set inner [expr {max($half, $tailhalf) + 0.2}]
     foreach entry [concat $betweenrows $bottomrows] {
         foreach net [concat {*}[dict get $entry nets]] {
@@ -612,7 +613,7 @@ proc preamp::cell {devices} {
             }
         }
     }
-    set names {a b c d}
+    set names {d c b a}
     foreach name [lsort -unique [lmap column $used {string range $column 1 end}]] {
         if {$name ni $names} {
             lappend names $name
