@@ -56,8 +56,8 @@ Measured on this machine (8 cores):
 | `bin/pengm size comparator` | a7596f0 | 18.5 to 18.7 s (19.4 s at 2178769) |
 | `make layout`, both cells from the sizes of 2178769 | d953279 | 3.3 s |
 | `signoff run signoff/comparator.toml --only drc,lvs,pex` on those layouts | d953279 | 8.0 to 9.5 s |
-| `make layout`, both cells from the sizes of d41246d, machine at a load of 11 | 4ca8d11 | 5.2 to 5.8 s |
-| `signoff run signoff/comparator.toml --only drc,lvs,pex` on those layouts, the same load | 4ca8d11 | 15.7 to 18.8 s |
+| `make layout`, both cells from the sizes of d41246d, machine at a load of 6.5 to 7 | 6e5f351 | 4.6 to 4.7 s (5.2 to 5.8 s at a load of 11) |
+| `signoff run signoff/comparator.toml --only drc,lvs,pex` on those layouts, the same load | 6e5f351 | 12.0 to 12.6 s (15.7 to 18.8 s at a load of 11) |
 | `.ci/run` on a clean clone with an empty HOME | 274f181 | 704 s (tests and prediction check 202 s, sign-off spec 391 s, faults 109 s) |
 | the same pinned to 2 cores (`taskset -c 0,1`) | 0debef0 | 1935 s (tests and prediction check 283 s, sign-off spec 1374 s, faults 276 s) |
 
