@@ -95,7 +95,7 @@ The limits are 100 ns, 1 mV, 8 uA, 300 uV, 3 mV at 0.9 V and 37.5 mV at the ends
 Faults
 ------
 
-The faults are patches of the netlist writer applied to a copy; sign-off builds the copy and runs the row that each must fail. Figures are from the same run.
+The faults are patches applied to a copy; sign-off builds the copy and runs the row that each must fail. Figures are from the same run.
 
 ============================  ==========================================================================  ===================================================
 Fault                         Patch                                                                       Result on the schematic
@@ -107,3 +107,5 @@ coupling_caps_tenth           both coupling capacitors at a tenth of their area 
 ============================  ==========================================================================  ===================================================
 
 The latch's tail at a quarter width only lengthens the integration by about 2 ns, inside the 3 ns of margin that the band's slow edge keeps (design review DR-49), and stays on the pending list with that figure.
+
+The patches act on the reading of the sizes file (tests/faults), which the netlist and the layout stages share, so the extracted layout that sign-off simulates carries the planted device as well, and each fault is rebuilt with ``make netlist layout``. The bias reference and the strobe count stay as the equation set emitted them.
