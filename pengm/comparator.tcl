@@ -573,6 +573,11 @@ proc pengm::comparator::size {targets avt gain} {
             set total [expr {[width $in] * [dict get $target neutral ratio] * [pengm::kit::get $kit pfet_overlap] \
                 / (2 * [pengm::kit::get $kit ${type}_overlap])}]
             set fingers [expr {max(1, int(ceil($total / $pengm::solver::unit_width - 1e-9)))}]
+
+            # pfets sit beside the pair in both of its rows, half in each
+            if {$type eq "pfet"} {
+                set fingers [expr {2 * int(ceil($fingers / 2.0))}]
+            }
             dict set sizes preamp neutral$stage [dict create w [snap [expr {max($min_w, $total / $fingers)}]] \
                 l [snap [dict get $target neutral l]] m $fingers]
             dict set sizes preamp neutraltype$stage $type
