@@ -28,9 +28,9 @@ rinp inpsrc inp 100
 cinp inpsrc 0 10f
 
 * the plates' difference near the trip point is a few parts in 1e5 of their
-* level, so the default relative tolerance leaves the search a few LSB of
-* numerical scatter
-.options reltol=1e-4
+* level, so the default relative tolerance of 1e-3 moves a sample by up to 17
+* LSB; 5e-4 moves it by at most 3 LSB and the row's figure by 1.5 uV
+.options reltol=5e-4
 
 .control
 set num_threads=1

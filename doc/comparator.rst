@@ -71,7 +71,7 @@ Both searches take steps of 10 uV at the SAR common mode of 0.9 V and of 100 uV 
 
 The offset bench holds eq and clk low from the end of auto-zero until the search starts, because only leakage moves the charge on the floating plates in between, and takes at most 10 ns a time step. At tt the 40 samples of the offset row read within 0.01 mV of a bench that strobes in every step at 2 ns (one step of the search, 1.053 against 1.049 mV of \|mean\| + 3 sigma), and at ss_hot and ff_cold within 0.03 and 0.04 mV (1.018 against 1.011 and 1.174 against 1.175 mV), with a run of 3.3 s at tt on one core against 8.1 s (``signoff sim signoff/comparator.toml offset --schematic --samples 40 --at vcm=0.9`` on the netlists of commit f4a444e, against the offset row of ``signoff run`` on the same netlists). The decision bench takes at most 1 ns a time step instead of 0.5 ns, 10.4 s against 19.5 s a run at tt; its 18 runs read within 0.05 ns at 0.9 and 1.5 V, and within 0.36 ns at 0.3 V, where the first pair of those netlists ran in triode and the trip point that the search found moved by up to 1.2 mV.
 
-The schematic's trip point is taken as zero in the kickback bench, because without mismatch the search finds it within 0.02 mV. The searches run at a relative tolerance of 1e-4, because the plates' difference near the trip point is a few parts in 1e5 of their level: at the default tolerance the offset bench scattered by 20 to 40 uV with the time step.
+The schematic's trip point is taken as zero in the kickback bench, because without mismatch the search finds it within 0.02 mV. The plates' difference near the trip point is a few parts in 1e5 of their level, so the offset bench's relative tolerance sets its numerical scatter. At the default of 1e-3 one sample of the extracted netlist at tt moved by 170 uV (0.555 against 0.385 mV). At 5e-4 the 40 samples of the offset row at tt read within 30 uV of those at 1e-4 (33 of them within 10 uV), and the row's figure within 1.5 uV (1.5995 against 1.6010 mV), at about 7 s of one core a run against 9 to 10 s, so the offset bench runs at 5e-4. The comparison reran the decks of ``signoff run signoff/comparator.toml`` on the extracted netlist of commit d52355b with ngspice in the same compatibility mode (``ngbehavior=hsa``), changing only the tolerance.
 
 Measured figures
 ----------------

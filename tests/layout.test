@@ -548,4 +548,48 @@ test layout-comparator-3 {a garbled or missing size stops the comparator with it
         $status2 [regexp {latch.outtail: missing} $output2] $written2
 } -result {1 1 0 1 1 0}
 
+# capacitance on each net of the comparator drawn from the design's own sizes,
+# from Magic's extraction with every coupling kept, against the wiring that the
+# equation set assumes; the larger side of each pair, in fF
+proc extracted_wiring {} {
+    set out [file join $::root build tests layout wiring]
+    file delete -force $out
+    file mkdir $out
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    exec env PENGM_DESIGN=[file join $::root build comparator sizes.tcl] PENGM_LAYOUT_OUT=$out \
+        magic -dnull -noconsole -rcfile $rc [file join $::root layout comparator.tcl] << "" 2>@1
+    set folder [file join $out mag]
+    set channel [open [file join $folder wiring.tcl] w]
+    puts $channel "load comparator\nextract all\next2spice hierarchy off\next2spice cthresh 0\next2spice -o wiring.spice\nquit -noprompt"
+    close $channel
+    exec sh -c "cd '$folder' && magic -dnull -noconsole -rcfile '$rc' wiring.tcl </dev/null >wiring.out 2>&1"
+    set channel [open [file join $folder wiring.spice] r]
+    set text [read $channel]
+    close $channel
+    set total {}
+    foreach line [split $text \n] {
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
+            set value [expr {[string map {f e-15 a e-18} $value] * 1e15}]
+            foreach net [list $a $b] {
+                set net [string map {xpre/ "" xpre_ ""} $net]
+                if {![dict exists $total $net]} {
+                    dict set total $net 0
+                }
+                dict set total $net [expr {[dict get $total $net] + $value}]
+            }
+        }
+    }
+    return $total
+}
+
+test layout-wiring-1 {extracted capacitance on mid, pre, the plates (lat) and pl within a factor of 2 of the equation set's wiring} -body {
+    set total [extracted_wiring]
+    set assumed [dict get [dict get [pengm::design::read [file join $root design comparator.tcl]] text] wiring]
+    lmap net {mid pre lat pl} {
+        set extracted [expr {max([dict get $total ${net}_p], [dict get $total ${net}_n])}]
+        set ratio [expr {$extracted / ([dict get $assumed $net] * 1e15)}]
+        list $net [expr {$ratio > 0.5 && $ratio < 2 ? "within" : [format "%.1f fF against %.1f" $extracted [expr {[dict get $assumed $net] * 1e15}]]}]
+    }
+} -result {{mid within} {pre within} {lat within} {pl within}}
+
 cleanupTests
