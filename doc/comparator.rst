@@ -76,7 +76,23 @@ The schematic's trip point is taken as zero in the kickback bench, because witho
 Measured figures
 ----------------
 
-Until the comparator's layout is signed off, sign-off holds the schematic to the rows. The figures below are from ``signoff run signoff/comparator.toml`` on the netlists of commit 199d486, each the worst over the three input levels (0.3, 0.9 and 1.5 V; supply at 0.9 V). The decision figure is the worst of both edges of the band, which is always the slow edge (33.72 MHz).
+Sign-off judges every row of the comparator on the netlist that it extracts from the layout. The figures below are from ``signoff run signoff/comparator.toml`` on the layout and netlists of commit d52355b, each the worst over the three input levels (0.3, 0.9 and 1.5 V; supply at 0.9 V). A decision of 500 ns is a wrong decision at one of the band's edges or both.
+
+==========  ==============  =============  ===========  ==========  ===============  ===============
+Corner      Decision, slow  Kickback (mV)  Supply (uA)  Noise (uV)  Offset, 0.9 V    Offset, 0.3 and
+            edge (ns)                                               (mV)             1.5 V (mV)
+==========  ==============  =============  ===========  ==========  ===============  ===============
+tt          103.9           6.33           7.98         180         1.60             1.74
+ss_hot      500             5.79           7.63         188         2.25             2.79
+ss_cold     102.3           5.13           7.66         156         1.52             1.61
+ff_hot      500             7.68           8.37         212         1.77             2.05
+ff_cold     102.6           7.03           8.28         176         1.73
+fs_hot_low  500             6.37           7.92         207         1.97             4.15
+==========  ==============  =============  ===========  ==========  ===============  ===============
+
+The offset, offset_ss and noise rows are met at every corner and level after extraction. The decision is wrong at the band's fast edge (44.38 MHz) at every corner, and also at the slow edge at ss_hot, ff_hot and fs_hot_low, where the other corners decide in 101.8 to 103.9 ns, over the 100 ns limit. Kickback is 4.8 to 7.7 mV against 1 mV, and the supply is 8.28 and 8.37 uA at ff_cold and ff_hot against 8 uA. These rows stay on the pending list with their figures. Design review RC-36 and RC-37 give their causes: the extracted wiring slows the second stage and the pre-latch beyond the band's fast edge, and the eq wire, which runs beside vbp and pre up the capacitors, kicks both inputs in common mode at every eq edge.
+
+Before the layout, the schematic met every row. The figures below are from ``signoff run signoff/comparator.toml`` on the netlists of commit 199d486, whose devices had no junctions (design review DR-46). The decision figure is the worst of both edges of the band, which was always the slow edge (33.72 MHz).
 
 ==========  =============  =============  ===========  ==========  ===============  ===============
 Corner      Decision (ns)  Kickback (mV)  Supply (uA)  Noise (uV)  Offset, 0.9 V    Offset, 0.3 and
@@ -90,7 +106,7 @@ ff_cold     96.1           0.69           7.72         236         1.31
 fs_hot_low  96.7           0.58           7.48         279         1.25             3.10
 ==========  =============  =============  ===========  ==========  ===============  ===============
 
-The limits are 100 ns, 1 mV, 8 uA, 300 uV, 3 mV at 0.9 V and 37.5 mV at the ends of the single-slope range, and every row is met at every corner and input level. The offset is \|mean\| + 3 sigma of 40 samples of each corner's mismatch models, with auto-zero at 0.9 V and the search at the end of the conversion at the band's fast edge; the offset_ss row does not list ff_cold. Every search ended inside its span.
+The limits are 100 ns, 1 mV, 8 uA, 300 uV, 3 mV at 0.9 V and 37.5 mV at the ends of the single-slope range. The offset is \|mean\| + 3 sigma of 40 samples of each corner's mismatch models, with auto-zero at 0.9 V and the search at the end of the conversion at the band's fast edge; the offset_ss row does not list ff_cold. Every search ended inside its span, on the schematic and after extraction.
 
 Faults
 ------

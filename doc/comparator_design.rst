@@ -243,3 +243,50 @@ The reference pfet of attempts 19 to 25 was drawn at a quarter of the bias unit'
 Noise binds throughout. A bleed lowers the diodes' current and so their gm, but its own thermal noise is large in the kit's models: at ff_hot the bleed of attempt 19 gave 23 percent of the output noise power, the diodes 20 percent, the first pair 34 percent and the second stage 23 percent (device contributions of ``.noise``). A wider second pair (attempt 21) and longer second-stage loads (attempt 22) cut the second stage's share. Attempt 22 was refused by the equation set, whose settled fraction at ss_hot fell to 0.925 with the slower second stage, so the chosen point keeps 3 um loads and takes the capacitance on mid of attempt 23 instead, which narrows the first stage's noise band and slows the swing of mid that reaches the inputs. Less current in either stage (attempts 24 and 25) saves half a microampere of supply, but a decision after a 75 mV step at ss_hot and 1.5 V is then wrong at the 44 MHz edge.
 
 The latch's input pair is sized from its share of the offset budget, which the equation set divides by f A alpha A_pl. The lower gain of the re-sized preamplifier (8.8 to 11.2 against 11.0 to 13.4 before) made that pair 3.99/1 um, whose switched charge took the supply to 7.98 uA and the decision to 94.3 ns. The prediction check reads the latch pair's divisor 27 to 49 percent above the equations' on the schematic, and the latch output stage's term takes only 0.11 to 0.19 of its 1.2 mV, so the latch side's allotment is split 1.6 and 0.8 mV (offset budget page), which gives a 1.68/1 um pair.
+
+After extraction
+----------------
+
+The chosen point decides wrongly after extraction (design review RC-36). The attempts below changed the design file of commit b89996e (with the pfet neutralising fingers already even), built the layout with ``make size netlist layout``, and ran the decision bench on the extracted netlist with ``signoff sim signoff/comparator.toml decision --corner C --at vcm=0.9``. Settled is the plates' value at the fast edge's strobe over their value at the end of the step, for the rising and the falling step; a negative value is the old sign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 18 18 18
+
+   * - Attempt
+     - Change from the chosen point
+     - Decision at ss_hot (ns), settled
+     - Decision at tt (ns), settled
+     - Noise at ff_hot (uV)
+   * - 27
+     - capacitors on mid of 1.5/2 um
+     - 500, -3.91 and -1.96
+     - 500, -0.77 and -0.15
+     - 216
+   * - 28
+     - as 27, stage 1 at 3 uA with a bleed of 0.375 uA, stage 2 at 3 uA
+     - 500, -8.6 and -4.81
+     - 500, -2.64 and -1.39
+     - 243 (supply 8.33 uA at ff_hot)
+   * - 29
+     - no capacitors on mid
+     - 500, -2.56 and -0.95
+     - 500, -0.19 and 0.29
+     - 220
+   * - 30
+     - as 29, with a bleed of 0.375 uA
+     - 500, -1.86 and -0.60
+     - 103, 0.10 and 0.48
+     - 232
+   * - 31
+     - as 29, first-stage diodes 2 um long, second-stage loads 1.5 um long
+     - 500, -2.5 and -1.57
+     - not run
+     - not run
+   * - 32
+     - eq held for a whole clock
+     - refused by the equation set: the eq pulse must end within the first clock
+     -
+     -
+
+Less capacitance on mid and a smaller bleed shorten the first stage's recovery from the 75 mV step, but the second stage's pole, set by the 29 to 34 fF of wiring on pre and the coupling capacitors behind it, stays near 24 ns at ss_hot, and more current in stage 2 raises the supply, which is already 8.37 uA at ff_hot after extraction. Equalising mid was left out of the plan because eq edges on a clipped first stage kick 20 to 60 mV into the inputs (design review DR-29), and the eq wire already kicks 6 mV through its wiring (RC-37).

@@ -530,3 +530,41 @@ The clock band and the strobe-to-output time
      - medium
      - Open: the slow edge uses the measured time, and pengm:predict:strobe_output lists the miss with both figures. The latch pair's current while its tail leaves triode, with its gates at the pre-latch's output level (0.88 V at ss_hot), and the kick of the precharge are the terms to examine.
      - prediction check (strobe_output)
+
+The whole comparator's layout
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-37
+     - The pre-latch's outputs were expected to be the node that extraction slows most.
+     - medium
+     - The pre-latch pair is drawn as a common centroid whose drain lanes keep a slot apart. Its outputs carry 9.6 fF after extraction against the 3 fF that the design file assumes, and pre and the plates carry more (RC-36).
+     - test layout-wiring-1, listed as a miss
+   * - DR-46
+     - The kit's subcircuits leave ad, as, pd and ps at zero, so no schematic run saw a junction.
+     - high
+     - The netlist stage writes every device's junction areas and perimeters from the strips that the layout draws, and the equation set's junction constants per um of width were compared with ngspice.
+     - tests netlist-junctions-1 and comparator-kit-1; LVS compares the device sizes
+   * - RC-36
+     - After extraction the comparator decides wrongly at the band's fast edge at every corner, and at the slow edge at ss_hot, ff_hot and fs_hot_low; elsewhere it takes 101.8 to 103.9 ns (signoff run on the layout of commit d52355b). The extraction puts 28.7 to 34.0 fF on pre, 26.0 fF on the plates and 9.6 fF on the pre-latch outputs, against 7.7, 5.0 and 3.0 fF in the design file. With the extracted figures in the design file the equation set gives a second-stage pole of 24.8 ns and a settled fraction of 0.823 at ss_hot, and refuses the sizes. A waveform of the decision bench at ss_hot, 0.9 V and the fast edge (extracted netlist of commit b89996e) shows the same: before the step mid holds -259 mV and pre -602 mV, mid has recovered only to -102 mV when eq falls 11 ns into the step and crosses zero at about 40 ns, and pre follows it with a time constant of about 24 ns, so the plates still hold the old sign at the strobe (67.6 ns).
+     - high
+     - Open. Six variants of the design file were extracted and simulated (comparator design study, attempts 27 to 32), and each decided wrongly at ss_hot. The comparator must be re-sized with the extracted wiring in the design file, which the equation set then holds to the settled fraction. The decision row stays pending with its figures.
+     - decision row; test layout-wiring-1
+   * - RC-37
+     - After extraction the kickback is 4.8 to 7.7 mV against 1 mV, on the schematic 0.57 to 0.72 mV. The largest excursion of a still input comes 11.8 ns into every step, when eq falls, and is common to both inputs (tt, 0.9 V, fast edge). The eq wire runs up beside the capacitors next to vbp and pre and carries 3.7 fF to vbp, 2.5 and 2.7 fF to pre_n and pre_p, 1.9 fF to the pre-latch's common source and 0.5 to 0.9 fF to each pre-latch output. With every capacitance of eq's wiring removed from the extracted netlist the same run kicks 0.99 mV, with only that to vbp removed 3.23 mV, and with only that to pre, the plates and the pre-latch removed 3.77 mV. vbp is the tails' gate line, so each eq edge moves every tail's current and with it the first stage's common source, which the pair's gate capacitance couples to both inputs.
+     - high
+     - Open. eq must be drawn away from vbp and pre, with a supply wire between them, and vbp needs its own decoupling in the column. The kickback row stays pending with its figures.
+     - kickback row
+   * - RC-38
+     - An offset run of the extracted netlist took about 9 to 10 s of one core at tt against 3.3 s on the schematic, and sign-off runs 640 of them and the faults 120 more, which alone exceeds the CI budget on 2 cores.
+     - medium
+     - The offset bench runs at a relative tolerance of 5e-4 instead of 1e-4 (about 7 s a run; the row's figure within 1.5 uV at tt, comparator page). The remaining time is in the README's budget table.
+     - README budget table
