@@ -5,6 +5,7 @@ DESIGN = design/comparator.tcl
 COMPARATOR = build/comparator
 SIZES = $(COMPARATOR)/sizes.tcl
 CHAR = build/char
+OSCILLATOR = build/ring_oscillator
 
 .PHONY: all char size netlist layout signoff study predict test clean
 
@@ -18,12 +19,12 @@ $(CHAR)/complete: char/sweep.spice char/plot.gnuplot $(CHARACTERISER)
 	tclsh bin/pengm char -out $(CHAR)
 	touch $@
 
-size: $(SIZES)
+size: $(SIZES) $(OSCILLATOR)/sizes.tcl
 
 $(SIZES) $(COMPARATOR)/bench.tcl $(COMPARATOR)/predictions.tcl &: $(DESIGN) $(PENGM) $(CHAR)/complete signoff/comparator.limits.toml
 	tclsh bin/pengm size comparator -design $(DESIGN) -out $(COMPARATOR)
 
-netlist: $(COMPARATOR)/preamp.spice $(COMPARATOR)/comparator.spice
+netlist: $(COMPARATOR)/preamp.spice $(COMPARATOR)/comparator.spice $(OSCILLATOR)/ring_oscillator.spice
 
 SIGNOFF_DECKS = $(COMPARATOR)/preamp_settle.spice $(COMPARATOR)/preamp_kickback.spice
 STUDY_BENCHES = benches/study/settle.spice benches/study/kickback.spice benches/study/network.spice
@@ -33,6 +34,13 @@ $(COMPARATOR)/preamp.spice $(COMPARATOR)/preamp_probe.spice $(COMPARATOR)/bench.
 
 $(COMPARATOR)/comparator.spice $(COMPARATOR)/sequencer.spice $(COMPARATOR)/sequencer_end.spice $(COMPARATOR)/search.spice $(COMPARATOR)/search_end.spice &: $(SIZES) $(COMPARATOR)/bench.tcl $(PENGM) signoff/comparator.limits.toml
 	tclsh bin/pengm netlist comparator -design $(SIZES) -out $(COMPARATOR)
+
+# the oscillator reads the clock band from the comparator's bench values
+$(OSCILLATOR)/sizes.tcl $(OSCILLATOR)/predictions.tcl $(OSCILLATOR)/band.toml &: design/ring_oscillator.tcl $(PENGM) $(CHAR)/complete $(COMPARATOR)/bench.tcl signoff/ring_oscillator.limits.toml
+	tclsh bin/pengm size ring_oscillator
+
+$(OSCILLATOR)/ring_oscillator.spice: $(OSCILLATOR)/sizes.tcl $(PENGM)
+	tclsh bin/pengm netlist ring_oscillator
 
 layout: $(COMPARATOR)/preamp.gds $(COMPARATOR)/comparator.gds
 
@@ -48,16 +56,20 @@ $(COMPARATOR)/comparator.gds: layout/draw.tcl layout/preamp.tcl layout/comparato
 signoff: netlist layout
 	signoff run signoff/comparator.toml
 	@cat build/signoff/comparator/spec/table.md build/signoff/comparator/spec/values.csv
+	signoff run signoff/ring_oscillator.toml
+	@cat build/signoff/ring_oscillator/spec/table.md build/signoff/ring_oscillator/spec/values.csv
 
 study: char
 	tclsh bin/pengm study -out build/study
 
 predict: netlist char
 	tclsh bin/pengm predict
+	tclsh bin/pengm predict-oscillator
 
 test: netlist char
 	tclsh tests/all.tcl
 	tclsh bin/pengm predict
+	tclsh bin/pengm predict-oscillator
 
 clean:
 	rm -rf build
