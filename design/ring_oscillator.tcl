@@ -28,7 +28,7 @@ reference {
     punit {w 1 l 4}
     nref  2
     ncopy 1
-    pref  1
+    pref  2
     r3    {w 0.42 l 3300}
     r4    {w 0.42 l 2700}
 }

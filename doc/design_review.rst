@@ -530,3 +530,78 @@ The clock band and the strobe-to-output time
      - medium
      - Open: the slow edge uses the measured time, and pengm:predict:strobe_output lists the miss with both figures. The latch pair's current while its tail leaves triode, with its gates at the pre-latch's output level (0.88 V at ss_hot), and the kick of the precharge are the terms to examine.
      - prediction check (strobe_output)
+
+The ring oscillator on its schematic
+------------------------------------
+
+The oscillator has no layout yet, so every row below holds its schematic. The figures come from ``signoff run -j 3 signoff/ring_oscillator.toml`` and ``bin/pengm predict-oscillator`` on the netlist that design/ring_oscillator.tcl gives at the oscillator's first commit, and from hand-written netlists run at the same corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-40
+     - An xhigh_po bias resistor is simulated without its temperature coefficient.
+     - high
+     - Every resistor is res_generic_nd, whose coefficients ngspice applies about its own tnom of 27 C. The equation set takes the sheet resistance, coefficients and widening from the kit's parameter files, and a test compares them with ngspice at tt and ss_cold within 1 percent.
+     - test oscillator-resistor-simulated; frequency row
+   * - DR-41, DR-58
+     - Mismatch spreads the frequency past the band.
+     - high
+     - Open: over 40 samples the mean and 3 sigma span 38.71 to 46.04 MHz at tt, against 33.72 to 44.38 MHz. The beta multiplier's current, copied fifteen times into the nfet reference, carries most of it, because it works in weak inversion, where a threshold step of m1 against m2 moves I_B by its ratio to I_B R_B (about 56 mV).
+     - clock_band_mismatch (pending)
+   * - DR-42
+     - A start-up that leaks moves the frequency.
+     - medium
+     - The start-up switch's gate is held low by a detector of four m1 units against four stacked 0.42/8 um pull-ups. The osc bench prints the start-up node.
+     - startup row; startup_removed fault (pending until a layout exists)
+   * - DR-43
+     - The seven corners hide the oscillator's extremes.
+     - high
+     - Four corners cross the resistor setting with the devices. The schematic runs at 34.46 to 43.14 MHz over the seven corners, but at 48.60 MHz at ss_res_low and 45.11 MHz at tt_res_low (3.0 V, -40 C), so clock_band stays pending with those figures.
+     - clock_band at every corner, both supplies
+   * - DR-44
+     - The band had no margin at its slow edge and was typed in each bench.
+     - high
+     - The oscillator reads the band from the comparator's bench values, and its equation set writes the clock_band rows of the sign-off from them (build/ring_oscillator/band.toml).
+     - test oscillator-band-from-bench
+   * - DR-45
+     - Mismatch is sampled only at tt.
+     - medium
+     - clock_band_mismatch samples tt and the equations' slowest and fastest corners (ff_res_high, ss_res_low): 31.81 to 37.82 MHz and 44.05 to 52.77 MHz.
+     - clock_band_mismatch (pending)
+   * - DR-46
+     - No schematic run sees the junctions.
+     - medium
+     - The netlist writes ad, as, pd and ps of every transistor, and C_L counts the drain junctions of each stage.
+     - frequency prediction (pending at four corners)
+   * - RC-31
+     - With a beta multiplier and a V_GS / R current summed into the references, the frequency fell by 17 to 18 percent from 3.0 to 3.6 V at tt with 0.42/4 um sources, because a starved node travels from its rail to the next stage's switching point, about vdd less a V_GS. The feasibility's flat supply came from the short mirrors' output conductance.
+     - high
+     - A res_generic_nd strip from the far rail feeds each reference diode, so its current follows vdd less its V_GS as the travels do. The V_GS / R branch and its 0.54 Mohm are gone. At tt the schematic reads 35.87 to 45.16 MHz over supply and temperature (stability, a stretch row).
+     - stability row
+   * - RC-32
+     - With 1.25/8 um stage sources and 1/1 um inner devices, hand-written rings ran at 93 to 143 MHz with nodes between 0.33 and 2.72 V, or at 364 MHz with nodes between 1.12 and 1.69 V (ff_cold), at corners where others ran near 30 MHz. Charge on the node between a wide source and its inner device couples each input to the output faster than the starved current does.
+     - high
+     - One-unit stage sources of 0.42 um width, minimum inner devices and separate gate loads. Every corner of the sign-off oscillates rail to rail.
+     - frequency and duty rows
+   * - RC-33
+     - A 0.42 by 3300 um res_generic_nd strip read 687 kohm at ss and 125 C against 1035 kohm from its sheet resistance, because its substrate diodes leak about 50 nA at 0.1 V.
+     - low
+     - None in the design (about 2 percent of r3's current); the resistor test compares at -40 C.
+     - test oscillator-resistor-simulated
+   * - RC-34
+     - The equations' travels, vdd less the next stage's V_GS at the opposite source's current, put ff_hot, fs_hot, ff_res_high and tt_res_high 1.33 to 1.39 times slower than the schematic, so the band cannot be enforced on them.
+     - medium
+     - Open: the solver refuses a design outside the 20 to 80 MHz row and prints the band's misses as binding; pengm:predict:frequency lists the ratios.
+     - prediction check (frequency)
+   * - RC-35
+     - The supply reads 42.91 uA at ff_hot and 41.35 uA at fs_hot, because the fifteen copies of I_B carry about 10 uA into the nfet reference.
+     - medium
+     - Open: a stronger beta multiplier current with fewer copies, or a divided copy, would cut it.
+     - current row (pending)

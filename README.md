@@ -2,7 +2,7 @@
 
 pengm sizes the column read-out of a 3.3 V image sensor on SKY130. It turns gm/ID tables and design equations into SPICE netlists and Magic layouts of two blocks, the column comparator of a two-step single-slope/SAR converter and the ring oscillator that clocks the column sequencer. Only nfet_g5v0d10v5 and pfet_g5v0d10v5 of sky130A are used as transistors, and every block must hold its figures from 3.0 to 3.6 V and from -40 to 125 C after extraction.
 
-The device tables that the sizing reads are written by `bin/pengm char` from ngspice sweeps of both devices at finger widths of 0.42, 1 and 10 um and at every process corner, temperature and supply (doc/characterisation.rst). The first cell built is the comparator's preamplifier, whose topology was chosen by a study of five candidates (doc/preamp_topology.rst). The comparator's equation set turns the targets in design/comparator.tcl into sizes, bench values and predictions (`bin/pengm size comparator`, doc/comparator_sizing.rst, doc/offset_budget.rst). The preamplifier's netlist is written from those sizes by `bin/pengm netlist preamp`, and the whole comparator (preamplifier, coupling and plate capacitors, an always-on pre-latch and a double-tail latch) by `bin/pengm netlist comparator` (doc/comparator.rst, with the design study in doc/comparator_design.rst). Their layouts are drawn from the same sizes in Magic by layout/preamp.tcl and layout/comparator.tcl, which place and wire their parts with the drawing library layout/draw.tcl; `make layout` writes build/comparator/preamp.gds and comparator.gds. The manual is in doc/ (reStructuredText).
+The device tables that the sizing reads are written by `bin/pengm char` from ngspice sweeps of both devices at finger widths of 0.42, 1 and 10 um and at every process corner, temperature and supply (doc/characterisation.rst). The first cell built is the comparator's preamplifier, whose topology was chosen by a study of five candidates (doc/preamp_topology.rst). The comparator's equation set turns the targets in design/comparator.tcl into sizes, bench values and predictions (`bin/pengm size comparator`, doc/comparator_sizing.rst, doc/offset_budget.rst). The preamplifier's netlist is written from those sizes by `bin/pengm netlist preamp`, and the whole comparator (preamplifier, coupling and plate capacitors, an always-on pre-latch and a double-tail latch) by `bin/pengm netlist comparator` (doc/comparator.rst, with the design study in doc/comparator_design.rst). Their layouts are drawn from the same sizes in Magic by layout/preamp.tcl and layout/comparator.tcl, which place and wire their parts with the drawing library layout/draw.tcl; `make layout` writes build/comparator/preamp.gds and comparator.gds. The ring oscillator's equation set evaluates design/ring_oscillator.tcl at every corner and writes its netlist, its predictions and the clock band rows of its sign-off (`bin/pengm size ring_oscillator`, `bin/pengm netlist ring_oscillator`, doc/ring_oscillator.rst). The manual is in doc/ (reStructuredText).
 
 ## Commands
 
@@ -60,6 +60,9 @@ Measured on this machine (8 cores):
 | `signoff run signoff/comparator.toml --only drc,lvs,pex` on those layouts, the same load | 6e5f351 | 12.0 to 12.6 s (15.7 to 18.8 s at a load of 11) |
 | `.ci/run` on a clean clone with an empty HOME | 274f181 | 704 s (tests and prediction check 202 s, sign-off spec 391 s, faults 109 s) |
 | the same pinned to 2 cores (`taskset -c 0,1`) | 0debef0 | 1935 s (tests and prediction check 283 s, sign-off spec 1374 s, faults 276 s) |
+| `bin/pengm size ring_oscillator` | 8054c49 | 35 to 41 s |
+| `signoff run -j 3 signoff/ring_oscillator.toml` on the schematic, machine shared with another sign-off | 8054c49 | 405 s (spec 365 s, 172 ngspice runs; faults 38 s) |
+| `bin/pengm predict-oscillator`, 11 runs three at a time | 8054c49 | 25 s |
 
 ## CI budget
 
@@ -73,5 +76,7 @@ CI must end within 60 minutes on a machine of 2 cores. The offset transient (aut
 | supply (both edges) | 30.2 s | 5 | 151 s |
 | settled (prediction check) | 5.2 s | 5 | 26 s |
 | noise | 0.7 s | 5 (noise), 5 (prediction check) | 7 s |
+| osc (ring oscillator, 1.6 us) | about 6 s | 11 (frequency, duty, current), 8 (stability), 22 (clock_band), 120 (clock_band_mismatch), 11 (prediction check) | about 1030 s |
+| startup (ring oscillator, 3.2 us) | about 6 s | 11, and 11 in the startup_removed fault once a layout exists | about 130 s |
 
 With the core times above and the preamplifier's own benches, a whole `.ci/run` took 1935 s pinned to 2 cores (run times above), within the 60 minutes. The characterisation's narrow widths and source-bulk grid to 2.5 V add about 156 s to it (284 s against 128 s pinned to 2 cores). The supply bench went back to its 0.2 ns step after that run (about 100 core seconds more). The searches were shortened in cost rather than in bits: the offset bench takes at most 2 ns a time step at a relative tolerance of 1e-4 (5.7 s against 25 to 30 s at 0.1 ns), and the decision and kickback benches at most 0.5 ns (10.4 and 8.6 s against about 40 s). The sample counts and corners are those of the specification.
