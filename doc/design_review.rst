@@ -556,7 +556,7 @@ The whole comparator's layout
    * - RC-36
      - After extraction the comparator decides wrongly at the band's fast edge at every corner, and at the slow edge at ss_hot, ff_hot and fs_hot_low; elsewhere it takes 101.8 to 103.9 ns (signoff run on the layout of commit d52355b). The extraction puts 28.7 to 34.0 fF on pre, 26.0 fF on the plates and 9.6 fF on the pre-latch outputs, against 7.7, 5.0 and 3.0 fF in the design file. With the extracted figures in the design file the equation set gives a second-stage pole of 24.8 ns and a settled fraction of 0.823 at ss_hot, and refuses the sizes. A waveform of the decision bench at ss_hot, 0.9 V and the fast edge (extracted netlist of commit b89996e) shows the same: before the step mid holds -259 mV and pre -602 mV, mid has recovered only to -102 mV when eq falls 11 ns into the step and crosses zero at about 40 ns, and pre follows it with a time constant of about 24 ns, so the plates still hold the old sign at the strobe (67.6 ns).
      - high
-     - Open. Six variants of the design file were extracted and simulated (comparator design study, attempts 27 to 32), and each decided wrongly at ss_hot. The comparator must be re-sized with the extracted wiring in the design file, which the equation set then holds to the settled fraction. The decision row stays pending with its figures.
+     - Open. Five variants of the design file were extracted and simulated, and each decided wrongly at ss_hot, and a sixth was refused by the equation set (comparator design study, attempts 27 to 32). The comparator must be re-sized with the extracted wiring in the design file, which the equation set then holds to the settled fraction. The decision row stays pending with its figures.
      - decision row; test layout-wiring-1
    * - RC-37
      - After extraction the kickback is 4.8 to 7.7 mV against 1 mV, on the schematic 0.57 to 0.72 mV. The largest excursion of a still input comes 11.8 ns into every step, when eq falls, and is common to both inputs (tt, 0.9 V, fast edge). The eq wire runs up beside the capacitors next to vbp and pre and carries 3.7 fF to vbp, 2.5 and 2.7 fF to pre_n and pre_p, 1.9 fF to the pre-latch's common source and 0.5 to 0.9 fF to each pre-latch output. With every capacitance of eq's wiring removed from the extracted netlist the same run kicks 0.99 mV, with only that to vbp removed 3.23 mV, and with only that to pre, the plates and the pre-latch removed 3.77 mV. vbp is the tails' gate line, so each eq edge moves every tail's current and with it the first stage's common source, which the pair's gate capacitance couples to both inputs.
@@ -568,3 +568,78 @@ The whole comparator's layout
      - medium
      - The offset bench runs at a relative tolerance of 5e-4 instead of 1e-4 (about 7 s a run; the row's figure within 1.5 uV at tt, comparator page). The remaining time is in the README's budget table.
      - README budget table
+
+The ring oscillator on its schematic
+------------------------------------
+
+The oscillator has no layout yet, so every row below holds its schematic. The figures come from ``signoff run -j 3 signoff/ring_oscillator.toml`` and ``bin/pengm predict-oscillator`` on the netlist that design/ring_oscillator.tcl gives at the oscillator's first commit, and from hand-written netlists run at the same corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-40
+     - An xhigh_po bias resistor is simulated without its temperature coefficient.
+     - high
+     - Every resistor is res_generic_nd, whose coefficients ngspice applies about its own tnom of 27 C. The equation set takes the sheet resistance, coefficients and widening from the kit's parameter files, and a test compares them with ngspice at tt and ss_cold within 1 percent.
+     - test oscillator-resistor-simulated; frequency row
+   * - DR-41, DR-58
+     - Mismatch spreads the frequency past the band.
+     - high
+     - Open: over 40 samples the mean and 3 sigma span 38.71 to 46.04 MHz at tt, against 33.72 to 44.38 MHz. The beta multiplier's current, copied fifteen times into the nfet reference, carries most of it, because it works in weak inversion, where a threshold step of m1 against m2 moves I_B by its ratio to I_B R_B (about 56 mV).
+     - clock_band_mismatch (pending)
+   * - DR-42
+     - A start-up that leaks moves the frequency.
+     - medium
+     - The start-up switch's gate is held low by a detector of four m1 units against four stacked 0.42/8 um pull-ups. The osc bench prints the start-up node.
+     - startup row; startup_removed fault (pending until a layout exists)
+   * - DR-43
+     - The seven corners hide the oscillator's extremes.
+     - high
+     - Four corners cross the resistor setting with the devices. The schematic runs at 34.46 to 43.14 MHz over the seven corners, but at 48.60 MHz at ss_res_low and 45.11 MHz at tt_res_low (3.0 V, -40 C), so clock_band stays pending with those figures.
+     - clock_band at every corner, both supplies
+   * - DR-44
+     - The band had no margin at its slow edge and was typed in each bench.
+     - high
+     - The oscillator reads the band from the comparator's bench values, and its equation set writes the clock_band rows of the sign-off from them (build/ring_oscillator/band.toml).
+     - test oscillator-band-from-bench
+   * - DR-45
+     - Mismatch is sampled only at tt.
+     - medium
+     - clock_band_mismatch samples tt and the equations' slowest and fastest corners (ff_res_high, ss_res_low): 31.81 to 37.82 MHz and 44.05 to 52.77 MHz.
+     - clock_band_mismatch (pending)
+   * - DR-46
+     - No schematic run sees the junctions.
+     - medium
+     - The netlist writes ad, as, pd and ps of every transistor, and C_L counts the drain junctions of each stage.
+     - frequency prediction (pending at four corners)
+   * - RC-31
+     - With a beta multiplier and a V_GS / R current summed into the references, the frequency fell by 17 to 18 percent from 3.0 to 3.6 V at tt with 0.42/4 um sources, because a starved node travels from its rail to the next stage's switching point, about vdd less a V_GS. The feasibility's flat supply came from the short mirrors' output conductance.
+     - high
+     - A res_generic_nd strip from the far rail feeds each reference diode, so its current follows vdd less its V_GS as the travels do. The V_GS / R branch and its 0.54 Mohm are gone. At tt the schematic reads 35.87 to 45.16 MHz over supply and temperature (stability, a stretch row).
+     - stability row
+   * - RC-32
+     - With 1.25/8 um stage sources and 1/1 um inner devices, hand-written rings ran at 93 to 143 MHz with nodes between 0.33 and 2.72 V, or at 364 MHz with nodes between 1.12 and 1.69 V (ff_cold), at corners where others ran near 30 MHz. Charge on the node between a wide source and its inner device couples each input to the output faster than the starved current does.
+     - high
+     - One-unit stage sources of 0.42 um width, minimum inner devices and separate gate loads. Every corner of the sign-off oscillates rail to rail.
+     - frequency and duty rows
+   * - RC-33
+     - A 0.42 by 3300 um res_generic_nd strip read 687 kohm at ss and 125 C against 1035 kohm from its sheet resistance, because its substrate diodes leak about 50 nA at 0.1 V.
+     - low
+     - None in the design (about 2 percent of r3's current); the resistor test compares at -40 C.
+     - test oscillator-resistor-simulated
+   * - RC-34
+     - The equations' travels, vdd less the next stage's V_GS at the opposite source's current, put ff_hot, fs_hot, ff_res_high and tt_res_high 1.33 to 1.39 times slower than the schematic, so the band cannot be enforced on them.
+     - medium
+     - Open: the solver refuses a design outside the 20 to 80 MHz row and prints the band's misses as binding; pengm:predict:frequency lists the ratios.
+     - prediction check (frequency)
+   * - RC-35
+     - The supply reads 42.91 uA at ff_hot and 41.35 uA at fs_hot, because the fifteen copies of I_B carry about 10 uA into the nfet reference.
+     - medium
+     - Open: a stronger beta multiplier current with fewer copies, or a divided copy, would cut it.
+     - current row (pending)
