@@ -6,7 +6,7 @@ COMPARATOR = build/comparator
 SIZES = $(COMPARATOR)/sizes.tcl
 CHAR = build/char
 
-.PHONY: all char size netlist layout signoff study predict test clean
+.PHONY: all char size netlist layout check-guard-ring signoff study predict test clean
 
 all: char signoff
 
@@ -45,6 +45,10 @@ $(COMPARATOR)/comparator.gds: layout/draw.tcl layout/preamp.tcl layout/comparato
 	@echo "layout: comparator"
 	PENGM_DESIGN=$(SIZES) magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null
 
+# extraction cannot see the guard ring, so this is its only check
+check-guard-ring: layout
+	PENGM_LAYOUT_OUT=$(COMPARATOR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/check_guard_ring.tcl </dev/null
+
 signoff: netlist layout
 	signoff run signoff/comparator.toml
 	@cat build/signoff/comparator/spec/table.md build/signoff/comparator/spec/values.csv
@@ -55,8 +59,9 @@ study: char
 predict: netlist char
 	tclsh bin/pengm predict
 
-test: netlist char
+test: netlist layout char
 	tclsh tests/all.tcl
+	$(MAKE) --no-print-directory check-guard-ring
 	tclsh bin/pengm predict
 
 clean:

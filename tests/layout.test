@@ -548,4 +548,39 @@ test layout-comparator-3 {a garbled or missing size stops the comparator with it
         $status2 [regexp {latch.outtail: missing} $output2] $written2
 } -result {1 1 0 1 1 0}
 
+# nfets of a flat extraction of a drawn comparator with a strip on lat_p or
+# lat_n, as {drain-or-source gate source-or-drain} in sorted strip order
+proc plate_switches {folder} {
+    set channel [open [file join $folder flat.tcl] w]
+    puts $channel "load comparator\nextract all\next2spice lvs\next2spice hierarchy off\next2spice -o flat.spice\nquit -noprompt"
+    close $channel
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    exec sh -c "cd '$folder' && magic -dnull -noconsole -rcfile '$rc' flat.tcl </dev/null >flat.out 2>&1"
+    set switches {}
+    foreach line [split [file_text [file join $folder flat.spice]] \n] {
+        if {[regexp {^X\S* (\S+) (\S+) (\S+) \S+ sky130_fd_pr__nfet_g5v0d10v5} $line -> d g s]
+                && ($d in {lat_p lat_n} || $s in {lat_p lat_n})} {
+            lassign [lsort [list $d $s]] a b
+            lappend switches [list $a $g $b]
+        }
+    }
+    return [lsort $switches]
+}
+
+test layout-fault-1 {the patch of the fault az_switch_open ties both switches' gates to vss and keeps their strips on the plates and on pl} -body {
+    set copy [file join $root build tests layout az_switch_open]
+    file delete -force $copy
+    file mkdir [file join $copy build]
+    exec cp -a [file join $root layout] [file join $root pengm] $copy
+    exec patch -d $copy -p1 --batch --forward -i [file join $root tests faults az_switch_open.patch]
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set status [catch {
+        exec env PENGM_DESIGN=[case comparator_sizes] PENGM_LAYOUT_OUT=[file join $copy build] \
+            magic -dnull -noconsole -rcfile $rc [file join $copy layout comparator.tcl] << "" 2>@1
+    } output]
+    draw_comparator comparator_sizes
+    list $status [plate_switches [file join $copy build mag]] \
+        [plate_switches [file join $root build tests layout comparator_sizes mag]]
+} -result {0 {{lat_n vss pl_p} {lat_p vss pl_n}} {{lat_n az pl_p} {lat_p az pl_n}}}
+
 cleanupTests
