@@ -109,3 +109,5 @@ coupling_caps_tenth           both coupling capacitors at a tenth of their area 
 The latch's tail at a quarter width only lengthens the integration by about 2 ns, inside the 3 ns of margin that the band's slow edge keeps (design review DR-49), and stays on the pending list with that figure.
 
 The patches act on the reading of the sizes file (tests/faults), which the netlist and the layout stages share, so the extracted layout that sign-off simulates carries the planted device as well, and each fault is rebuilt with ``make netlist layout``. The bias reference and the strobe count stay as the equation set emitted them.
+
+Two faults act on the layout scripts alone and leave the sizes as they are. guard_ring_removed draws no guard ring, and sign-off runs ``make check-guard-ring`` on its copy, which must end with "guard ring missing" (guard ring check on the preamplifier page). az_switch_open ties the gates of both auto-zero switches to vss, so the switches never close while their junctions keep the plates at a DC level (design review DR-10), and it must fail offset_tt. Its layout no longer matches the schematic, so sign-off simulates the extracted netlist with the layout's own net names, in which the offset bench's probes of xdut.xpre.mid_p and xdut.xpre.mid_n do not exist. Every run is then an ngspice error, which is no catch, and the fault stays on the pending list. With those two probes moved to the top cell's labels mid_p and mid_n in a scratch copy, ``signoff sim signoff/comparator.toml offset --corner tt --at vcm=0.9`` read -499.7 mV on the faulted layout (one of the 40 searches clipped at -1000 mV, the other 39 from -9.3 to 6.4 mV) against -1.62 mV on the layout without the fault and with the bench as it is, both from the sizes of commit d4cf583.

@@ -64,7 +64,7 @@ First round
      - Cutting the wire to the auto-zero switches leaves the plates floating, so every run of the fault is an ngspice error and no catch.
      - high
      - The patch ties the switch gates to vss, so the switch junctions keep a DC path.
-     - fault az_switch_open (planned)
+     - fault az_switch_open, on the pending list until the offset bench runs under a layout fault
    * - DR-11
      - An nfet pair at 1.2 V input leaves the tail in triode at ss_cold and 3.0 V.
      - medium

@@ -67,6 +67,29 @@ Each pair is drawn as two rows, AB over BA for one unit a side and ABBA over BAA
 
 Four metal1 columns on each side carry the first stage's outputs, the inputs with pre, cs1, and cs2 with vss, in that order from the inside, so that both sides of every differential net couple alike. The outermost column runs 0.16 um from the guard ring over the whole cell, so it carries the common sources and vss rather than a signal. In the tail block, which the inputs do not reach, the second columns carry vdd and vbp, and the rows are tied to them on metal2. The bleed's bias vbn1 runs on metal3 down the middle from its pfet source to every bleed gate, and vbp leaves on metal4 down the middle, so that neither favours a side. pre leaves on metal3 from the second columns, clear of the comparator's supply rails over the cell's edge.
 
+Guard ring check
+----------------
+
+Extraction cannot see the guard ring, so ``make check-guard-ring`` reads build/comparator/comparator.gds in Magic (layout/check_guard_ring.tcl) and fails unless a closed p+ ring tied to vss surrounds every device of the preamp cell. ``make test`` runs it on the built layout, and sign-off plants the fault guard_ring_removed (a preamplifier script that draws no ring) and expects the check to say "guard ring missing".
+
+The check saves every cell that Magic read from the GDS and reads the saved cells back. Each instance in the preamp cell that holds diffusion or a gate is one device, bounded by those layers. The p+ tap of the whole comparator, contacts included, is joined into shapes through shared edges, never through a corner alone. A shape is a closed ring when it encloses an area that no path from outside reaches without crossing it, so a gap of one 0.005 um grid step opens it. A device is inside a ring when its box lies wholly in that enclosed area, and a diffusion that meets the ring's inner edge still counts as inside. The ring's net is found with Magic's ``select net`` from a point of the ring, and only a ring whose labels are all vss passes. Note that Magic derives a p-well around p+ tap when it reads GDS and treats it as a conductor, so a ring drawn 0.66 um from another p+ tap was found on that tap's net as well.
+
+The check prints the ring's layers, its outer and inner edge, its net and the devices outside it, and ends with one of these lines:
+
+===================================================  ==========================================================
+Finding                                              Last line
+===================================================  ==========================================================
+a closed p+ ring on vss around every device          guard ring: pass
+no p+ tap spans a device                             guard ring missing
+p+ tap spans the devices but encloses nothing        guard ring open
+no p+ ring, but an n+ tap ring around the devices    guard ring of n+ tap, not p+
+the ring around every device is on another net       guard ring tied to NET, not vss
+a device lies outside every ring                     guard ring leaves devices of preamp outside, with their names
+no layout, a file Magic cannot read, no preamp cell  cannot read, or holds no instance of preamp
+===================================================  ==========================================================
+
+Every line but the first begins with "guard ring check failed" and ends the check with status 1. On the comparator drawn from the sizes of commit d4cf583 the check found one ring of mvpsubdiff and mvpsubdiffcont tied to vss, with its outer edge at x = 0.085 to 13.915 um and y = 0 to 79.855 um of the comparator cell and its inner edge 0.34 um further in, around all 41 devices, which span x = 2.475 to 11.525 um and y = 2.295 to 78.155 um. The outer edge is the preamp cell's bounding box in comparator.mag, because the script ends the cell's rails at the ring's outer edge, and a test compares the two on every build.
+
 Extracted figures
 -----------------
 
