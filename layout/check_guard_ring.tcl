@@ -5,7 +5,8 @@ namespace eval guard {
     variable cell preamp
     variable net vss
 
-    # Magic's layer names; a contact takes the place of the diffusion under it
+    # Magic's layer names, where a contact takes the place of the diffusion
+    # under it
     variable ptap {^(mv)?psubdiff(cont)?$}
     variable ntap {^(mv)?nsubdiff(cont)?$}
     variable device {^(mv)?n?[np](mos\w*|diffc?)$}
@@ -185,9 +186,9 @@ proc guard::merge {boxes axis} {
     return [lmap box $turned {lassign $box y1 x1 y2 x2; list $x1 $y1 $x2 $y2}]
 }
 
-# a grid over the edges of the boxes with one cell of margin all round, the
-# cells that the boxes cover numbered by the shape they belong to (0 for
-# none); shapes are joined through shared edges, never through a corner alone
+# a grid over the edges of the boxes with one cell of margin all round, and
+# the cells that the boxes cover numbered by the shape they belong to (0 for
+# none), where shapes join through shared edges, never through a corner alone
 proc guard::grid {boxes} {
     lassign [hull $boxes] x1 y1 x2 y2
     set xs [list [expr {$x1 - 1}] [expr {$x2 + 1}]]

@@ -10,9 +10,9 @@ set scratch [file join $root build tests guard]
 file delete -force $scratch
 file mkdir $scratch
 
-# small comparators drawn with the drawing library: a preamp cell with
-# nfets and rings, placed in a comparator cell; rings are drawn on their
-# centre lines, 0.34 um wide, and a device's diffusion is 1.08 x 0.42 um
+# small comparators drawn with the drawing library, each a preamp cell with
+# nfets and rings placed in a comparator cell. A ring is given by its centre
+# lines and is 0.34 um wide, and a device's diffusion is 1.08 x 0.42 um
 set cases {
     closed {
         unit n1 0 0
@@ -220,8 +220,9 @@ test guard-comparator-1 {on the built comparator, the ring's outer edge is the p
         [expr {$a < $p && $b < $q && $r < $c && $s < $d}] $net
 } -result {0 {guard ring: pass} 1 1 vss}
 
-# the fault guard_ring_removed in a copy of what make needs to redraw the
-# layout; the sizes are taken as they are, because only the script changes
+# the fault guard_ring_removed, planted in a copy of what make needs to
+# redraw the layout, where make keeps the sizes (-o) because only the script
+# changes
 test guard-fault-1 {with the preamplifier's script patched to draw no ring, make check-guard-ring says the ring is missing} -body {
     set copy [file join $scratch fault]
     file mkdir [file join $copy build]
