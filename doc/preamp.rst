@@ -72,7 +72,7 @@ Guard ring check
 
 Extraction cannot see the guard ring, so ``make check-guard-ring`` reads build/comparator/comparator.gds in Magic (layout/check_guard_ring.tcl) and fails unless a closed p+ ring tied to vss surrounds every device of the preamp cell. ``make test`` runs it on the built layout, and sign-off plants the fault guard_ring_removed (a preamplifier script that draws no ring) and expects the check to say "guard ring missing".
 
-The check saves every cell that Magic read from the GDS and reads the saved cells back. Each instance in the preamp cell that holds diffusion or a gate is one device, bounded by those layers. The p+ tap of the whole comparator, contacts included, is joined into shapes through shared edges, never through a corner alone. A shape is a closed ring when it encloses an area that no path from outside reaches without crossing it, so a gap of one 0.005 um grid step opens it. A device is inside a ring when its box lies wholly in that enclosed area, and a diffusion that meets the ring's inner edge still counts as inside. The ring's net is found with Magic's ``select net`` from a point of the ring, and only a ring whose labels are all vss passes. Note that Magic derives a p-well around p+ tap when it reads GDS and treats it as a conductor, so a ring drawn 0.66 um from another p+ tap was found on that tap's net as well.
+The check saves every cell that Magic read from the GDS and reads the saved cells back. Each instance in the preamp cell that holds diffusion or a gate is one device, bounded by those layers. The p+ tap of the whole comparator, contacts included, is joined into shapes through shared edges, never through a corner alone. A shape is a closed ring when it encloses an area that no path from outside reaches without crossing it, so a gap of one 0.005 um grid step opens it. A device is inside a ring when its box lies wholly in that enclosed area, and a diffusion that meets the ring's inner edge still counts as inside. The ring's net is found with Magic's ``select net`` from a point of the ring, and only a ring whose labels are all vss passes. Magic derives a p-well around p+ tap when it reads GDS and treats it as a conductor, which put a ring drawn 0.66 um from another p+ tap on that tap's net as well. The check therefore erases that p-well in its own copy of the layout before the net search, so the ring must reach vss through its contacts and metal.
 
 The check prints the ring's layers, its outer and inner edge, its net and the devices outside it, and ends with one of these lines:
 

@@ -401,6 +401,18 @@ proc guard::rings {rects devices} {
 
 # nets
 
+# the p-well that Magic derives around p+ tap when it reads GDS, erased from
+# every cell in memory, because the net search would otherwise pass through
+# it from the ring to any p+ tap nearby (0.66 um away in a test)
+proc guard::unwell {} {
+    foreach def [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"] {
+        load $def
+        select top cell
+        erase pwell
+    }
+    magic::select clear
+}
+
 # names of the labels on the net of a rectangle {layer x1 y1 x2 y2} of top
 proc guard::netof {top rect} {
     lassign $rect layer x1 y1 x2 y2
@@ -474,6 +486,7 @@ proc guard::check {build} {
     }
 
     # each ring, its net and the devices it leaves out
+    unwell
     set good 0
     set tied {}
     set whole 0

@@ -55,13 +55,18 @@ set cases {
         unit n1 0 0
         unit n2 6 0
         ring -3 -3 3 3 vss
-        ring -8 -8 12 8 vdd
+        ring -4 -4 9 4 vdd
     }
     inner_vdd {
         unit n1 0 0
         unit n2 6 0
         ring -3 -3 3 3 vdd
-        ring -8 -8 12 8 vss
+        ring -4 -4 9 4 vss
+    }
+    substrate {
+        unit n1 0 0
+        ring -3 -3 3 3 {}
+        strip -3.17 3.17 4 vss
     }
 }
 
@@ -86,6 +91,11 @@ proc nring {x1 y1 x2 y2} {
     draw::rect mvnsd $x1 [expr {$y2 - 0.34}] $x2 $y2
     draw::rect mvnsd $x1 $y1 [expr {$x1 + 0.34}] $y2
     draw::rect mvnsd [expr {$x2 - 0.34}] $y1 $x2 $y2
+}
+
+proc strip {x1 x2 y net} {
+    draw::tap p $x1 $x2 $y
+    draw::pin $net metal1 [expr {($x1 + $x2) / 2.0}] $y
 }
 
 proc cut {x1 y1 x2 y2} {
@@ -173,6 +183,10 @@ test guard-case-8 {a diffusion that meets the ring's inner edge is inside, one 0
 test guard-case-9 {of two rings, the one around every device decides, whichever net each is on} -body {
     list [verdict inner_vss] [verdict inner_vdd]
 } -result {{1 {guard ring check failed: guard ring tied to vdd, not vss}} {0 {guard ring: pass}}}
+
+test guard-case-11 {a ring with no metal tie, 0.66 um from a p+ tap on vss, is on no net} -body {
+    verdict substrate
+} -result {1 {guard ring check failed: guard ring tied to no labelled net, not vss}}
 
 test guard-case-10 {a comparator with no preamp cell} -body {
     verdict bare
