@@ -7,7 +7,7 @@ SIZES = $(COMPARATOR)/sizes.tcl
 CHAR = build/char
 OSCILLATOR = build/ring_oscillator
 
-.PHONY: all char size netlist layout signoff study predict test clean
+.PHONY: all char size netlist layout check-guard-ring signoff study predict test clean
 
 all: char signoff
 
@@ -53,6 +53,10 @@ $(COMPARATOR)/comparator.gds: layout/draw.tcl layout/preamp.tcl layout/comparato
 	@echo "layout: comparator"
 	PENGM_DESIGN=$(SIZES) magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null
 
+# extraction cannot see the guard ring, so this is its only check
+check-guard-ring: layout
+	PENGM_LAYOUT_OUT=$(COMPARATOR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/check_guard_ring.tcl </dev/null
+
 signoff: netlist layout
 	signoff run signoff/comparator.toml
 	@cat build/signoff/comparator/spec/table.md build/signoff/comparator/spec/values.csv
@@ -66,8 +70,9 @@ predict: netlist char
 	tclsh bin/pengm predict
 	tclsh bin/pengm predict-oscillator
 
-test: netlist char
+test: netlist layout char
 	tclsh tests/all.tcl
+	$(MAKE) --no-print-directory check-guard-ring
 	tclsh bin/pengm predict
 	tclsh bin/pengm predict-oscillator
 

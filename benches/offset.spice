@@ -40,13 +40,9 @@ tran 1n $stop 0 10n
 
 * what auto-zero stored, just before az falls
 let stored = taz - 2n
-meas tran mid_p_at find v(xdut.xpre.mid_p) at=stored
-meas tran mid_n_at find v(xdut.xpre.mid_n) at=stored
 meas tran pre_p_at find v(xdut.pre_p) at=stored
 meas tran pre_n_at find v(xdut.pre_n) at=stored
-let mid_stored_mv = (mid_p_at - mid_n_at) * 1000
 let pre_stored_mv = (pre_p_at - pre_n_at) * 1000
-echo "mid_stored_mv = $&mid_stored_mv"
 echo "pre_stored_mv = $&pre_stored_mv"
 
 * trip point from the middle of the search's last interval. A search that

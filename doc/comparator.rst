@@ -57,7 +57,7 @@ Bench      Figure           Method
 decision   decision_ns      A successive-approximation search in the first eleven decision steps (search include, 11 bits) finds the trip point. The input then goes 75 mV below it, 0.5 mV above it, 75 mV above it and 0.5 mV below it. The figure is the later of the two 0.5 mV steps' times from the step to out crossing vdd/2, or 500 ns when out did not start on the old side, did not cross, did not hold until the next strobe, or the search ended on its first or last code; the worst of both clock edges.
 kickback   kickback_mv      Both inputs through 20 kohm. A static 0.5 mV difference for two steps, then inn's source steps by 75 mV across the trip point four times while inp's is still, then inp's source does the same. The figure is the largest difference of a still input from its own source over whole steps, from 10 ns before az falls, at both clock edges. The linear part is the same with az, eq and clk held low.
 supply     current_ua       Auto-zero and all 24 steps with inp toggling by 10 mV around inn every step. The figure is the average current into vdd, the larger of both clock edges.
-offset     offset_mv        Auto-zero at 0.9 V, then both inputs at vcm until the end of the conversion at the fast edge, where the equalisation residual is largest. The search (search_end include, 11 bits) runs in the last eleven decision steps, so the droop of the plates over the conversion is included, and eq and clk rest until it starts (sequencer_end include). A search that ends on its first or last code reads 1000 mV of its own sign. It also prints the stored differences mid_stored_mv and pre_stored_mv just before az falls.
+offset     offset_mv        Auto-zero at 0.9 V, then both inputs at vcm until the end of the conversion at the fast edge, where the equalisation residual is largest. The search (search_end include, 11 bits) runs in the last eleven decision steps, so the droop of the plates over the conversion is included, and eq and clk rest until it starts (sequencer_end include). A search that ends on its first or last code reads 1000 mV of its own sign. It also prints the stored difference of the preamplifier's outputs just before az falls (pre_stored_mv). It probes no node inside the preamplifier, because a layout fault that fails LVS keeps the layout's net names, and a missing node would void every run.
 noise      noise_uv         With az, eq and clk low, .noise of pre_p - pre_n and of pl_p - pl_n (each copied to a top-level net), from 10 kHz to 10 GHz, the gains A0 to pre and A_op to the pre-latch outputs from an .ac point at 10 kHz, and C_plate and alpha from an AC probe of the plates. The pre-latch's own noise is its output spectrum less the preamplifier's output spectrum times the gain from pre to the pre-latch outputs, frequency by frequency. The figure is sqrt(2 onoise_pre^2 / A0^2 + own_op^2 / A_op^2 + 2 k T / C_plate / (A0 alpha)^2).
 settled    settled          The prediction check's own bench: the decision bench's steps with clk held low at the fast edge, and v(lat_p, lat_n) at the strobe over its value at the end of the step.
 operating  vsd_pair1_mv     The prediction check's operating point of the first stage at vcm with az closed: the smaller source-drain voltage of the first pair's two sides, and the first tail's (vsd_tail1_mv).
@@ -125,3 +125,5 @@ coupling_caps_tenth           both coupling capacitors at a tenth of their area 
 The latch's tail at a quarter width only lengthens the integration by about 2 ns, inside the 3 ns of margin that the band's slow edge keeps (design review DR-49), and stays on the pending list with that figure.
 
 The patches act on the reading of the sizes file (tests/faults), which the netlist and the layout stages share, so the extracted layout that sign-off simulates carries the planted device as well, and each fault is rebuilt with ``make netlist layout``. The bias reference and the strobe count stay as the equation set emitted them.
+
+Two faults act on the layout scripts alone and leave the sizes as they are. guard_ring_removed draws no guard ring, and sign-off runs ``make check-guard-ring`` on its copy, which must end with "guard ring missing" (guard ring check on the preamplifier page). az_switch_open ties the gates of both auto-zero switches to vss, so the switches never close while their junctions keep the plates at a DC level (design review DR-10), and it must fail offset_tt. Its layout no longer matches the schematic, so sign-off simulates the extracted netlist with the layout's own net names, which is why the offset bench probes no node inside the preamplifier. With the bench's former probes of mid moved to the top cell's labels in a scratch copy, ``signoff sim signoff/comparator.toml offset --corner tt --at vcm=0.9`` read -499.7 mV on the faulted layout (one of the 40 searches clipped at -1000 mV, the other 39 from -9.3 to 6.4 mV) against -1.62 mV on the layout without the fault, both from the sizes of commit d4cf583.

@@ -11,6 +11,7 @@ The device tables that the sizing reads are written by `bin/pengm char` from ngs
 | `make` | characterises both devices, writes the netlists and layouts of every block from source under build/, and signs each off with `signoff run` |
 | `make test` | runs the unit tests (tests/all.tcl), which end with the line `N passed, N failed` |
 | `make size` | runs the comparator's equation set (also part of `make`) |
+| `make check-guard-ring` | fails unless a closed p+ ring tied to vss surrounds every device of the preamplifier in build/comparator/comparator.gds (also run by `make test`) |
 | `make predict` | the prediction check: ngspice on the generated netlist at every corner against the solver's predictions (also run by `make test`) |
 | `make study` | runs the preamplifier topology study (not part of `make`) |
 
