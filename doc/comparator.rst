@@ -122,7 +122,7 @@ prelatch_tail_quarter_width   the pre-latch's tail at a quarter of its width    
 coupling_caps_tenth           both coupling capacitors at a tenth of their area                           caught at offset_ff: 3.55 mV at ff_cold and 3.30 mV at ff_hot against 1.31 mV without the fault
 ============================  ==========================================================================  ===================================================
 
-The latch's tail at a quarter width only lengthens the integration by about 2 ns, inside the 3 ns of margin that the band's slow edge keeps (design review DR-49), and stays on the pending list with that figure.
+After extraction (``signoff run`` on the layout and netlists of commit d52355b) the coupling-capacitor fault is caught at offset_ff with 5.64 mV at ff_cold and 5.10 mV at ff_hot against 1.73 and 1.77 mV without it. Sign-off judges none of the tail faults there, because the decision row already fails without a fault (design review RC-36), so each stays on the pending list with its schematic figure. On the schematic the latch's tail at a quarter width only lengthened the integration by about 2 ns, inside the 3 ns of margin that the band's slow edge keeps (design review DR-49), and stays on the pending list with that figure.
 
 The patches act on the reading of the sizes file (tests/faults), which the netlist and the layout stages share, so the extracted layout that sign-off simulates carries the planted device as well, and each fault is rebuilt with ``make netlist layout``. The bias reference and the strobe count stay as the equation set emitted them.
 
