@@ -204,4 +204,24 @@ test predict-strobe-1 {from the strobe to out: the decision less n clocks of the
     list [format %.3f [dict get $later_fast decision strobe_output_ns]] [format %.3f [dict get $later_slow decision strobe_output_ns]]
 } -result {7.818 8.667}
 
+# the first pair's source-drain voltage at the bottom of the input range
+# where it is smallest, from the equations against an operating point of the
+# netlist; 25 mV, because a 30 mV error must fail
+test predict-vsd-1 {the first pair's V_SD at fs, 3.0 V, 125 C and 0.3 V within 25 mV of the netlist's operating point} -body {
+    set predictions [pengm::predict::read_predictions [file join $root build comparator predictions.tcl]]
+    set predicted [pengm::predict::predicted $predictions vsd_pair1_low_mv fs_hot_low]
+    set folder [file join $root build tests predict vsd]
+    file delete -force $folder
+    file mkdir $folder
+    set cells [list [file join $root build comparator preamp.spice] [file join $root build comparator comparator.spice]]
+    set channel [open [file join $folder run.sp] w]
+    puts -nonewline $channel [pengm::predict::deck $root operating fs_hot_low $cells {} 0.3]
+    close $channel
+    set output [exec sh -c "cd '$folder' && ngspice -b run.sp 2>&1"]
+    if {![regexp -line {^vsd_pair1_mv = (\S+)} $output -> measured]} {
+        error "the operating point printed no vsd_pair1_mv"
+    }
+    list [expr {$measured > 0}] [expr {abs($measured - $predicted) < 25 ? "within" : [format "%.1f mV against %.1f predicted" $measured $predicted]}]
+} -result {1 within}
+
 cleanupTests
