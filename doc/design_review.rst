@@ -554,7 +554,7 @@ The whole comparator's layout
      - The netlist stage writes every device's junction areas and perimeters from the strips that the layout draws, and the equation set's junction constants per um of width were compared with ngspice.
      - tests netlist-junctions-1 and comparator-kit-1; LVS compares the device sizes
    * - RC-36
-     - After extraction the comparator decides wrongly at the band's fast edge at every corner, and at the slow edge at ss_hot, ff_hot and fs_hot_low; elsewhere it takes 101.8 to 103.9 ns (signoff run on the layout of commit d52355b). The extraction puts 28.7 to 34.0 fF on pre, 26.0 fF on the plates and 9.6 fF on the pre-latch outputs, against 7.7, 5.0 and 3.0 fF in the design file. With the extracted figures in the design file the equation set gives a second-stage pole of 24.8 ns and a settled fraction of 0.823 at ss_hot, and refuses the sizes. A waveform of the decision bench at ss_hot, 0.9 V and the fast edge (extracted netlist of commit b89996e) shows the same: before the step mid holds -259 mV and pre -602 mV, mid has recovered only to -102 mV when eq falls 11 ns into the step and crosses zero at about 40 ns, and pre follows it with a time constant of about 24 ns, so the plates still hold the old sign at the strobe (67.6 ns).
+     - After extraction the comparator decides wrongly at the band's fast edge at every corner, and at the slow edge at ss_hot, ff_hot and fs_hot_low; elsewhere it takes 101.8 to 103.9 ns (signoff run on the layout of commit d52355b). The extraction puts 28.7 to 34.0 fF on pre, 26.0 fF on the plates and 9.6 fF on the pre-latch outputs, against 7.7, 5.0 and 3.0 fF in the design file. With the extracted figures in the design file the equation set gives a second-stage pole of 24.8 ns and a settled fraction of 0.823 at ss_hot, and refuses the sizes. A waveform of the decision bench at ss_hot, 0.9 V and the fast edge (extracted netlist of commit b89996e) shows the same: before the step mid holds -259 mV and pre -602 mV, mid has recovered only to -102 mV when eq falls 11 ns into the step and crosses zero at about 40 ns, and pre follows it with a time constant of about 24 ns, so the plates still hold the old sign at the strobe (67.6 ns). Where the slow edge decides (tt, ss_cold, ff_cold), out follows the strobe by 12.9 to 14.9 ns against the 8.04 ns measured on the schematic, so the latch side is slower after extraction as well. The eq kick of RC-37 is not the cause: with every capacitance of eq's wiring removed from the extracted netlist, the decision at tt stays wrong at the fast edge and takes 103.6 ns at the slow edge.
      - high
      - Open. Five variants of the design file were extracted and simulated, and each decided wrongly at ss_hot, and a sixth was refused by the equation set (comparator design study, attempts 27 to 32). The comparator must be re-sized with the extracted wiring in the design file, which the equation set then holds to the settled fraction. The decision row stays pending with its figures.
      - decision row; test layout-wiring-1
