@@ -107,4 +107,4 @@ ff_cold  9.43        6.02          59             0.986    1.58
 
 signoff reports 1038 um2 for the preamp cell, with the implant and thick-oxide margins, and 159 fF of wiring over all its nets.
 
-Recovery is measured with eq held open. The settled fraction of this stretch row counts the first stage's memory of the 75 mV step, which the capacitors on mid lengthen on purpose, and its network has no plate capacitors or pre-latch, so it is not the comparator's figure. On the schematic the comparator's own decision bench decided right after the same steps at every corner, and after extraction it does not (comparator page, design review RC-36). The study's kickback deck has neither the comparator's plates nor its pre-latch either. It takes at most 0.5 ns a time step, which read up to 0.025 mV more than the kit's default of 0.1 ns on the extracted preamplifier at tt and ff_hot and the three input levels (1.027 to 1.272 mV against 1.003 to 1.268 mV) in a fifth of the time (about 17 s a run against 77 s, on the decks of ``signoff run`` at commit 67b1e30).
+Recovery is measured with eq held open. The settled fraction of this stretch row counts the first stage's memory of the 75 mV step, which the capacitors on mid lengthen on purpose, and its network has no plate capacitors or pre-latch, so it is not the comparator's figure. On the schematic the comparator's own decision bench decided right after the same steps at every corner, and after extraction it does not (comparator page, design review RC-36). The study's kickback deck has neither the comparator's plates nor its pre-latch either. It takes at most 0.5 ns a time step, which read up to 0.025 mV more than at 0.1 ns, the largest step that ngspice took before from the deck's print step, on the extracted preamplifier at tt and ff_hot and the three input levels (1.027 to 1.272 mV against 1.003 to 1.268 mV) in a fifth of the time (about 17 s a run against 77 s, on the decks of ``signoff run`` at commit 67b1e30).

@@ -39,7 +39,7 @@ foreach run 1 2 3
     alterparam edge=1n
     reset
   end
-  * at most 0.5 ns a step: 4.5 times faster than the default of 0.1 ns, and
+  * at most 0.5 ns a step: 4.5 times faster than at the print step of 0.1 ns, and
   * up to 0.025 mV higher on the extracted preamplifier at tt and ff_hot
   tran 0.1n $last 0 0.5n
   let still_p = abs(v(inp) - v(sp))
