@@ -564,9 +564,9 @@ The whole comparator's layout
      - Open. eq must be drawn away from vbp and pre, with a supply wire between them, and vbp needs its own decoupling in the column. The kickback row stays pending with its figures.
      - kickback row
    * - RC-38
-     - An offset run of the extracted netlist took about 9 to 10 s of one core at tt against 3.3 s on the schematic, and sign-off runs 640 of them and the faults 120 more, which alone exceeds the CI budget on 2 cores.
+     - An offset run of the extracted netlist took about 9 to 10 s of one core at tt on a loaded machine against 3.3 s on the schematic, and sign-off runs 640 of them and the faults 120 more. A whole CI run pinned to 2 cores took 6625 s at commit 3263bc4, against the budget of 3600 s.
      - medium
-     - The offset bench runs at a relative tolerance of 5e-4 instead of 1e-4 (about 7 s a run; the row's figure within 1.5 uV at tt, comparator page). The remaining time is in the README's budget table.
+     - Open. The offset bench runs at a relative tolerance of 5e-4 instead of 1e-4 (the row's figure within 1.5 uV at tt, comparator page) and the preamplifier's kickback deck at 0.5 ns steps. The README's budget table gives where the rest of the time goes.
      - README budget table
 
 The ring oscillator on its schematic

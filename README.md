@@ -61,23 +61,41 @@ Measured on this machine (8 cores):
 | `signoff run signoff/comparator.toml --only drc,lvs,pex` on those layouts, the same load | 6e5f351 | 12.0 to 12.6 s (15.7 to 18.8 s at a load of 11) |
 | `.ci/run` on a clean clone with an empty HOME | 274f181 | 704 s (tests and prediction check 202 s, sign-off spec 391 s, faults 109 s) |
 | the same pinned to 2 cores (`taskset -c 0,1`) | 0debef0 | 1935 s (tests and prediction check 283 s, sign-off spec 1374 s, faults 276 s) |
+| `.ci/run` on a clean clone with an empty HOME, pinned to 6 cores (`taskset -c 2-7`), comparator on its extracted netlist | 67b1e30 | 2494 s (tests and prediction checks 669 s, comparator spec 1226 s, faults 594 s; the comparator's verdict was FAIL for want of the tail faults' pending rows, so the oscillator did not run) |
+| the same pinned to 2 cores (`taskset -c 0,1`) | 3263bc4 | 6625 s (table below) |
 | `bin/pengm size ring_oscillator` | 8054c49 | 35 to 41 s |
 | `signoff run -j 3 signoff/ring_oscillator.toml` on the schematic, machine shared with another sign-off | 8054c49 | 405 s (spec 365 s, 172 ngspice runs; faults 38 s) |
 | `bin/pengm predict-oscillator`, 11 runs three at a time | 8054c49 | 25 s |
 
 ## CI budget
 
-CI must end within 60 minutes on a machine of 2 cores. The offset transient (auto-zero and a whole 12 us conversion) dominates, because the offset rows draw 40 mismatch samples at every listed corner. The table gives the cost of one run of each comparator bench on the schematic at tt, on one core of this machine (``taskset`` to one core, ``bin/pengm spice`` at commit 0debef0, model load included), and the runs that one CI makes.
+CI must end within 60 minutes on a machine of 2 cores, and it does not since the comparator is judged on its extracted netlist. A whole `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), passed in 6625 s (110 minutes) at commit 3263bc4:
 
-| Bench | One run at tt | Runs in CI | Core time |
+| Part | Time on 2 cores |
+|---|---|
+| `make test`: characterisation, sizing, netlists, layouts, unit tests, guard ring check and both prediction checks | 1024 s |
+| comparator DRC, LVS and extraction | 20 s |
+| comparator rows on the extracted netlist | 3611 s |
+| comparator faults (six builds, offset and decision rows) | 1420 s |
+| ring oscillator rows on its schematic, and its fault | 568 s |
+
+The cost of each bench in that run, from its run folders (a run's wall time with two runs sharing the 2 cores, which is about one core's time; fault runs are counted at the rows' own cost):
+
+| Bench | One run | Runs | Core time |
 |---|---|---|---|
-| offset | 5.7 s | 200 (offset), 40 (offset_tt), 240 (offset_ss), 40 (fault coupling_caps_tenth), 20 (prediction check) | 3050 s |
-| decision (both clock edges) | 10.4 s | 15 (decision), 30 (faults tail_quarter_width and latch_tail_quarter_width), 5 (prediction check) | 520 s |
-| kickback (both edges and the linear part) | 8.6 s | 15 | 129 s |
-| supply (both edges) | 30.2 s | 5 | 151 s |
-| settled (prediction check) | 5.2 s | 5 | 26 s |
-| noise | 0.7 s | 5 (noise), 5 (prediction check) | 7 s |
-| osc (ring oscillator, 1.6 us) | about 6 s | 11 (frequency, duty, current), 8 (stability), 22 (clock_band), 120 (clock_band_mismatch), 11 (prediction check) | about 1030 s |
-| startup (ring oscillator, 3.2 us) | about 6 s | 11, and 11 in the startup_removed fault once a layout exists | about 130 s |
+| offset, extracted | 5.8 s | 640 (offset, offset_ss at two levels, offset_tt and offset_ff share the offset row's runs), 80 (fault coupling_caps_tenth), 40 (fault az_switch_open) | 4400 s |
+| decision (both clock edges), extracted | 24.5 s | 18, and 54 in the three tail faults | 1760 s |
+| supply (both edges, 0.2 ns steps), extracted | 135 s | 6 | 809 s |
+| kickback (both edges and the linear part), extracted | 37 s | 18 | 667 s |
+| preamplifier kickback (stretch row), extracted | 67 s | 18 | 1201 s |
+| preamplifier settled fraction (stretch row), extracted | 12.3 s | 18 | 222 s |
+| noise, preamplifier gain and recovery, extracted | 0.7 to 3.9 s | 30 | 51 s |
+| osc (ring oscillator, schematic) | 5.6 s | 162 | 910 s |
+| startup (ring oscillator, schematic) | 9.5 s | 11, and 11 in the fault startup_removed | 200 s |
 
-With the core times above and the preamplifier's own benches, a whole `.ci/run` took 1935 s pinned to 2 cores (run times above), within the 60 minutes. The characterisation's narrow widths and source-bulk grid to 2.5 V add about 156 s to it (284 s against 128 s pinned to 2 cores). The supply bench went back to its 0.2 ns step after that run (about 100 core seconds more). The searches were shortened in cost rather than in bits: the offset bench takes at most 2 ns a time step at a relative tolerance of 1e-4 (5.7 s against 25 to 30 s at 0.1 ns), and the decision and kickback benches at most 0.5 ns (10.4 and 8.6 s against about 40 s). The sample counts and corners are those of the specification.
+An offset run of the extracted netlist costs more than one of the schematic, which took 3.3 s at tt at a tolerance of 1e-4 (commit f4a444e). These changes were measured against the benches they replace and kept:
+
+- the offset bench at a relative tolerance of 5e-4 instead of 1e-4, about 7 s a run at tt against 9 to 10 s on a loaded machine, with the offset row's figure within 1.5 uV (comparator page), after which the run above measured 5.8 s;
+- the preamplifier's kickback deck at most 0.5 ns a time step, 17 s a run against 77 s with kickback within 0.025 mV (preamplifier page), made after the run above and so not yet in its 1201 s, which it should cut by about 900 s of core time.
+
+These were tried and dropped: the offset bench at 1e-3 (one sample moved by 170 uV against its 10 uV step, and at the 100 uV step of offset_ss up to 3 steps), and the supply bench at 1 ns steps (ff_cold's current fell from 8.28 to 8.00 uA, which would pass a failing row). Most of what remains is set by the specification: 640 offset runs of its samples and corners. The three tail faults cost 1320 s of core time although sign-off cannot judge them while the decision row fails without a fault, and the supply bench needs its 0.2 ns steps. Earlier savings on the schematic (the offset bench at 10 ns a step with eq and clk quiet until the search, the decision bench at 1 ns) stand as recorded on the comparator page. Sample counts, corners, levels and search steps are those of the specification.
