@@ -1,5 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/check_guard_ring.tcl
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 namespace eval guard {
     # the cell whose devices the ring must surround, and the ring's net
     variable cell preamp
@@ -105,18 +107,6 @@ proc guard::flat {folder def pattern} {
     return $result
 }
 
-proc guard::hull {boxes} {
-    lassign [lindex $boxes 0] x1 y1 x2 y2
-    foreach box [lrange $boxes 1 end] {
-        lassign $box a b c d
-        set x1 [expr {min($x1, $a)}]
-        set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]
-        set y2 [expr {max($y2, $d)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
 # devices of every instance of the cell in top: each subcell of it that holds
 # device layers is one device, named by its instance, and so is each device
 # rectangle painted in the cell itself; returns {name box ...}
@@ -145,7 +135,7 @@ proc guard::devices {folder top} {
                 place $outer [place $transform [lrange $rect 1 4]]
             }]
             if {[llength $boxes]} {
-                dict set found $instance/$name [hull $boxes]
+                dict set found $instance/$name [draw::hull $boxes]
             }
         }
         dict for {layer boxes} [dict get [cellfile $folder $cell] rects] {
@@ -190,7 +180,7 @@ proc guard::merge {boxes axis} {
 # the cells that the boxes cover numbered by the shape they belong to (0 for
 # none), where shapes join through shared edges, never through a corner alone
 proc guard::grid {boxes} {
-    lassign [hull $boxes] x1 y1 x2 y2
+    lassign [draw::hull $boxes] x1 y1 x2 y2
     set xs [list [expr {$x1 - 1}] [expr {$x2 + 1}]]
     set ys [list [expr {$y1 - 1}] [expr {$y2 + 1}]]
     foreach box $boxes {
@@ -326,7 +316,7 @@ proc guard::extent {grid flags} {
             lappend boxes [list [lindex $xs $i] [lindex $ys $j] [lindex $xs $i+1] [lindex $ys $j+1]]
         }
     }
-    return [hull $boxes]
+    return [draw::hull $boxes]
 }
 
 # tap shapes of one kind around the devices: under rings, a dict by shape
@@ -462,7 +452,7 @@ proc guard::check {build} {
 
     set devices [devices $folder $top]
     puts "guard ring: read $layout, top cell $top, [dict size $devices] devices of $cell over\
-        [um [hull [dict values $devices]]] um"
+        [um [draw::hull [dict values $devices]]] um"
     set found [rings [flat $folder $top $ptap] $devices]
     set rings [dict get $found rings]
 
