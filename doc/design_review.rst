@@ -572,7 +572,7 @@ The whole comparator's layout
 The ring oscillator on its schematic
 ------------------------------------
 
-The oscillator has no layout yet, so every row below holds its schematic. The figures come from ``signoff run -j 3 signoff/ring_oscillator.toml`` and ``bin/pengm predict-oscillator`` on the netlist that design/ring_oscillator.tcl gives at the oscillator's first commit, and from hand-written netlists run at the same corners.
+The oscillator has no layout yet, so every row below holds its schematic. The figures of the current design come from ``signoff run -j 6 signoff/ring_oscillator.toml`` and ``bin/pengm predict-oscillator`` on the netlist that design/ring_oscillator.tcl gives (ring oscillator page), and those of rejected designs from hand-written netlists run at the same corners.
 
 .. list-table::
    :header-rows: 1
@@ -591,7 +591,7 @@ The oscillator has no layout yet, so every row below holds its schematic. The fi
    * - DR-41, DR-58
      - Mismatch spreads the frequency past the band.
      - high
-     - Open: over 40 samples the mean and 3 sigma span 38.71 to 46.04 MHz at tt, against 33.72 to 44.38 MHz. The beta multiplier's current, copied fifteen times into the nfet reference, carries most of it, because it works in weak inversion, where a threshold step of m1 against m2 moves I_B by its ratio to I_B R_B (about 56 mV).
+     - Open: over 40 samples the mean and 3 sigma span 32.20 to 40.30 MHz at tt, against 33.72 to 44.38 MHz. The beta multiplier's current, copied fifteen times into the nfet reference, carries most of it, because it works in weak inversion, where a threshold step of m1 against m2 moves I_B by its ratio to I_B R_B (about 56 mV).
      - clock_band_mismatch (pending)
    * - DR-42
      - A start-up that leaks moves the frequency.
@@ -601,7 +601,7 @@ The oscillator has no layout yet, so every row below holds its schematic. The fi
    * - DR-43
      - The seven corners hide the oscillator's extremes.
      - high
-     - Four corners cross the resistor setting with the devices. The schematic runs at 34.46 to 43.14 MHz over the seven corners, but at 48.60 MHz at ss_res_low and 45.11 MHz at tt_res_low (3.0 V, -40 C), so clock_band stays pending with those figures.
+     - Four corners cross the resistor setting with the devices. The schematic runs at 31.52 to 37.61 MHz over the seven corners, at 43.92 MHz at ss_res_low (3.0 V, -40 C) and at 27.83 MHz at ff_res_high (3.6 V, 125 C), so clock_band stays pending with its slow-side misses.
      - clock_band at every corner, both supplies
    * - DR-44
      - The band had no margin at its slow edge and was typed in each bench.
@@ -611,17 +611,17 @@ The oscillator has no layout yet, so every row below holds its schematic. The fi
    * - DR-45
      - Mismatch is sampled only at tt.
      - medium
-     - clock_band_mismatch samples tt and the equations' slowest and fastest corners (ff_res_high, ss_res_low): 31.81 to 37.82 MHz and 44.05 to 52.77 MHz.
+     - clock_band_mismatch samples tt and the equations' slowest and fastest corners (ff_res_high, ss_res_low): 25.06 to 30.45 MHz and 38.51 to 48.97 MHz.
      - clock_band_mismatch (pending)
    * - DR-46
      - No schematic run sees the junctions.
      - medium
      - The netlist writes ad, as, pd and ps of every transistor, and C_L counts the drain junctions of each stage.
-     - frequency prediction (pending at four corners)
+     - frequency prediction
    * - RC-31
      - With a beta multiplier and a V_GS / R current summed into the references, the frequency fell by 17 to 18 percent from 3.0 to 3.6 V at tt with 0.42/4 um sources, because a starved node travels from its rail to the next stage's switching point, about vdd less a V_GS. The feasibility's flat supply came from the short mirrors' output conductance.
      - high
-     - A res_generic_nd strip from the far rail feeds each reference diode, so its current follows vdd less its V_GS as the travels do. The V_GS / R branch and its 0.54 Mohm are gone. At tt the schematic reads 35.87 to 45.16 MHz over supply and temperature (stability, a stretch row).
+     - A res_generic_nd strip from the far rail feeds each reference diode, so its current follows vdd less its V_GS as the travels do. The V_GS / R branch and its 0.54 Mohm are gone. At tt the schematic reads 32.69 to 38.32 MHz over supply and temperature (stability, a stretch row).
      - stability row
    * - RC-32
      - With 1.25/8 um stage sources and 1/1 um inner devices, hand-written rings ran at 93 to 143 MHz with nodes between 0.33 and 2.72 V, or at 364 MHz with nodes between 1.12 and 1.69 V (ff_cold), at corners where others ran near 30 MHz. Charge on the node between a wide source and its inner device couples each input to the output faster than the starved current does.
@@ -634,12 +634,17 @@ The oscillator has no layout yet, so every row below holds its schematic. The fi
      - None in the design (about 2 percent of r3's current); the resistor test compares at -40 C.
      - test oscillator-resistor-simulated
    * - RC-34
-     - The equations' travels, vdd less the next stage's V_GS at the opposite source's current, put ff_hot, fs_hot, ff_res_high and tt_res_high 1.33 to 1.39 times slower than the schematic, so the band cannot be enforced on them.
+     - The schematic's settled frequency lies at 0.86 (ss_hot) to 1.12 (ff_res_high) times the equations' figure, inside the prediction check's 25 percent but as wide as the band's half width, so the band cannot be enforced by the equations.
      - medium
-     - Open: the solver refuses a design outside the 20 to 80 MHz row and prints the band's misses as binding; pengm:predict:frequency lists the ratios.
+     - Open: the solver refuses a design outside the 20 to 80 MHz row and prints the band's misses as binding.
      - prediction check (frequency)
    * - RC-35
-     - The supply reads 42.91 uA at ff_hot and 41.35 uA at fs_hot, because the fifteen copies of I_B carry about 10 uA into the nfet reference.
+     - The supply reads 40.05 uA at ff_hot, because the fifteen copies of I_B carry about 10 uA into the nfet reference.
      - medium
      - Open: a stronger beta multiplier current with fewer copies, or a divided copy, would cut it.
      - current row (pending)
+   * - RC-39
+     - The osc bench read the clock 0.6 us after en, before the bias settled, so every figure read a faster clock.
+     - high
+     - The osc bench starts with the bias settled, and a settling bench times the recovery.
+     - settling rows

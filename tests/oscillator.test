@@ -121,4 +121,69 @@ test oscillator-netlist-startup {the netlist holds the start-up switch and every
         [regexp {xhigh_po} $text]
 } -result {1 5 0}
 
+# the settling bench on a stand-in whose frequency runs from fstart to ffinal
+# with tau after en or after the ramp; the figures of both transients
+proc settling_standin {name parameters} {
+    set channel [open [file join $::root benches settling.spice] r]
+    set text [string map [list {$ROOT} $::root] [read $channel]]
+    close $channel
+    set instance "xdut vdd 0 en out ring_oscillator"
+    if {[string first $instance $text] < 0} {
+        error "settling.spice has no '$instance'"
+    }
+    set standin ".include \"[file join $::here cases oscillator_standin.spice]\"\n.param $parameters\n$instance"
+    set folder [file join $::root build tests settling]
+    file mkdir $folder
+    set deck [file join $folder $name.spice]
+    set channel [open $deck w]
+    puts -nonewline $channel [string map [list $instance $standin] $text]
+    close $channel
+    set output [exec tclsh [file join $::root bin pengm] spice $deck 2>@1]
+    set figures {}
+    foreach {match key value} [regexp -all -inline -line {^(\w+_(?:en|power)) = (\S+)$} $output] {
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+# within a cycle of the stand-in's own times: 80 to 36 MHz with 300 ns is
+# within 2 percent from 300 ns ln(44 / 36 / 0.02) = 1233.8 ns, below the
+# band's fast edge (44.38 MHz) from 300 ns ln(44 / 8.38) = 497.4 ns, and
+# fastest at the first cycle, about 78.6 MHz
+test oscillator-settling-fall {a clock falling from above, after en and after the ramp, against its own law} -body {
+    set figures [settling_standin fall {fstart=80e6 ffinal=36e6 tau=300n}]
+    lmap case {en power} {
+        list [expr {abs([dict get $figures settle_ns_$case] - 1233.8) < 28}] \
+            [expr {abs([dict get $figures band_ns_$case] - 497.4) < 23}] \
+            [expr {abs([dict get $figures fastest_mhz_$case] / 78.6 - 1) < 0.02}] \
+            [expr {abs([dict get $figures final_mhz_$case] / 36 - 1) < 0.001}]
+    }
+} -result {{1 1 1 1} {1 1 1 1}}
+
+# 20 to 36 MHz: within 2 percent from 300 ns ln(16 / 36 / 0.02) = 930.3 ns,
+# above the slow edge (33.72 MHz) from 300 ns ln(16 / 2.28) = 584.9 ns, and
+# the fastest cycle before then is the last one outside 2 percent
+test oscillator-settling-rise {a clock rising from below takes its fastest cycle at the end, not the start} -body {
+    set figures [settling_standin rise {fstart=20e6 ffinal=36e6 tau=300n}]
+    list [expr {abs([dict get $figures settle_ns_en] - 930.3) < 28}] \
+        [expr {abs([dict get $figures band_ns_en] - 584.9) < 30}] \
+        [expr {[dict get $figures fastest_mhz_en] > 34.5 && [dict get $figures fastest_mhz_en] < 35.3}]
+} -result {1 1 1}
+
+test oscillator-settling-band-edge {settled just below the slow edge never holds the band, just above it does} -body {
+    set below [settling_standin below {fstart=80e6 ffinal=33.70e6 tau=300n}]
+    set above [settling_standin above {fstart=80e6 ffinal=33.75e6 tau=300n}]
+    list [dict get $below band_ns_en] [expr {[dict get $above band_ns_en] < 1000}]
+} -result {10000 1}
+
+test oscillator-settling-drift {a clock that still drifts 0.5 percent over its last ten periods voids the run, one that drifts less does not} -body {
+    set slower [catch {settling_standin drifting {fstart=80e6 ffinal=36e6 tau=600n}} message]
+    set settled [settling_standin drifting_less {fstart=80e6 ffinal=36e6 tau=550n}]
+    list $slower [string match {*ngspice failed*} $message] [dict exists $settled settle_ns_en]
+} -result {1 1 1}
+
+test oscillator-settling-dead {a clock that never runs voids the run} -body {
+    settling_standin dead {mode=1}
+} -returnCodes error -match glob -result {*ngspice failed*}
+
 cleanupTests
