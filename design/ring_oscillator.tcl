@@ -53,7 +53,8 @@ output {
     load   20e-15
 }
 
-# enable inverter and the switches that hold the bias off while en is low
+# enable inverter and the switches that hold the beta multiplier off while
+# en is low (r3 and r4 still feed the references, so the stages keep running)
 enable {w 0.42 l 0.5}
 
 # the comparator's bench values, which hold the clock band

@@ -31,7 +31,7 @@ mid_p, mid_n, pre_p, pre_n, lat_p, lat_n, pl_p and pl_n are the nets that the be
 Timing
 ------
 
-Auto-zero takes 400 ns with both inputs at 0.9 V. The conversion that follows has 24 steps of 500 ns, and every step but the sixteenth (the SAR array's sampling step) is a decision. The table gives one decision step, with T the sequencer clock and the strobe count n = 3 that the equation set emits.
+Auto-zero takes 400 ns with both inputs at 0.9 V. az must be high whenever the comparator is not converting. After power-up it must stay high for at least 1.0 us after the supply has settled, because a fast supply ramp carries vbp up towards vdd, every tail stays off until the column bias pulls vbp back, and only then do the plates and the pre-latch charge to their auto-zero point. The conversion that follows has 24 steps of 500 ns, and every step but the sixteenth (the SAR array's sampling step) is a decision. The table gives one decision step, with T the sequencer clock and the strobe count n = 3 that the equation set emits.
 
 ==================  ===============  =====================================================
 Time from the step  Signal           Event
@@ -43,6 +43,8 @@ T/2                 eq               falls, the second stage and the pre-latch a
 3 T + a few ns      out              the new decision
 250 ns              clk              falls, the latch resets and out holds
 ==================  ===============  =====================================================
+
+The 1.0 us comes from the powerup bench (Testbenches) on the extracted netlist (``signoff sim signoff/comparator.toml powerup --corner C`` at tt, ss_cold and ff_cold, on the layout of commit eff0d40 with the bench as committed with this page). Holds of 0.8 us and less left one or two of the four decisions wrong at tt and ss_cold, and holds of 0.6 us and less one at ff_cold. The hold depends on the column bias line, which the bench makes with one tail unit on 0.5 uA.
 
 The band of sequencer clock that the comparator accepts is one entry of the bench values that the equation set writes (build/comparator/bench.tcl): 33.72 to 44.38 MHz (T of 29.65 and 22.53 ns). Its fast edge is the fastest clock at which the settled fraction at the strobe still reaches 0.95 at every corner, and its slow edge leaves the decision limit less the measured strobe-to-output time of 8.04 ns and a margin of 3 ns (comparator sizing page). The sequencer include (build/comparator/sequencer.spice) is written from the bench values and gives both edges as tclk_fast and tclk_slow, and every bench that strobes runs at them; none types a clock. The oscillator must hold the band at every corner and over mismatch.
 
@@ -61,6 +63,7 @@ offset     offset_mv        Auto-zero at 0.9 V, then both inputs at vcm until th
 noise      noise_uv         With az, eq and clk low, .noise of pre_p - pre_n and of pl_p - pl_n (each copied to a top-level net), from 10 kHz to 10 GHz, the gains A0 to pre and A_op to the pre-latch outputs from an .ac point at 10 kHz, and C_plate and alpha from an AC probe of the plates. The pre-latch's own noise is its output spectrum less the preamplifier's output spectrum times the gain from pre to the pre-latch outputs, frequency by frequency. The figure is sqrt(2 onoise_pre^2 / A0^2 + own_op^2 / A_op^2 + 2 k T / C_plate / (A0 alpha)^2).
 settled    settled          The prediction check's own bench: the decision bench's steps with clk held low at the fast edge, and v(lat_p, lat_n) at the strobe over its value at the end of the step.
 operating  vsd_pair1_mv     The prediction check's operating point of the first stage at vcm with az closed: the smaller source-drain voltage of the first pair's two sides, and the first tail's (vsd_tail1_mv).
+powerup    wrong_N          Run by hand, and read by no row of the sign-off. A 20 ns supply ramp from 0 V with every node at 0 V (uic), az held for hold_ns_N after it (0.4 to 2.0 us in steps of 0.2 us), then +74.5, -0.5, -74.5 and +0.5 mV at the band's slow edge. The figure is the count of decisions whose out, read at the end of the step, has the wrong sign.
 =========  ===============  ========================================================================================================
 
 The noise bench holds each plate at its own pre-latch drain through 10 Gohm, because with az low the plates float and the operating point would otherwise leave them where the switches' leakage puts them.

@@ -648,3 +648,8 @@ The oscillator has no layout yet, so every row below holds its schematic. The fi
      - high
      - The osc bench starts with the bias settled, and a settling bench times the recovery.
      - settling rows
+   * - RC-40
+     - With en low the stages keep running on r3 and r4, and a 20 ns supply ramp carries vbp up near vdd, so decisions fail until az has been held 1.0 us.
+     - medium
+     - Stated on both pages.
+     - powerup bench

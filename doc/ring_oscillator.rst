@@ -10,7 +10,7 @@ Five current-starved inverters form the ring. Each stage has a pfet source mirro
 
 The stage currents come from two reference diodes. The nfet diode (vbn, two 0.42/4 um units) is fed by fifteen copies of a beta multiplier's current I_B and by a res_generic_nd strip (r3, 0.42 by 3300 um) from vdd, so its current follows vdd less its own V_GS. The pfet diode (vbp, two 1/4 um units) is fed by an nfet copy of vbn and by a second strip (r4, 0.42 by 2700 um) to vss. A starved node travels from one rail to the next stage's switching point, about vdd less a V_GS, so the resistor currents track the travels and the frequency stays flat over the supply. The beta multiplier (m1 4/2 um, m2 four such units over 300 um of res_generic_nd) works in weak inversion, and its current rises with temperature, which offsets the rise of the strips' resistance.
 
-The start-up switch pulls vpb low while the detector (four units of m1) carries less current than four stacked 0.42/8 um pull-ups give, which happens only in the zero-current state. While en is low the pull-ups are off, vbn1 is held at vss and vpb at vdd. The osc bench prints the start-up node (startup_node_mv).
+The start-up switch pulls vpb low while the detector (four units of m1) carries less current than four stacked 0.42/8 um pull-ups give, which happens only in the zero-current state. While en is low the pull-ups are off, vbn1 is held at vss and vpb at vdd. r3 and r4 still feed vbn and vbp, so the stages keep running without the beta multiplier's share, and only the NAND holds out low. The osc bench prints the start-up node (startup_node_mv).
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The start-up switch pulls vpb low while the detector (four units of m1) carries 
      -
    * - en
      - input
-     - enable, active high; low stops the ring and the bias
+     - enable, active high; low holds out low, while the stages keep running on the resistor-fed references and draw current
    * - out
      - output
      - clock, 3.3 V logic
