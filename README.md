@@ -66,6 +66,8 @@ Measured on this machine (8 cores):
 | `bin/pengm size ring_oscillator` | 8054c49 | 35 to 41 s |
 | `signoff run -j 3 signoff/ring_oscillator.toml` on the schematic, machine shared with another sign-off | 8054c49 | 405 s (spec 365 s, 172 ngspice runs; faults 38 s) |
 | `bin/pengm predict-oscillator`, 11 runs three at a time | 8054c49 | 25 s |
+| `signoff run -j 6 signoff/ring_oscillator.toml` on the schematic, osc bench from the settled bias and the settling bench | 2b934d4 | 144 s (spec 127 s, faults 15 s) |
+| `bin/pengm predict-oscillator`, 11 runs three at a time | 2b934d4 | 13 s |
 
 ## CI budget
 
